@@ -1,0 +1,49 @@
+* clock: steady-state duty and power with a pre-charged crystal
+* ---------------------------------------------------------------------------
+* clock.spice : duty and power, crystal pre-charged
+* ---------------------------------------------------------------------------
+.include ip/tobkick.spice
+.include benches/ctrl_cosim.spice
+.include benches/crystal.spice
+
+* ---------------------------------------------------------------------------
+* Supply and pins
+* ---------------------------------------------------------------------------
+Vsupply  vsrc  0     {vdd}
+Rsupply  vsrc  vdd   0.5
+Cdecap   vdd   0     1n
+
+Ven      en_s  0     pwl 0 0 0.1u 0 0.12u {vdd}
+Xen      en_s  0 0 vdd vdd en  sky130_fd_sc_hd__buf_2
+
+* NSEL = 0, so the chirp is one cycle a code and the ring stops early
+Rn3      nsel3 0     1k
+Rn2      nsel2 0     1k
+Rn1      nsel1 0     1k
+Rn0      nsel0 0     1k
+
+* ---------------------------------------------------------------------------
+* Oscillator, crystal pre-charged near its final amplitude
+* ---------------------------------------------------------------------------
+Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk tobkick
+Xcrystal xin xout crystal_charged im0=1.0m
+Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
+Cclk     clk 0 20f
+
+.options method=trap
+.save v(clk) v(xdut.done) i(vsupply) l.xcrystal.l#branch
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+stop when v(xdut.done) > 0.8 when time > 0.5u
+tran 0.2n 60u 0 0.2n
+let t_hold = time[length(time)-1] + 6u
+delete all
+stop when time > $&t_hold
+resume
+wrdata clock.dat v(clk) v(xdut.done) i(vsupply) l.xcrystal.l#branch
+rusage all
+.endc
+.end

@@ -1,0 +1,109 @@
+..
+   -------------------------------------------------------------------------
+   design_review.rst : plan review findings and their coverage
+   -------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed by hand calculation against the specification before
+any circuit was drawn, and a second reading added three cases (R1 to R3).
+Each finding below gives the failing case, its severity, the fix taken into
+the design, and the run that covers it. The last column states whether that
+run exists in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 15 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Exists
+   * - DR1
+     - With a 40 to 15 MHz sweep the slow ring puts code 0 near 21 to 26 MHz
+       and the fast ring with low MIM puts code 63 near 22 to 25 MHz, so the
+       crystal can sit outside the chirp and start-up falls back to noise.
+     - serious
+     - The bank is sized so that code 0 stays at 30 MHz or more at ss,
+       1.62 V, -40 C and code 63 at 18 MHz or less at ff, 1.98 V, 85 C with
+       cap low.
+     - ``chirp`` at every corner and at -40, 27 and 85 C (rows chirp_high,
+       chirp_low)
+     - yes
+   * - DR2
+     - The drivers' on-resistance adds to R_m for the rest of the chirp, so
+       a long or coarse chirp loses the square-root law of injected current
+       (exponent near 0.3 to 0.38).
+     - serious
+     - N is limited to 1 to 16, the sweep rises in frequency, each driver is
+       at most 150 ohm at ss and 1.62 V, and the exponent is fitted over
+       N = 2, 4, 8.
+     - ``driver`` (row drive_ron); the model's tci_exponent (row model_sqrt)
+     - driver yes, model no
+   * - DR3
+     - A fixed-length whole-circuit run reads the motional current in
+       mid-chirp at ss, where the chirp lasts 35 to 50 us.
+     - serious
+     - The bench finds the release at the fall of DRV_EN, reads im_chirp
+       there and stops 40 us later. It fails when no release is seen.
+     - ``xo`` at every corner (rows im_chirp, function_tt, function), with
+       its CPU time printed
+     - yes
+   * - DR4
+     - A supply ramp with EN tied high leaves the sequencer in a random
+       state, and most states inject nothing.
+     - moderate
+     - BIAS_OK from a current detector holds the sequencer and the divider
+       in reset until the reference is established, so every ramp or
+       brown-out restarts the chirp at code 63.
+     - ``powerup`` with N = 1: 1 us and 100 us ramps and a 1 us dip to
+       0.5 V (rows powerup_code, powerup_done)
+     - yes
+   * - DR5
+     - A clock-ready qualifier clocked by CHIRP stops with the chirp, and
+       CLK carries the chirp and runt edges before the crystal has grown.
+     - moderate
+     - The qualifier runs on the slicer clock in its own domain and holds
+       CLK and READY low until a count of clean cycles after done.
+     - sequencer bench with two asynchronous clocks
+     - no (qualifier not built)
+   * - DR6
+     - R_N is nearly proportional to g_m up to about 4 mS, and a larger
+       core current breaks the power row at ff with low resistors.
+     - moderate
+     - The core runs at about 200 uA at typical and the whole IP at most
+       330 uA at ff with low resistors.
+     - ``rn`` at every corner and temperature, ``clock`` power at every
+       process corner
+     - yes
+   * - R1
+     - At the slow corner a code-63 frequency below 8 MHz lets the third
+       harmonic of the chirp sweep through 24 MHz. Its injection adds to
+       the fundamental's with a phase that a small delay change reverses.
+     - moderate
+     - The lowest chirp frequency must stay above 9 MHz at every corner.
+     - ``chirp`` (row chirp_floor)
+     - yes
+   * - R2
+     - EN low stops the slicer, the qualifier's only clock, so READY keeps
+       its state through sleep and is high at the next wake.
+     - moderate
+     - The qualifier is reset asynchronously while EN and BIAS_OK are not
+       both high, and only the release is synchronised to the slicer clock.
+     - sequencer bench that stops the clock with EN
+     - no (qualifier not built)
+   * - R3
+     - A fixed count of slicer cycles cannot tell that the amplitude is
+       large enough for the duty-cycle row, and no row checks READY.
+     - moderate
+     - The count starts from an amplitude detector on XOUT, set where the
+       duty cycle meets its limits, and start-up ends at the later of READY
+       and 90% amplitude.
+     - model start-up and a READY row
+     - no (qualifier not built)

@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------------------
+* tobkick.spice : top level of the chirp-start crystal oscillator
+* ---------------------------------------------------------------------------
+
+.subckt tobkick VDD VSS EN NSEL3 NSEL2 NSEL1 NSEL0 XIN XOUT CLK
+
+* ---------------------------------------------------------------------------
+* Analog blocks
+* ---------------------------------------------------------------------------
+Xbias   VDD VSS EN VBP BIAS_OK                              bias
+Xcore   VDD VSS EN VBP DRV_EN CHIRP XIN XOUT                xo_core
+Xring   VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP ring
+Xslicer VDD VSS EN XOUT CLK                                 slicer
+
+* ---------------------------------------------------------------------------
+* Sequencer
+* ---------------------------------------------------------------------------
+Xctrl   VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0
++       CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE tobkick_ctrl
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ---------------------------------------------------------------------------
+Cw_vbp     VBP     VDD  20f
+Cw_chirp   CHIRP   VSS  15f
+Cw_drv     DRV_EN  VSS  15f
+Cw_ring    RING_EN VSS  10f
+Cw_bok     BIAS_OK VSS   5f
+Cw_code5   CODE5   VSS  10f
+Cw_code4   CODE4   VSS  10f
+Cw_code3   CODE3   VSS  10f
+Cw_code2   CODE2   VSS  10f
+Cw_code1   CODE1   VSS  10f
+Cw_code0   CODE0   VSS  10f
+
+.ends tobkick

@@ -1,0 +1,45 @@
+// ---------------------------------------------------------------------------
+// tobkick_ctrl.sv : chirp sequencer, code 63 down to 0
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module tobkick_ctrl (
+  input  logic       en,
+  input  logic       bias_ok,
+  input  logic       clk,
+  input  logic [3:0] nsel,
+  output logic [5:0] code,
+  output logic       ring_en,
+  output logic       drive_en,
+  output logic       done
+);
+
+  logic       rst_n;
+  logic [3:0] count;
+
+  // held in reset until the bias reports a settled reference
+  assign rst_n = en & bias_ok;
+
+  // N = nsel + 1 chirp cycles per code
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code  <= 6'd63;
+      count <= 4'd0;
+      done  <= 1'b0;
+    end else if (!done) begin
+      if (count >= nsel) begin
+        count <= 4'd0;
+        if (code == 6'd0)
+          done <= 1'b1;
+        else
+          code <= code - 6'd1;
+      end else begin
+        count <= count + 4'd1;
+      end
+    end
+  end
+
+  assign ring_en  = rst_n & ~done;
+  assign drive_en = rst_n & ~done;
+
+endmodule

@@ -1,0 +1,153 @@
+# ---------------------------------------------------------------------------
+# test_benchpost.py : known answers for the whole-circuit bench figures
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from tobkick import benchpost
+from tobkick.measure import MeasureError
+
+PERIOD = 1 / 24e6
+VDD = 1.8
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    with open(folder / name, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def step(time, at, rising=True):
+    high = time >= at
+    return np.where(high if rising else ~high, VDD, 0.0)
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    return tmp_path
+
+
+# ---------------------------------------------------------------------------
+# xo
+# ---------------------------------------------------------------------------
+def xo_columns(rate, start=1e-6, release=4e-6, amplitude=12e-6):
+    time = np.arange(0, release + 42e-6, PERIOD / 24)
+    envelope = np.where(time < release, amplitude, amplitude * np.exp(rate * (time - release)))
+    return {
+        "time": time,
+        "v(xdut.drv_en)": step(time, start) * (time < release),
+        "v(xdut.ring_en)": step(time, start) * (time < release),
+        "l.xcrystal.l#branch": envelope * np.sin(2 * math.pi * 24e6 * time),
+    }
+
+
+def test_xo_known_answer(run):
+    write(run, "xo.dat", xo_columns(rate=3000.0))
+    figures = benchpost.xo(run)
+    assert figures["im_chirp_ua"] == pytest.approx(12.0, rel=0.01)
+    assert figures["t_ci_us"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["growth"] == pytest.approx(math.exp(3000.0 * 40e-6), rel=0.01)
+    assert figures["cpu_s"] == pytest.approx(12.5)
+
+
+def test_xo_decay_reads_below_one(run):
+    write(run, "xo.dat", xo_columns(rate=-3000.0))
+    assert benchpost.xo(run)["growth"] < 1.0
+
+
+def test_xo_without_release_fails(run):
+    columns = xo_columns(rate=3000.0)
+    columns["v(xdut.drv_en)"] = step(columns["time"], 1e-6)
+    write(run, "xo.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.xo(run)
+
+
+def test_xo_cut_short_fails(run):
+    columns = xo_columns(rate=3000.0)
+    keep = columns["time"] < 30e-6
+    write(run, "xo.dat", {key: value[keep] for key, value in columns.items()})
+    with pytest.raises(MeasureError):
+        benchpost.xo(run)
+
+
+def test_xo_missing_file_fails(run):
+    with pytest.raises(MeasureError):
+        benchpost.xo(run)
+
+
+# ---------------------------------------------------------------------------
+# clock
+# ---------------------------------------------------------------------------
+def clock_columns(duty, current):
+    time = np.arange(0, 12e-6, PERIOD / 200)
+    phase = ((time - 0.3037 * PERIOD) / PERIOD) % 1.0
+    return {
+        "time": time,
+        "v(clk)": np.where(phase < duty, VDD, 0.0),
+        "v(xdut.done)": step(time, 3e-6),
+        "i(vsupply)": np.full(time.shape, -current),
+    }
+
+
+@pytest.mark.parametrize("duty", [0.42, 0.57])
+def test_clock_known_answer(run, duty):
+    write(run, "clock.dat", clock_columns(duty, 250e-6))
+    figures = benchpost.clock(run)
+    assert figures["duty_pct"] == pytest.approx(100 * duty, abs=0.3)
+    assert figures["power_uw"] == pytest.approx(450.0, rel=1e-3)
+
+
+def test_clock_without_done_fails(run):
+    columns = clock_columns(0.5, 250e-6)
+    columns["v(xdut.done)"] = np.zeros(columns["time"].shape)
+    write(run, "clock.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.clock(run)
+
+
+# ---------------------------------------------------------------------------
+# powerup
+# ---------------------------------------------------------------------------
+def powerup_columns(first_code, done_edges, watch=0.0):
+    time = np.linspace(0, 40e-6, 40001)
+    start = watch + 5e-6
+    columns = {"time": time, "v(watch)": np.where(time >= watch + 1e-9, 1.0, 0.0)}
+    columns["v(xdut.ring_en)"] = step(time, start) * (time < start + 3e-6)
+    done = np.zeros(time.shape)
+    for edge in range(done_edges):
+        done[(time >= start + 3e-6 + 6e-6 * edge) & (time < start + 6e-6 + 6e-6 * edge)] = VDD
+    columns["v(xdut.done)"] = done
+    for bit in range(6):
+        columns[f"v(xdut.code{bit})"] = np.full(time.shape, VDD if first_code >> bit & 1 else 0.0)
+    return columns
+
+
+def test_powerup_known_answer(run):
+    write(run, "powerup.dat", powerup_columns(63, 1))
+    figures = benchpost.powerup(run)
+    assert figures["first_code"] == 63
+    assert figures["done_count"] == 1
+
+
+def test_powerup_wrong_code_and_two_done(run):
+    write(run, "powerup.dat", powerup_columns(0b011110, 2, watch=2e-6))
+    figures = benchpost.powerup(run)
+    assert figures["first_code"] == 30
+    assert figures["done_count"] == 2
+
+
+def test_powerup_without_ring_fails(run):
+    columns = powerup_columns(63, 1)
+    columns["v(xdut.ring_en)"] = np.zeros(columns["time"].shape)
+    write(run, "powerup.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.powerup(run)

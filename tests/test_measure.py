@@ -1,0 +1,135 @@
+# ---------------------------------------------------------------------------
+# test_measure.py : known answers for the bench measurements
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tobkick import measure
+from tobkick.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / 24e6
+
+
+def square(duty, cycles=40, points=400, delay=0.0):
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    phase = ((time - delay) / PERIOD) % 1.0
+    return time, np.where(phase < duty, 1.8, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Edges
+# ---------------------------------------------------------------------------
+def test_crossings_rise_and_fall_are_not_swapped():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(time, signal, 0.5, "rise") == pytest.approx([0.5])
+    assert measure.crossings(time, signal, 0.5, "fall") == pytest.approx([2.5])
+
+
+def test_count_edges_after():
+    time, signal = square(0.5, cycles=10, delay=0.25 * PERIOD)
+    assert measure.count_edges(time, signal, 0.9, "rise") == 10
+    assert measure.count_edges(time, signal, 0.9, "fall") == 10
+    assert measure.count_edges(time, signal, 0.9, "rise", after=5.2 * PERIOD) == 5
+
+
+def test_first_crossing_missing_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.first_crossing(time, np.zeros(11), 0.5, "fall")
+
+
+# ---------------------------------------------------------------------------
+# Amplitude and growth
+# ---------------------------------------------------------------------------
+def decaying_sine(amplitude0, rate, duration=60e-6, points_per_period=40):
+    time = np.arange(0, duration, PERIOD / points_per_period)
+    return time, amplitude0 * np.exp(rate * time) * np.sin(2 * math.pi * 24e6 * time)
+
+
+def test_amplitude_of_sine():
+    time, current = decaying_sine(15e-6, 0.0)
+    assert measure.amplitude(time, current, 1e-6, 2e-6) == pytest.approx(15e-6, rel=1e-3)
+
+
+def test_growth_known_rate():
+    rate = 2000.0
+    time, current = decaying_sine(10e-6, rate)
+    value = measure.growth(time, current, release=5e-6, delay=40e-6, window=0.25e-6)
+    assert value == pytest.approx(math.exp(rate * 40e-6), rel=2e-3)
+
+
+def test_growth_decay_is_below_one():
+    time, current = decaying_sine(10e-6, -2000.0)
+    assert measure.growth(time, current, 5e-6, 40e-6, 0.25e-6) < 1.0
+
+
+def test_amplitude_window_outside_run_fails():
+    time, current = decaying_sine(10e-6, 0.0, duration=20e-6)
+    with pytest.raises(MeasureError):
+        measure.amplitude(time, current, 19e-6, 21e-6)
+
+
+# ---------------------------------------------------------------------------
+# Clock figures
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("duty", [0.30, 0.50, 0.62])
+def test_duty_cycle_known(duty):
+    time, signal = square(duty, delay=0.13 * PERIOD)
+    assert measure.duty_cycle(time, signal, 0.9) == pytest.approx(100 * duty, abs=0.2)
+
+
+def test_duty_cycle_of_inverted_clock():
+    time, signal = square(0.30)
+    assert measure.duty_cycle(time, 1.8 - signal, 0.9) == pytest.approx(70.0, abs=0.2)
+
+
+def test_duty_cycle_needs_two_cycles():
+    time, signal = square(0.5, cycles=1)
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(time, signal, 0.9)
+
+
+def test_frequency_known():
+    time, signal = square(0.5, cycles=30)
+    assert measure.frequency(time, signal, 0.9) == pytest.approx(24e6, rel=1e-4)
+
+
+def test_mean_over_known():
+    time = np.linspace(0, 1, 101)
+    assert measure.mean_over(time, 2 * time, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.mean_over(time, 2 * time, 0.5, 1.0) == pytest.approx(1.5)
+
+
+def test_ppm_sign():
+    assert measure.ppm(24.00024e6, 24e6) == pytest.approx(10.0)
+    assert measure.ppm(24e6, 24.00024e6) == pytest.approx(-10.0, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Reading ngspice data
+# ---------------------------------------------------------------------------
+def test_read_wrdata_case():
+    data = measure.read_wrdata(CASES / "wrdata_small.txt")
+    assert measure.column(data, "v(clk)")[2] == pytest.approx(1.8)
+    assert measure.column(data, "time")[-1] == pytest.approx(3e-9)
+
+
+def test_read_wrdata_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "wrdata_garbled.txt")
+
+
+def test_read_wrdata_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_missing_column_fails():
+    data = measure.read_wrdata(CASES / "wrdata_small.txt")
+    with pytest.raises(MeasureError):
+        measure.column(data, "v(xout)")

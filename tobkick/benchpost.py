@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# benchpost.py : figures of the whole-circuit benches
+# ---------------------------------------------------------------------------
+"""Figures of the xo, clock and powerup benches from what their decks wrote.
+
+Run by signoff after each run, in the project root, with SIGNOFF_DIR set to
+the run folder.  Prints "name = value" lines and exits non-zero on any
+missing or unreadable input.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from tobkick import measure
+from tobkick.measure import MeasureError
+
+PERIOD = 1 / 24e6
+WINDOW = 6 * PERIOD
+GROWTH_DELAY = 40e-6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def cpu_seconds(folder):
+    log = folder / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {log}: {error}") from error
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise MeasureError(f"{log} holds no analysis time")
+    return float(found[-1])
+
+
+# ---------------------------------------------------------------------------
+# xo: chirp, release and growth
+# ---------------------------------------------------------------------------
+def xo(folder):
+    data = measure.read_wrdata(folder / "xo.dat")
+    time = measure.column(data, "time")
+    drive = measure.column(data, "v(xdut.drv_en)")
+    ring = measure.column(data, "v(xdut.ring_en)")
+    current = measure.column(data, "l.xcrystal.l#branch")
+    level = supply() / 2
+
+    start = measure.first_crossing(time, ring, level, "rise")
+    release = measure.first_crossing(time, drive, level, "fall", after=start)
+    at_release = measure.amplitude(time, current, release, release + WINDOW)
+    growth = measure.growth(time, current, release, GROWTH_DELAY, WINDOW)
+    return {
+        "im_chirp_ua": 1e6 * at_release,
+        "growth": growth,
+        "t_ci_us": 1e6 * (release - start),
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
+# ---------------------------------------------------------------------------
+# clock: duty and power over whole cycles
+# ---------------------------------------------------------------------------
+def clock(folder):
+    data = measure.read_wrdata(folder / "clock.dat")
+    time = measure.column(data, "time")
+    clk = measure.column(data, "v(clk)")
+    done = measure.column(data, "v(xdut.done)")
+    supply_current = measure.column(data, "i(vsupply)")
+    vdd = supply()
+    level = vdd / 2
+
+    released = measure.first_crossing(time, done, level, "rise")
+    settled = released + 2e-6
+    first, last = measure.whole_cycle_window(time, clk, level, settled, time[-1])
+    duty = measure.duty_cycle(time, clk, level, start=first)
+    # ngspice gives the source current flowing into its positive node
+    power = -vdd * measure.mean_over(time, supply_current, first, last)
+    return {"duty_pct": duty, "power_uw": 1e6 * power, "cpu_s": cpu_seconds(folder)}
+
+
+# ---------------------------------------------------------------------------
+# powerup: first code and count of done
+# ---------------------------------------------------------------------------
+def powerup(folder):
+    data = measure.read_wrdata(folder / "powerup.dat")
+    time = measure.column(data, "time")
+    ring = measure.column(data, "v(xdut.ring_en)")
+    done = measure.column(data, "v(xdut.done)")
+    bits = [measure.column(data, f"v(xdut.code{bit})") for bit in range(6)]
+    watch = measure.column(data, "v(watch)")
+    vdd = supply()
+    level = vdd / 2
+
+    armed = measure.first_crossing(time, watch, 0.5, "rise")
+    start = measure.first_crossing(time, ring, level, "rise", after=armed)
+    sample = start + 1e-9
+    code = sum((1 << bit) for bit in range(6) if float(measure.sample(time, bits[bit], sample)) > level)
+    return {
+        "first_code": code,
+        "done_count": measure.count_edges(time, done, level, "rise", after=armed),
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
+BENCHES = {"xo": xo, "clock": clock, "powerup": powerup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tobkick.benchpost {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_folder())
+    except MeasureError as error:
+        print(f"benchpost {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
