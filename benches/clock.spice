@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 0.5u
 tran 0.2n 60u 0 0.2n
-let t_hold = time[length(time)-1] + 6u
+let t_hold = time[length(time)-1] + 4u
 delete all
 stop when time > $&t_hold
 resume

@@ -2,8 +2,8 @@
 * ctrl_cosim.spice : sequencer RTL in d_cosim with kit-cell pins
 * ---------------------------------------------------------------------------
 * The sequencer runs as compiled RTL (Icarus, build/rtl/tobkick_ctrl.vvp).
-* Each input is read behind a kit buffer and each output is redriven by a
-* kit buffer, so every analog pin sees a real edge and a real load.
+* Each output is redriven by a kit buffer, so every analog pin sees the
+* edge of a real gate.
 
 .subckt tobkick_ctrl VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE
@@ -11,15 +11,11 @@
 * ---------------------------------------------------------------------------
 * Input pins
 * ---------------------------------------------------------------------------
-Xin_en    EN      VSS VSS VDD VDD en_b    sky130_fd_sc_hd__buf_1
-Xin_bok   BIAS_OK VSS VSS VDD VDD bok_b   sky130_fd_sc_hd__buf_1
+* CHIRP is read behind the gate that loads it in the logic. The other
+* inputs are static or slow and are read directly.
 Xin_clk   CHIRP   VSS VSS VDD VDD clk_b   sky130_fd_sc_hd__buf_1
-Xin_n3    NSEL3   VSS VSS VDD VDD n3_b    sky130_fd_sc_hd__buf_1
-Xin_n2    NSEL2   VSS VSS VDD VDD n2_b    sky130_fd_sc_hd__buf_1
-Xin_n1    NSEL1   VSS VSS VDD VDD n1_b    sky130_fd_sc_hd__buf_1
-Xin_n0    NSEL0   VSS VSS VDD VDD n0_b    sky130_fd_sc_hd__buf_1
 
-Aread [en_b bok_b clk_b n3_b n2_b n1_b n0_b] [d_en d_bok d_clk d_n3 d_n2 d_n1 d_n0] ctrl_read
+Aread [EN BIAS_OK clk_b NSEL3 NSEL2 NSEL1 NSEL0] [d_en d_bok d_clk d_n3 d_n2 d_n1 d_n0] ctrl_read
 
 * ---------------------------------------------------------------------------
 * Sequencer
@@ -33,20 +29,20 @@ Actrl [d_en d_bok d_clk d_n3 d_n2 d_n1 d_n0]
 Adrive [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_ring d_drv d_done]
 +      [c5_a c4_a c3_a c2_a c1_a c0_a ring_a drv_a done_a] ctrl_drive
 
-Xout_c5   c5_a    VSS VSS VDD VDD CODE5   sky130_fd_sc_hd__buf_2
-Xout_c4   c4_a    VSS VSS VDD VDD CODE4   sky130_fd_sc_hd__buf_2
-Xout_c3   c3_a    VSS VSS VDD VDD CODE3   sky130_fd_sc_hd__buf_2
-Xout_c2   c2_a    VSS VSS VDD VDD CODE2   sky130_fd_sc_hd__buf_2
-Xout_c1   c1_a    VSS VSS VDD VDD CODE1   sky130_fd_sc_hd__buf_2
-Xout_c0   c0_a    VSS VSS VDD VDD CODE0   sky130_fd_sc_hd__buf_2
-Xout_ring ring_a  VSS VSS VDD VDD RING_EN sky130_fd_sc_hd__buf_2
-Xout_drv  drv_a   VSS VSS VDD VDD DRV_EN  sky130_fd_sc_hd__buf_2
+Xout_c5   c5_a    VSS VSS VDD VDD CODE5   sky130_fd_sc_hd__buf_1
+Xout_c4   c4_a    VSS VSS VDD VDD CODE4   sky130_fd_sc_hd__buf_1
+Xout_c3   c3_a    VSS VSS VDD VDD CODE3   sky130_fd_sc_hd__buf_1
+Xout_c2   c2_a    VSS VSS VDD VDD CODE2   sky130_fd_sc_hd__buf_1
+Xout_c1   c1_a    VSS VSS VDD VDD CODE1   sky130_fd_sc_hd__buf_1
+Xout_c0   c0_a    VSS VSS VDD VDD CODE0   sky130_fd_sc_hd__buf_1
+Xout_ring ring_a  VSS VSS VDD VDD RING_EN sky130_fd_sc_hd__buf_1
+Xout_drv  drv_a   VSS VSS VDD VDD DRV_EN  sky130_fd_sc_hd__buf_1
 Xout_done done_a  VSS VSS VDD VDD DONE    sky130_fd_sc_hd__buf_1
 
-* One threshold with no band between low and high, because a pin that
-* passes through an unknown state gives the RTL two edges. It sits at
-* mid-supply of the slowest corner. The drive level is
-* the run's own supply, and the edges are those of a small kit gate.
+* The inputs have one threshold with no band between low and high,
+* because a pin that passes through an unknown state gives the RTL two
+* edges. It sits at mid-supply of the lowest supply. The outputs swing to
+* the run's own supply with the edges of a small kit gate.
 .model ctrl_read  adc_bridge in_low=0.8 in_high=0.8
 .model ctrl_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 +                 t_rise=150p t_fall=150p

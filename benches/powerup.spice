@@ -40,7 +40,8 @@ Cclk     clk 0 50f
 .save v(watch) v(xdut.ring_en) v(xdut.done) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 +     v(xdut.code3) v(xdut.code4) v(xdut.code5)
 
-.tran 1n {t_stop}
+* The step is left free, because the crystal is not measured here.
+.tran 10n {t_stop}
 
 .control
 set num_threads=1
