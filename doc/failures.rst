@@ -17,3 +17,121 @@ NSEL = 5. The input bridges had a band between their low and high
 thresholds, and a pin passing through it gave the RTL an unknown value.
 Both the change to unknown and the change out of it count as rising edges
 in Verilog. The bridges now use one threshold with no band.
+
+2. Bias operating point failed at the slow corner
+-------------------------------------------------
+
+A sink NMOS of l=20 in the BIAS_OK detector made every operating-point
+method fail at ss, and l=80 has no model bin. The sink is now four l=16
+devices in series, and the start-up pull-up is l=16.
+
+3. Bias settled in a low-current state at ss, -40 C
+---------------------------------------------------
+
+The first start-up device ran from VBP to VBN. At ss and -40 C VBP sits
+below VBN, so the device shorted the two in a stable low-current state and
+rn read 12 ohm. The start-up device now pulls VBP to VSS while the diode
+NMOS carries no current.
+
+4. BIAS_OK pulsed at the edge of EN
+-----------------------------------
+
+The long-channel sink of the current detector was gated by EN, and its
+gate capacitance coupled the EN edge into the detector node. BIAS_OK also
+rose at only 81% of the final current. The sink gates are tied to VDD, and
+a stage that rises slowly and falls fast follows the detector.
+
+5. Pull figure came out in 4 ppm steps
+--------------------------------------
+
+ngspice shell variables hold six digits, so the absolute frequency lost
+resolution when it was carried between plots. The bench carries the offset
+from 24 MHz instead.
+
+6. Comparisons in .control read as redirection
+----------------------------------------------
+
+The characters ``<`` and ``>`` in a .control expression are taken as file
+redirection, which silently broke a check and left an empty file behind.
+The benches use ``lt``, ``gt`` and ``eq``.
+
+7. Crystal pre-charge pulled XIN to 231 V
+-----------------------------------------
+
+An ``.ic`` on the node between the motional inductor and capacitor holds
+that node during the operating point, and the inductor and R_m carry it
+onto XIN. The pre-charged crystal now starts with a current source across
+the inductor that steps to zero 1 ps after the start, so the motional
+current is set without ``uic`` and the rest of the circuit starts from its
+own operating point.
+
+8. Injection driver leaked 3.2 uA at ff, 85 C
+---------------------------------------------
+
+The standard PMOS at minimum length leaks about 44 nA/um there with the
+output at 0 V, which through R_F would shift XIN by hundreds of millivolts
+after release. Every driver PMOS is HVT, which cuts the leakage to 1.7 nA.
+The output PMOS grew from 72 um to 100 um to keep its on-resistance.
+
+9. Driver bench stalled at a slow edge
+--------------------------------------
+
+The driver bench stopped with "Timestep too small" at the 100 ns edge of
+the static chirp at ss and ff. The cause was not found. The step is capped
+at 50 ps, and the bench fails when the transient ends early, because a
+partial run had still printed a leakage figure.
+
+10. Slicer duty cycle at 54%
+----------------------------
+
+A plain inverter of standard devices at L = 0.5 had its trip point 120 to
+190 mV below VDD/2, and the feedback resistor biases the clipping stage at
+the mean of its output, so the duty cycle moved to 54.4% at tt. An LVT
+PMOS with a standard NMOS at L = 0.7 keeps the trip point within 51 mV of
+VDD/2 over the corners, for 49.3 to 50.9%.
+
+11. Slicer input capacitance too high at cap high
+-------------------------------------------------
+
+With a 250 fF coupling capacitor the slicer input came to 283 fF at ss,
+cap high. The coupling capacitor is 200 fF, for 235 fF at worst.
+
+12. Ring too fast, then too slow with bottom-plate loads
+--------------------------------------------------------
+
+Minimum inverters with no fixed capacitor left about 15 fF a node, and
+code 0 ran at 298 MHz after the divider. The ring uses 0.35 um channels
+and a fixed MIM capacitor on each node. Adding the wire loads of the
+floating bottom plates then pulled code 0 from 63.5 to 53.3 MHz at tt, so
+the fixed capacitor was shrunk from 3.3 to 2.9 um.
+
+13. Code 63 near the chirp_low limit at ff, -40 C
+-------------------------------------------------
+
+At 1.98 V the ring is fastest cold, not hot. With 1.05 um bank units code
+63 came to 22.06 MHz at ff, -40 C, only 3% inside 22.8 MHz. The unit is
+1.1 um, for 20.45 MHz.
+
+14. Code 63 below 9 MHz at ss
+-----------------------------
+
+The plain ring gives code 63 at 5.30 to 5.75 MHz at ss, below the 9 MHz
+floor that keeps the third harmonic of the chirp away from 24 MHz. Its
+spread of 3.5 to 3.9 times from ss to ff comes from the transistors, the
+supply and the edge term of the small MIM units, and the rows allow at
+most 2.53 times. A second ring, with each stage charging its node through
+a res_high_po resistor so that passives set the delay, narrowed the spread
+to 2.8 times but reached only 7.5 MHz at ss, -40 C, missed chirp_high
+there (24.97 MHz), and stopped oscillating at ff, 85 C, code 0, where the
+two resistors held every node near mid-supply. The plain ring is kept and
+the floor stays open.
+
+15. Whole-circuit runs far over their CPU budget
+------------------------------------------------
+
+The first xo run at tt took 2107 s of CPU, against a budget of 15 minutes
+at ss. Every kit MOSFET costs about 5 us an iteration in this ngspice, and
+the crystal needs a step of 0.2 ns over about 60 us. The kit buffers on the
+static inputs of the sequencer were removed and its output buffers made
+buf_1, which cut the circuit from 244 to 204 MOSFETs. The run is still over
+budget.
