@@ -40,8 +40,11 @@ Cclk     clk 0 50f
 .save v(watch) v(xdut.ring_en) v(xdut.done) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 +     v(xdut.code3) v(xdut.code4) v(xdut.code5)
 
-* The step is left free, because the crystal is not measured here.
-.tran 10n {t_stop}
+* The crystal is not measured here, so Gear integration is used. The step
+* is held to 1 ns, the time resolution of the sequencer, because a rejected
+* step that backs up further than that leaves Icarus ahead of ngspice.
+.options method=gear
+.tran 1n {t_stop}
 
 .control
 set num_threads=1

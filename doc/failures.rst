@@ -135,3 +135,14 @@ the crystal needs a step of 0.2 ns over about 60 us. The kit buffers on the
 static inputs of the sequencer were removed and its output buffers made
 buf_1, which cut the circuit from 244 to 204 MOSFETs. The run is still over
 budget.
+
+16. Icarus left ahead of ngspice in the power-up bench
+------------------------------------------------------
+
+With a free step of up to 10 ns, four of the nine power-up runs printed
+"time reversal in Icarus Shim VPI". ngspice had rejected a step after the
+sequencer had already advanced to its end, and backed up by 0.6 to 1 ns,
+which ngspice then counts as an error. The sequencer's time resolution is
+now 1 ns and the power-up bench holds its step to 1 ns, so no rejected step
+can back up by more than one tick of the RTL. The bench uses Gear
+integration, because it does not measure the crystal.

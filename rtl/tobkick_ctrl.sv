@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // tobkick_ctrl.sv : chirp sequencer, code 63 down to 0
 // ---------------------------------------------------------------------------
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module tobkick_ctrl (
   input  logic       en,
