@@ -133,9 +133,10 @@ The first xo run at tt took 2107 s of CPU, against a budget of 15 minutes
 at ss. Every kit MOSFET costs about 5 us an iteration in this ngspice, and
 the crystal needs a step of 0.2 ns over about 60 us. The kit buffers on the
 static inputs of the sequencer were removed and its output buffers made
-buf_1, which cut the circuit from 244 to 204 MOSFETs. In the last CI run
-the xo bench took 1551 s of CPU at tt and 1873 s at ss, still over its
-budget, and CI took 45 minutes against its 30-minute aim.
+buf_1, which cut the circuit from 244 to 204 MOSFETs. In the CI runs of
+21 December 2026 the xo bench took 1466 to 1551 s of CPU at tt and 1834 to
+1873 s at ss, still over its budget, and CI took 45 to 47 minutes against
+its 30-minute aim.
 
 16. Icarus left ahead of ngspice in the power-up bench
 ------------------------------------------------------
