@@ -7,6 +7,9 @@ Design failures
 ===============
 
 Each failure met while designing is kept here with its cause and its fix.
+The figures come from schematic simulations made while each block was
+designed, with ``signoff sim`` at one corner or plain ngspice decks, unless
+a CI run of 21 December 2026 is named. Those design runs are not kept.
 
 1. Sequencer counted extra chirp edges
 --------------------------------------
