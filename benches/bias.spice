@@ -15,7 +15,7 @@ Cda   VDDA  0     100n
 Ven   ENIN  0     pwl(0 0 2u 0 2.1u {vdd})
 Xena  ENIN  0     0     VDDA  VDDA  ENA   sky130_fd_sc_hd__buf_2
 Xba   VDDA  0     ENA   VBPA  OKA   bias
-Xca   VDDA  0     ENA   VBPA  0     0     XINA  XOUTA  xo_core
+Xca   VDDA  0     ENA   VBPA  0     0     0    XINA  XOUTA  xo_core
 
 * ---------------------------------------------------------------------------
 * Start-up from a 1 us supply ramp, EN tied high
@@ -25,7 +25,7 @@ Rsb   SUPB  VDDB  1
 Cdb   VDDB  0     100n
 Xenb  VDDB  0     0     VDDB  VDDB  ENB   sky130_fd_sc_hd__buf_2
 Xbb   VDDB  0     ENB   VBPB  OKB   bias
-Xcb   VDDB  0     ENB   VBPB  0     0     XINB  XOUTB  xo_core
+Xcb   VDDB  0     ENB   VBPB  0     0     0    XINB  XOUTB  xo_core
 
 * ---------------------------------------------------------------------------
 * Loop gain, loop broken at the gate of the mirror PMOS
@@ -37,7 +37,7 @@ Rsc   SUPC  VDDC  1
 Cdc   VDDC  0     100n
 Xenc  VDDC  0     0     VDDC  VDDC  ENC   sky130_fd_sc_hd__buf_2
 Xbc   VDDC  0     ENC   VBPC  VPGC  OKC   bias_split
-Xcc   VDDC  0     ENC   VBPC  0     0     XINC  XOUTC  xo_core
+Xcc   VDDC  0     ENC   VBPC  0     0     0    XINC  XOUTC  xo_core
 Lbrk  VBPC  VPGC  1meg
 Cinj  VPGC  INJ   1
 Vinj  INJ   0     dc 0 ac 1

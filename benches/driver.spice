@@ -11,9 +11,11 @@
 vvdd   vdd    0     {vdd}
 vvss   vss    0     0
 
-* 56 MHz chirp for the loaded driver
+* 56 MHz chirp and its late phase, a sixth of a period behind
 vchf   chf_in 0     pulse(0 {vdd} 2n 100p 100p 8.83n 17.86n)
 xbchf  chf_in vss vss vdd vdd chirp_fast sky130_fd_sc_hd__buf_2
+vchfl  chfl_in 0    pulse(0 {vdd} 4.977n 100p 100p 8.83n 17.86n)
+xbchfl chfl_in vss vss vdd vdd chirp_fast_late sky130_fd_sc_hd__buf_2
 
 * static chirp for the forced drivers, low then high
 vchs   chs_in 0     pwl(0 0 100n 0 101n {vdd})
@@ -28,7 +30,7 @@ xbdis  dis_in vss vss vdd vdd drv_dis sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Loaded driver (C1, C2 and crystal C_0)
 * ---------------------------------------------------------------------------
-xload  vdd vss drv_en chirp_fast xin_load xout_load inj_driver
+xload  vdd vss drv_en chirp_fast chirp_fast_late xin_load xout_load inj_driver
 c1     xin_load  vss        12p
 c2     xout_load vss        12p
 c0     xin_load  xout_load  2p
@@ -36,24 +38,24 @@ c0     xin_load  xout_load  2p
 * ---------------------------------------------------------------------------
 * On-resistance, outputs forced to mid-supply
 * ---------------------------------------------------------------------------
-xron   vdd vss drv_en chirp_slow xin_mid xout_mid inj_driver
+xron   vdd vss drv_en chirp_slow chirp_slow xin_mid xout_mid inj_driver
 vxinm  xin_mid  0 {vdd/2}
 vxoutm xout_mid 0 {vdd/2}
 
 * ---------------------------------------------------------------------------
 * Leakage, disabled outputs held at each rail
 * ---------------------------------------------------------------------------
-xlklo  vdd vss drv_dis chirp_slow xin_lo xout_lo inj_driver
+xlklo  vdd vss drv_dis chirp_slow chirp_slow xin_lo xout_lo inj_driver
 vxinl  xin_lo   0 0
 vxoutl xout_lo  0 0
-xlkhi  vdd vss drv_dis chirp_slow xin_hi xout_hi inj_driver
+xlkhi  vdd vss drv_dis chirp_slow chirp_slow xin_hi xout_hi inj_driver
 vxinh  xin_hi   0 {vdd}
 vxouth xout_hi  0 {vdd}
 
 * ---------------------------------------------------------------------------
 * Off-state output capacitance at the core's bias point
 * ---------------------------------------------------------------------------
-xcoff  vdd vss drv_dis chirp_slow xin_off xout_off inj_driver
+xcoff  vdd vss drv_dis chirp_slow chirp_slow xin_off xout_off inj_driver
 vxinc  xin_off  0 dc 0.75 ac 1
 vxoutc xout_off 0 dc 0.75
 

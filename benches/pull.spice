@@ -26,7 +26,7 @@ Xbchp 0     0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
 * Oscillator with C_0 of the crystal, motional arm left out
 * ---------------------------------------------------------------------------
 Xbias VDD   0     EN    VBP   BIAS_OK  bias
-Xcore VDD   0     EN    VBP   DRV_EN   CHIRP  XIN  XOUT  xo_core
+Xcore VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc  VDD   0     EN    XOUT  CLK   slicer
 C0    XIN   XOUT  2p
 

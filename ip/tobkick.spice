@@ -8,8 +8,8 @@
 * Analog blocks
 * ---------------------------------------------------------------------------
 Xbias   VDD VSS EN VBP BIAS_OK                              bias
-Xcore   VDD VSS EN VBP DRV_EN CHIRP XIN XOUT                xo_core
-Xring   VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP ring
+Xcore   VDD VSS EN VBP DRV_EN CHIRP CHIRP_LATE XIN XOUT     xo_core
+Xring   VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP CHIRP_LATE ring
 Xslicer VDD VSS EN XOUT CLK                                 slicer
 
 * ---------------------------------------------------------------------------
@@ -23,6 +23,7 @@ Xctrl   VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0
 * ---------------------------------------------------------------------------
 Cw_vbp     VBP     VDD  20f
 Cw_chirp   CHIRP   VSS  15f
+Cw_late    CHIRP_LATE VSS 15f
 Cw_drv     DRV_EN  VSS  15f
 Cw_ring    RING_EN VSS  10f
 Cw_bok     BIAS_OK VSS   5f
