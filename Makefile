@@ -6,7 +6,7 @@ CONFIG  := signoff/tobkick.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl xo chirp rn pull clock bias powerup driver slicer test signoff clean
+.PHONY: all rtl layout xo chirp rn pull clock bias powerup driver slicer test signoff clean
 
 all: rtl
 
@@ -18,6 +18,16 @@ rtl: $(BUILD)/rtl/tobkick_ctrl.vvp
 $(BUILD)/rtl/tobkick_ctrl.vvp: rtl/tobkick_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------------------
+# Layout of the Pierce core
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/xo_core.gds
+
+$(BUILD)/layout/xo_core.gds: layout/xo_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
 # ---------------------------------------------------------------------------
 # Benches at one corner

@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 * Every amplifier device is 40 units of its bias block counterpart at the
 * same finger width and length, so the core g_m is 40 times that of M1.
-.subckt xo_core VDD VSS EN VBP DRV_EN CHIRP XIN XOUT
+.subckt xo_core VDD VSS EN VBP DRV_EN CHIRP CHIRP_LATE XIN XOUT
 
 * ---------------------------------------------------------------------------
 * Enable
@@ -35,11 +35,5 @@ XC2d   XOUT  VSS              sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58        
 * ---------------------------------------------------------------------------
 * Injection drivers
 * ---------------------------------------------------------------------------
-Xdrv   VDD   VSS   DRV_EN CHIRP XIN XOUT  inj_driver
-
-* wire loads
-Cw1    XIN   VSS   20f
-Cw2    XOUT  VSS   20f
-Cw3    PS    VSS   10f
-Cw4    ENB   VSS   2f
+Xdrv   VDD   VSS   DRV_EN CHIRP CHIRP_LATE XIN XOUT  inj_driver
 .ends xo_core
