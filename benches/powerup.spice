@@ -14,6 +14,7 @@
 .param t_ramp  = {supply_case == 2 ? 100u : 1u}
 .param t_dip   = {supply_case == 3 ? 30u : 1}
 .param t_watch = {supply_case == 3 ? 31.1u : 1n}
+.param t_quiet = {supply_case == 2 ? 101u : supply_case == 3 ? 31.1u : 1u}
 .param t_stop  = {supply_case == 2 ? 135u : supply_case == 3 ? 60u : 30u}
 
 Vramp    vramp 0     pwl 0 0 {t_ramp} {vdd}
@@ -23,6 +24,9 @@ Cdecap   vdd   0     1n
 
 * counting starts after the last supply event
 Vwatch   watch 0     pwl 0 0 {t_watch} 0 {t_watch + 1n} 1
+
+* end of the last supply event in microseconds, read by the control block
+Vquiet   quiet 0     {t_quiet * 1e6}
 
 * EN tied to the supply, NSEL = 0
 Rn3      nsel3 0     1k
@@ -37,7 +41,7 @@ Xdut     vdd 0 vdd nsel3 nsel2 nsel1 nsel0 xin xout clk tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 
-.save v(watch) v(xdut.ring_en) v(xdut.done) v(xdut.code0) v(xdut.code1) v(xdut.code2)
+.save v(quiet) v(watch) v(xdut.ring_en) v(xdut.done) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 +     v(xdut.code3) v(xdut.code4) v(xdut.code5)
 
 * The crystal is not measured here, so Gear integration is used. The step
@@ -50,7 +54,18 @@ Cclk     clk 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* The run goes on for 5 us after the first rise of done or after the end
+* of the last supply event, whichever comes later. Without a rise of done
+* it ends at t_stop and the bench fails.
+stop when v(xdut.done) > 0.8 when v(watch) > 0.5
 run
+let t_done = time[length(time)-1]
+let t_quiet = v(quiet)[0]*1e-6
+let t_hold = max(t_done, t_quiet) + 5u
+delete all
+stop when time > $&t_hold
+resume
 wrdata powerup.dat v(watch) v(xdut.ring_en) v(xdut.done) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
 rusage all
 .endc
