@@ -6,7 +6,7 @@ CONFIG  := signoff/tobkick.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl layout xo chirp rn pull clock bias powerup driver slicer test signoff clean
+.PHONY: all rtl layout xo chirp lag rn pull clock bias powerup driver slicer test signoff clean
 
 all: rtl
 
@@ -32,20 +32,25 @@ $(BUILD)/layout/xo_core.gds: layout/xo_core.tcl
 # ---------------------------------------------------------------------------
 # Benches at one corner
 # ---------------------------------------------------------------------------
-xo clock powerup: rtl
+xo clock powerup: rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-chirp rn pull bias driver slicer:
+chirp lag:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+rn pull bias driver slicer: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 test: rtl
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/xo_core.toml
 
 clean:
 	rm -rf $(BUILD)

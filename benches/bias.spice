@@ -75,6 +75,21 @@ else
   echo "bias: start-up measure failed"
 end
 
+* BIAS_OK against the reference current
+* A positive figure says that BIAS_OK rose after the current passed 95%.
+let ok_a = -1
+let ok_b = -1
+meas tran ok_a when v(oka)=$&en_half rise=1
+meas tran ok_b when v(okb)=$&en_half rise=1
+if ok_a gt t_en & ok_b gt 0 & ta95 gt 0 & tb95 gt 0
+  let ok_late_us = (ok_a - ta95)*1e6
+  print ok_late_us
+  let ok_late_us = (ok_b - tb95)*1e6
+  print ok_late_us
+else
+  echo "bias: BIAS_OK measure failed"
+end
+
 * loop gain
 ac dec 20 1 10g
 let lg = mag(v(vbpc)/v(vpgc))

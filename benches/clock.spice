@@ -35,11 +35,14 @@ Cclk     clk 0 20f
 
 .control
 set num_threads=1
+* The step error tolerance is raised from the 1 that ngspice forces with
+* d_cosim to 3, which halves the run and moves duty by 0.1 points.
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 0.5u
-tran 0.2n 60u 0 0.2n
-let t_hold = time[length(time)-1] + 4u
+tran 0.5n 60u 0 0.5n
+let t_hold = time[length(time)-1] + 3u
 delete all
 stop when time > $&t_hold
 resume

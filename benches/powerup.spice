@@ -9,13 +9,14 @@
 * ---------------------------------------------------------------------------
 * Supply cases
 * ---------------------------------------------------------------------------
-* 1: 1 us ramp, 2: 100 us ramp, 3: 1 us ramp, then a 1 us dip to 0.5 V
+* 1: 1 us ramp, 2: 100 us ramp, 3: 1 us ramp, then a 1 us dip to 0.5 V at
+* 15 us, after the first chirp has ended at every corner
 .param supply_case = 1
 .param t_ramp  = {supply_case == 2 ? 100u : 1u}
-.param t_dip   = {supply_case == 3 ? 30u : 1}
-.param t_watch = {supply_case == 3 ? 31.1u : 1n}
-.param t_quiet = {supply_case == 2 ? 101u : supply_case == 3 ? 31.1u : 1u}
-.param t_stop  = {supply_case == 2 ? 135u : supply_case == 3 ? 60u : 30u}
+.param t_dip   = {supply_case == 3 ? 15u : 1}
+.param t_watch = {supply_case == 3 ? 16.1u : 1n}
+.param t_quiet = {supply_case == 2 ? 101u : supply_case == 3 ? 16.1u : 1u}
+.param t_stop  = {supply_case == 2 ? 135u : supply_case == 3 ? 45u : 30u}
 
 Vramp    vramp 0     pwl 0 0 {t_ramp} {vdd}
 Vdip     vsrc  vramp pwl 0 0 {t_dip} 0 {t_dip + 50n} {0.5 - vdd} {t_dip + 1u} {0.5 - vdd} {t_dip + 1.05u} 0
@@ -52,6 +53,10 @@ Cclk     clk 0 50f
 
 .control
 set num_threads=1
+* The step error tolerance is raised from the 1 that ngspice forces with
+* d_cosim to 3, which halves the run. The first code and the count of done
+* come from the sequencer and do not move with it.
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 

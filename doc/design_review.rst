@@ -10,7 +10,9 @@ Design review
 -----------
 
 The plan was reviewed by hand calculation against the specification before
-any circuit was drawn, and a second reading added three cases (R1 to R3).
+any circuit was drawn. A second reading added R2 and R3, and a review of
+the chirp's harmonics with a crystal integration added H1 to H6, which
+takes in the earlier case of the third harmonic at the slow corner.
 Each finding below gives the failing case, its severity, the fix taken into
 the design, and the run that covers it. The last column states whether that
 run exists in the project yet.
@@ -82,14 +84,67 @@ run exists in the project yet.
      - ``rn`` at every corner and temperature, ``clock`` power at every
        process corner
      - yes
-   * - R1
-     - At the slow corner a code-63 frequency below 8 MHz lets the third
-       harmonic of the chirp sweep through 24 MHz. Its injection adds to
-       the fundamental's with a phase that a small delay change reverses.
-     - moderate
-     - The lowest chirp frequency must stay above 9 MHz at every corner.
-     - ``chirp`` (row chirp_floor)
+   * - H1
+     - The ring sweeps 5.3 to 34.6 MHz at ss, 1.62 V, -40 C. The square
+       wave's third harmonic crosses 24 MHz when the fundamental passes
+       8 MHz and injects as much as the fundamental, with a phase that
+       0.05% of ring delay reverses, so the current at release ranged from
+       2.4 to 21.4 uA over seven delay steps, and the xo bench gave 20.6,
+       16.4 and 6.9 uA at -40, -38 and -36 C. A floor of 9 MHz on code 63
+       would avoid the crossing but needs a ring spread of 2.53 times or
+       less, against 3.5 to 3.9 times.
+     - serious
+     - The drivers make a three-level drive from two phases of the divided
+       ring a sixth of a period apart, which has no third harmonic.
+     - ``chirp`` (row chirp_lag), the crystal integration table in
+       ``chirp_integration.rst``, and ``xo`` at ss at -40, -38 and -36 C
+       outside CI
      - yes
+   * - H2
+     - A rising-edge divider on S3 gives a second phase 2 stage delays
+       early or 8 late, not a sixth of a period.
+     - serious
+     - The second phase is retimed from CHIRP by a flop of the same type
+       clocked on the rise of S4, four stage delays after the rise of S5.
+       The fifth stage carries twice the capacitance of the others, so the
+       divided period is 24 stage delays and the lag is a sixth. The lag
+       holds two rising and two falling edges, so it does not move with
+       the PMOS to NMOS ratio, and both flops are clocked through kit
+       buffers.
+     - ``chirp`` prints the lag at codes 0 and 63 (row chirp_lag) and
+       ``lag`` under mismatch (row lag_mismatch)
+     - yes
+   * - H3
+     - Two dividers reset together start half a period apart, and a lost
+       edge flips the phase for the rest of the chirp.
+     - serious
+     - The retiming flop copies CHIRP at every cycle, so it cannot start or
+       stay in the wrong state.
+     - ``chirp`` checks that every measured edge of CHIRP_LATE follows its
+       own edge of CHIRP within half a period
+     - yes
+   * - H4
+     - With XIN following CHIRP and XOUT the complement of CHIRP_LATE, the
+       core NMOS fights the XOUT pull-up for three stage delays a period.
+     - serious
+     - XIN is driven by CHIRP AND CHIRP_LATE and XOUT by
+       NOR(CHIRP, CHIRP_LATE), so the zero state holds both pins low.
+     - ``driver`` (row drive_ron) and ``xo`` at every corner
+     - yes
+   * - H5
+     - The fifth harmonic crosses 24 MHz if code 63 runs below 4.8 MHz.
+     - serious
+     - Code 63 stays at 5.0 MHz or more at every corner.
+     - ``chirp`` at every corner and temperature (row chirp_fifth)
+     - yes
+   * - H6
+     - At a lag of 3/20 the residual third harmonic injects 17.5% of the
+       fundamental, and the placement of the sweep moves the exponent.
+     - serious
+     - The lag is made a sixth of the period, and the current and exponent
+       are checked with the crystal integration over ring-delay steps.
+     - ``chirp_integration.rst``; row model_sqrt comes with the model
+     - integration yes, model no
    * - R2
      - EN low stops the slicer, the qualifier's only clock, so READY keeps
        its state through sleep and is high at the next wake.

@@ -151,3 +151,51 @@ which ngspice then counts as an error. The sequencer's time resolution is
 now 1 ns and the power-up bench holds its step to 1 ns, so no rejected step
 can back up by more than one tick of the RTL. The bench uses Gear
 integration, because it does not measure the crystal.
+
+17. Second phase lagged by 0.18 of a period
+-------------------------------------------
+
+With the fifth stage carrying twice the capacitance of the others, the
+retiming flop on S4 gave CHIRP_LATE a lag of 0.173 at code 0 and 0.181 at
+code 63 at tt, not a sixth. The slow edge of S5 slowed the enable NAND,
+which lies on the path from the rise of S5 to the rise of S4, so the
+first four stages took more than two thirds of the half period. The NAND's
+NMOS were widened from 0.84 to 1.7 um, which brought the lag at code 63 to
+0.164 to 0.169 over the corners and temperatures.
+
+18. Retiming flop and divider missed captures
+---------------------------------------------
+
+At ff, 27 C the retiming flop, clocked straight from S4, once kept its
+output through a rising clock edge, and after the flop clocks were
+buffered the divider once skipped a toggle. Each lost edge put CHIRP_LATE a
+whole cycle out of step with CHIRP in the measurement. The ring edges last
+up to 10 ns at code 63, far beyond the clock slew of a kit flop, so both
+flops are now clocked through a kit buffer. The remaining misses came from
+the simulator's step control, not from the circuit: the chirp bench ran
+with the default transient error tolerance (trtol of 7), and a single step
+across a flop's internal transition settled in the old state. The bench now
+sets trtol to 1, as ngspice does itself in every run with d_cosim, and the
+flops capture at every edge.
+
+19. Plain ngspice reruns disagreed with the sign-off runs
+---------------------------------------------------------
+
+A run deck copied out of a sign-off run folder and rerun with plain ngspice
+gave a different lag (0.1628 against 0.1654) at the same corner. The
+sign-off runs read a .spiceinit through SPICE_USERINIT_DIR that selects
+ngspice's HSPICE compatibility mode, and the plain rerun did not. Debug
+reruns now set SPICE_USERINIT_DIR to the run's own spice folder.
+
+20. Lag below its window at ss, 1.98 V, 85 C
+--------------------------------------------
+
+At the crossing of slow devices with the highest supply and temperature
+the lag of CHIRP_LATE at code 63 came to 0.1605, under the 0.162 limit of
+chirp_lag, although every sign-off corner gave 0.1639 to 0.1685. The lag
+falls with temperature and supply. A ring-style inverter in place of the
+kit buffer ahead of each flop clock changed nothing, so the drift lies in
+the ring itself, most likely in the enable NAND's response to the slow
+edge of S5. Narrowing the NAND to 1.55 um moved every figure up by about
+0.002 and put tt at -40 C to 0.1709, so 1.7 um was kept and the crossing is
+listed as open.

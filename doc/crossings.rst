@@ -1,0 +1,274 @@
+..
+   -------------------------------------------------------------------------
+   crossings.rst : block benches at crossed corners
+   -------------------------------------------------------------------------
+
+Crossed corners
+===============
+
+1. Results at crossed corners
+-----------------------------
+
+The sign-off corners move process, supply, temperature and passives
+together (tt, ss_1v62_m40 and ff_1v98_85). The ranges of the specification
+also allow the crossings below, in which fast devices meet a low supply or
+a cold die, slow devices meet a high supply, or the passives move against
+the devices. Each block's shortest bench was run once at each crossing,
+outside CI, before the corners were counted as closed.
+
+The crossings are defined as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 10 12 12
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Resistors
+     - Capacitors
+   * - ff_1v62_85
+     - ff
+     - 1.62
+     - 85
+     - low
+     - low
+   * - ff_1v98_m40
+     - ff
+     - 1.98
+     - -40
+     - low
+     - low
+   * - ss_1v98_85
+     - ss
+     - 1.98
+     - 85
+     - high
+     - high
+   * - ss_passives_low
+     - ss
+     - 1.62
+     - -40
+     - low
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.98
+     - 85
+     - high
+     - high
+
+Every row is judged at the crossing's own supply and temperature only, with
+the limits of the project's rows of the same figure. The pull row compares
+against the same process at 1.8 V and 27 C, as in sign-off. The duty row
+judges duty_pct of the slicer bench, with the limits of the clock row.
+The chirp_lag row judges lag_low of the chirp bench (0.162 to 0.171 of a
+period), as the sign-off row of the same name does.
+
+The figures come from simulation of the schematic, except for the Pierce
+core in the rn, bias and pull benches. There the core is extracted from
+build/layout/xo_core.gds by Magic with coupling capacitance and no
+resistance. The driver bench reads its own copy of the injection driver
+schematic. Note that ``signoff sim`` labels every figure "schematic" in its
+values file, including those of the extracted core.
+
+Every crossing and bench gave the figures below, with the CPU time of each
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 52 10 8
+
+   * - Crossing
+     - Bench
+     - Figures and limits
+     - Result
+     - CPU (s)
+   * - ff_1v62_85
+     - rn
+     - rn 553.8077 ohm (at least 240)
+     - met
+     - 3.23
+   * - ff_1v62_85
+     - chirp
+     - chirp_high 59.7272 MHz (at least 25.2); chirp_low 13.4864 MHz (at most 22.8); chirp_floor 13.4864 MHz (at least 9); chirp_lag 0.167385 (at least 0.162, at most 0.171)
+     - met
+     - 44.07
+   * - ff_1v62_85
+     - driver
+     - drive_ron 125.387 ohm (at most 150)
+     - met
+     - 11.51
+   * - ff_1v62_85
+     - bias
+     - bias_start 1.477782 us (at most 5), 2 values from 0.54214 to 1.4778; bias_loop 0.5197002 (at most 0.9)
+     - met
+     - 18.35
+   * - ff_1v62_85
+     - slicer
+     - duty 48.6708 % (at least 45, at most 55)
+     - met
+     - 25.53
+   * - ff_1v62_85
+     - pull
+     - pull -1.134467 ppm (at least -10, at most 10)
+     - met
+     - 3.20
+   * - ff_1v98_m40
+     - rn
+     - rn 592.8295 ohm (at least 240)
+     - met
+     - 4.04
+   * - ff_1v98_m40
+     - chirp
+     - chirp_high 96.0782 MHz (at least 25.2); chirp_low 21.6026 MHz (at most 22.8); chirp_floor 21.6026 MHz (at least 9); chirp_lag 0.168026 (at least 0.162, at most 0.171)
+     - met
+     - 76.43
+   * - ff_1v98_m40
+     - driver
+     - drive_ron 77.0887 ohm (at most 150)
+     - met
+     - 13.24
+   * - ff_1v98_m40
+     - bias
+     - bias_start 1.271717 us (at most 5), 2 values from 0.33211 to 1.2717; bias_loop 0.5134592 (at most 0.9)
+     - met
+     - 35.43
+   * - ff_1v98_m40
+     - slicer
+     - duty 50.49 % (at least 45, at most 55)
+     - met
+     - 23.54
+   * - ff_1v98_m40
+     - pull
+     - pull 1.123218 ppm (at least -10, at most 10)
+     - met
+     - 3.39
+   * - ss_1v98_85
+     - rn
+     - rn 358.0815 ohm (at least 240)
+     - met
+     - 3.47
+   * - ss_1v98_85
+     - chirp
+     - chirp_high 55.0906 MHz (at least 25.2); chirp_low 9.00863 MHz (at most 22.8); chirp_floor 9.00863 MHz (at least 9); chirp_lag 0.160458 (at least 0.162, at most 0.171)
+     - missed chirp_lag
+     - 40.78
+   * - ss_1v98_85
+     - driver
+     - drive_ron 119.893 ohm (at most 150)
+     - met
+     - 10.48
+   * - ss_1v98_85
+     - bias
+     - bias_start 1.475316 us (at most 5), 2 values from 0.57274 to 1.4753; bias_loop 0.491198 (at most 0.9)
+     - met
+     - 17.48
+   * - ss_1v98_85
+     - slicer
+     - duty 50.216 % (at least 45, at most 55)
+     - met
+     - 26.25
+   * - ss_1v98_85
+     - pull
+     - pull -0.02374806 ppm (at least -10, at most 10)
+     - met
+     - 2.94
+   * - ss_passives_low
+     - rn
+     - rn 605.1584 ohm (at least 240)
+     - met
+     - 3.88
+   * - ss_passives_low
+     - chirp
+     - chirp_high 39.8892 MHz (at least 25.2); chirp_low 9.11473 MHz (at most 22.8); chirp_floor 9.11473 MHz (at least 9); chirp_lag 0.1673 (at least 0.162, at most 0.171)
+     - met
+     - 45.45
+   * - ss_passives_low
+     - driver
+     - drive_ron 133.259 ohm (at most 150)
+     - met
+     - 9.39
+   * - ss_passives_low
+     - bias
+     - bias_start 1.537636 us (at most 5), 2 values from 0.55714 to 1.5376; bias_loop 0.5113448 (at most 0.9)
+     - met
+     - 10.61
+   * - ss_passives_low
+     - slicer
+     - duty 50.6557 % (at least 45, at most 55)
+     - met
+     - 23.61
+   * - ss_passives_low
+     - pull
+     - pull -0.1204042 ppm (at least -10, at most 10)
+     - met
+     - 3.00
+   * - ff_passives_high
+     - rn
+     - rn 341.9517 ohm (at least 240)
+     - met
+     - 4.01
+   * - ff_passives_high
+     - chirp
+     - chirp_high 74.0283 MHz (at least 25.2); chirp_low 11.8806 MHz (at most 22.8); chirp_floor 11.8806 MHz (at least 9); chirp_lag 0.164307 (at least 0.162, at most 0.171)
+     - met
+     - 53.30
+   * - ff_passives_high
+     - driver
+     - drive_ron 106.091 ohm (at most 150)
+     - met
+     - 9.83
+   * - ff_passives_high
+     - bias
+     - bias_start 1.409367 us (at most 5), 2 values from 0.49656 to 1.4094; bias_loop 0.4951615 (at most 0.9)
+     - met
+     - 12.24
+   * - ff_passives_high
+     - slicer
+     - duty 49.5181 % (at least 45, at most 55)
+     - met
+     - 23.32
+   * - ff_passives_high
+     - pull
+     - pull 0.04416308 ppm (at least -10, at most 10)
+     - met
+     - 3.03
+
+One limit is missed. At ss_1v98_85 the lag of CHIRP_LATE at bank code 63
+is 0.1605 of a period, below its lower limit of 0.162, while lag_high
+reads 0.1594 there. The same crossing puts the lowest chirp frequency at
+9.009 MHz, only 0.1% above the 9 MHz floor. Every other run met its limits.
+The 30 runs took 565.0 s of CPU in all.
+
+The lag falls with temperature and with supply, by about 0.004 from -40 to
+85 C and by 0.0016 from 1.62 to 1.98 V at the slow process, and the window
+of the row is 0.009 wide. At the sign-off corners it stays between 0.1639
+and 0.1685. Moving the whole range up by narrowing the enable NAND to
+1.55 um put tt at -40 C to 0.1709, at the upper limit, so the NAND was kept
+at 1.7 um and the miss at this crossing is listed as open.
+
+2. Commands
+-----------
+
+The runs were made on 22 December 2026 from the project's root, one
+``signoff sim`` at a time. The layout was built first, then each bench was
+run at each crossing under ``/usr/bin/time -f %U``, and the table was printed
+from the logs:
+
+.. code-block:: sh
+
+   make layout
+   crossings/run_crossings.sh
+   python3 crossings/crossings_table.py
+
+For each bench and crossing, the script runs exactly:
+
+.. code-block:: sh
+
+   signoff sim crossings/tobkick_crossings.toml BENCH --corner NAME --samples 0
+
+The configuration is kept in crossings/ because CI runs only the
+configurations in signoff/. Logs, values and CPU times are left in
+build/crossings/.

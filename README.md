@@ -96,5 +96,6 @@ The files are arranged as below.
 | `tobkick/` | Python measurements used by the benches |
 | `tests/` | tests of the measurements, test inputs and planted faults |
 | `signoff/` | sign-off configuration, the locked rows and the pending list |
-| `doc/` | design review table and design failures |
+| `crossings/` | block benches at crossed corners, run by hand outside CI |
+| `doc/` | design review table, design failures and crossed-corner results |
 | `tools/` | the script that prints the results table above from a sign-off report |
