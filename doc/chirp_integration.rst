@@ -30,13 +30,13 @@ N = 2, 4 and 8 must stay within 0.4 to 0.6 at every step.
 
 The inputs below come from the ``chirp`` and ``driver`` benches.
 
-=============  ===========  ============  =========  ========  =======
+=============  ===========  ============  =========  =========  =======
 Corner         Code 0, MHz  Code 63, MHz  Lag        R_on, ohm  VDD, V
-=============  ===========  ============  =========  ========  =======
-tt, 27 C       59.052       11.230        0.16605    110.98    1.80
-ss, -40 C      33.598       5.436         0.16849    133.26    1.62
-ff, 85 C       87.767       19.881        0.16411    106.09    1.98
-=============  ===========  ============  =========  ========  =======
+=============  ===========  ============  =========  =========  =======
+tt, 27 C       53.962       11.184        0.16629    110.98     1.80
+ss, -40 C      34.409       5.6534        0.16892    133.26     1.62
+ff, 85 C       70.858       18.439        0.16294    106.09     1.98
+=============  ===========  ============  =========  =========  =======
 
 3. Eight steps at each corner
 -----------------------------
@@ -45,66 +45,66 @@ Each table below was printed by the command above it.
 
 ::
 
-    $ python3 -m tobkick.chirp --corner tt --f0 59.052 --f63 11.23 --vdd 1.8 --ron 110.98 --lag 0.16605
-    Chirp at tt: code 0 at 59.052 MHz, code 63 at 11.23 MHz, VDD 1.8 V, R_on 110.98 ohm, lag 0.1661
+    $ python3 -m tobkick.chirp --corner tt --f0 53.962 --f63 11.184 --vdd 1.8 --ron 110.98 --lag 0.16629
+    Chirp at tt: code 0 at 53.962 MHz, code 63 at 11.184 MHz, VDD 1.8 V, R_on 110.98 ohm, lag 0.1663
 
     =  ====  ===========  =============  ================
     k  code  im N=6 (uA)  t_CI N=6 (us)  exponent N=2,4,8
     =  ====  ===========  =============  ================
-    0    22        15.30          20.35             0.431
-    1    22        14.97          20.36             0.420
-    2    22        14.84          20.37             0.426
-    3    22        14.98          20.38             0.417
-    4    22        15.09          20.39             0.400
-    5    22        14.92          20.40             0.406
-    6    22        14.62          20.41             0.423
-    7    21        14.53          20.42             0.422
+    0    21        14.87          20.73             0.456
+    1    21        14.83          20.74             0.475
+    2    21        14.57          20.75             0.473
+    3    21        14.41          20.76             0.463
+    4    20        14.59          20.77             0.472
+    5    20        14.88          20.78             0.481
+    6    20        14.93          20.79             0.465
+    7    20        14.74          20.80             0.452
     =  ====  ===========  =============  ================
 
-    worst im at N = 6: 14.53 uA at k = 7; exponent 0.400 to 0.431
+    worst im at N = 6: 14.41 uA at k = 3; exponent 0.452 to 0.481
 
 ::
 
-    $ python3 -m tobkick.chirp --corner ss_1v62_m40 --f0 33.598 --f63 5.436 --vdd 1.62 --ron 133.26 --lag 0.16849
-    Chirp at ss_1v62_m40: code 0 at 33.598 MHz, code 63 at 5.436 MHz, VDD 1.62 V, R_on 133.26 ohm, lag 0.1685
+    $ python3 -m tobkick.chirp --corner ss_1v62_m40 --f0 34.409 --f63 5.6534 --vdd 1.62 --ron 133.26 --lag 0.16892
+    Chirp at ss_1v62_m40: code 0 at 34.409 MHz, code 63 at 5.6534 MHz, VDD 1.62 V, R_on 133.26 ohm, lag 0.1689
 
     =  ====  ===========  =============  ================
     k  code  im N=6 (uA)  t_CI N=6 (us)  exponent N=2,4,8
     =  ====  ===========  =============  ================
-    0     5         9.52          41.03             0.562
-    1     5         9.55          41.06             0.564
-    2     5         9.66          41.08             0.529
-    3     5         9.21          41.10             0.541
-    4     5         9.40          41.12             0.477
-    5     5         9.03          41.14             0.457
-    6     5         9.67          41.16             0.537
-    7     5         9.02          41.18             0.572
+    0     5         9.38          39.54             0.476
+    1     5         9.20          39.56             0.464
+    2     5         9.49          39.58             0.443
+    3     5         8.76          39.60             0.463
+    4     5         9.32          39.62             0.494
+    5     5         9.16          39.64             0.524
+    6     5         9.75          39.66             0.598
+    7     5         9.22          39.68             0.560
     =  ====  ===========  =============  ================
 
-    worst im at N = 6: 9.02 uA at k = 7; exponent 0.457 to 0.572
+    worst im at N = 6: 8.76 uA at k = 3; exponent 0.443 to 0.598
 
 ::
 
-    $ python3 -m tobkick.chirp --corner ff_1v98_85 --f0 87.767 --f63 19.881 --vdd 1.98 --ron 106.09 --lag 0.16411
-    Chirp at ff_1v98_85: code 0 at 87.767 MHz, code 63 at 19.881 MHz, VDD 1.98 V, R_on 106.09 ohm, lag 0.1641
+    $ python3 -m tobkick.chirp --corner ff_1v98_85 --f0 70.858 --f63 18.439 --vdd 1.98 --ron 106.09 --lag 0.16294
+    Chirp at ff_1v98_85: code 0 at 70.858 MHz, code 63 at 18.439 MHz, VDD 1.98 V, R_on 106.09 ohm, lag 0.1629
 
     =  ====  ===========  =============  ================
     k  code  im N=6 (uA)  t_CI N=6 (us)  exponent N=2,4,8
     =  ====  ===========  =============  ================
-    0    49        22.84          11.85             0.543
-    1    49        22.87          11.85             0.534
-    2    49        22.87          11.86             0.519
-    3    49        22.85          11.86             0.500
-    4    49        22.81          11.87             0.479
-    5    49        22.75          11.87             0.460
-    6    49        22.65          11.88             0.444
-    7    49        22.51          11.89             0.433
+    0    43        21.59          13.12             0.439
+    1    43        21.48          13.13             0.447
+    2    43        21.53          13.14             0.457
+    3    43        21.73          13.14             0.465
+    4    43        22.06          13.15             0.469
+    5    43        22.44          13.16             0.468
+    6    43        22.80          13.16             0.460
+    7    43        23.07          13.17             0.449
     =  ====  ===========  =============  ================
 
-    worst im at N = 6: 22.51 uA at k = 7; exponent 0.433 to 0.543
+    worst im at N = 6: 21.48 uA at k = 1; exponent 0.439 to 0.469
 
 Every step holds both figures at every corner. The margin is smallest at
-tt, where the exponent comes to 0.400 at k = 4.
+ss, where the exponent comes to 0.598 at k = 6.
 
 4. Wider sweep
 --------------
@@ -114,20 +114,19 @@ The same commands with ``--steps 60`` (3% of ring delay, more than one code
 step) give the ranges below, with the plain square wave (``--lag 0``) for
 comparison.
 
-=============  =============================  ==============================
-Corner         Three-level drive              Plain square wave
-=============  =============================  ==============================
-tt, 27 C       14.53 uA or more, 0.400-0.575  16.84 uA or more, 0.421-0.574
-ss, -40 C      8.31 uA or more, 0.339-0.611   0.75 uA or more, -2.64-4.04
-ff, 85 C       21.28 uA or more, 0.399-0.543  24.57 uA or more, 0.407-0.533
-=============  =============================  ==============================
+=============  ================================  ================================
+Corner         Three-level drive                 Plain square wave
+=============  ================================  ================================
+tt, 27 C       14.41 uA or more, 0.408 to 0.535  16.77 uA or more, 0.426 to 0.525
+ss, -40 C      8.76 uA or more, 0.443 to 0.650   0.63 uA or more, -1.282 to 2.730
+ff, 85 C       20.59 uA or more, 0.432 to 0.529  23.71 uA or more, 0.444 to 0.515
+=============  ================================  ================================
 
 The three-level drive holds the current at every step, where the square
-wave at ss falls to 0.75 uA when its third harmonic cancels the
+wave at ss falls below 1 uA when its third harmonic cancels the
 fundamental. The exponent still moves with where the code grid falls
 against 24 MHz. At ss the bank steps about 1.4 MHz a code near 24 MHz, so
 a code that lands close to the crystal adds a single-tone term that grows
-as N, and one that straddles it loses the square-root law, and the
-exponent leaves 0.4 to 0.6 at some delays. At tt and ff it touches 0.40.
-The row on the exponent is therefore at risk at every corner and is listed
-as such until the model bench judges it.
+as N, and the exponent leaves 0.4 to 0.6 at some delays of the wider
+sweep. The row on the exponent is therefore at risk at ss and is listed as
+such until the model bench judges it.

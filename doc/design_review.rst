@@ -109,8 +109,9 @@ run exists in the project yet.
        The fifth stage carries twice the capacitance of the others, so the
        divided period is 24 stage delays and the lag is a sixth. The lag
        holds two rising and two falling edges, so it does not move with
-       the PMOS to NMOS ratio, and both flops are clocked through kit
-       buffers.
+       the PMOS to NMOS ratio. Each flop is clocked through a large
+       sensing inverter and a kit inverter, because the ring edges are far
+       slower than a flop's clock slew.
      - ``chirp`` prints the lag at codes 0 and 63 (row chirp_lag) and
        ``lag`` under mismatch (row lag_mismatch)
      - yes

@@ -198,4 +198,21 @@ kit buffer ahead of each flop clock changed nothing, so the drift lies in
 the ring itself, most likely in the enable NAND's response to the slow
 edge of S5. Narrowing the NAND to 1.55 um moved every figure up by about
 0.002 and put tt at -40 C to 0.1709, so 1.7 um was kept and the crossing is
-listed as open.
+listed as open. The larger ring devices of the next note moved the figure
+at this crossing to 0.1616, still under the limit.
+
+21. Lag spread of 0.0036 under mismatch
+---------------------------------------
+
+Twenty mismatch samples of the lag bench at tt gave 0.160 to 0.173, with
+a sigma of 0.0036 of a period, and four samples fell outside 0.162 to
+0.171. Ideal capacitors in place of the bank's MIM units left the sigma at
+0.0035, so the capacitors were not the cause. Doubling the width and
+length of every ring device cut it only to 0.0030. The rest came from the
+kit buffers that sense S4 and S5 for the flop clocks: a threshold offset
+of a few tens of millivolts on an edge of several nanoseconds moves the
+clock by a hundred picoseconds or more. Each buffer became a ring-style
+inverter of 2.6 um2 of gate followed by a kit inverter, which with the
+doubled ring devices brought the sigma to 0.0009 and every sample within
+0.165 to 0.168. The fixed bank capacitor was shrunk from 2.6 to 1.4 um to
+make room for the larger devices at code 0.

@@ -13,7 +13,7 @@
 .subckt ring_bank NODE VSS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 
 * fixed part of C0
-XCB      NODE VSS   sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6     $ sets about 60 MHz at code 0
+XCB      NODE VSS   sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4     $ sets about 54 MHz at code 0
 
 * bit 0, 1 unit
 XC0_0    NODE BOT0  sky130_fd_pr__cap_mim_m3_1 w=1 l=1   $ minimum capm, 2.8 fF
@@ -120,22 +120,23 @@ CWB5     BOT5 VSS 4f
 .subckt ring VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP CHIRP_LATE
 
 * enable NAND
-XPA      S1  RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ as the inverter PMOS
-XPB      S1  S5      VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ as the inverter PMOS
-XNA      S1  S5      MID VSS sky130_fd_pr__nfet_01v8 w=1.7  l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98   $ wide, offsets the slow edge of S5
-XNB      MID RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.7  l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98   $ wide, offsets the slow edge of S5
+XPA      S1  RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ as the inverter PMOS
+XPB      S1  S5      VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ as the inverter PMOS
+XNA      S1  S5      MID VSS sky130_fd_pr__nfet_01v8 w=3.4  l=0.7 ad=0.986 as=0.986 pd=7.38 ps=7.38   $ wide, offsets the slow edge of S5
+XNB      MID RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3.4  l=0.7 ad=0.986 as=0.986 pd=7.38 ps=7.38   $ wide, offsets the slow edge of S5
 
 * inverters
-* Long channels (0.35 um) set the stage delay without a larger fixed
-* capacitor. PMOS at twice the NMOS width balances the edges.
-XP1      S2  S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ balanced rise
-XN1      S2  S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 0.7 ns on C0
-XP2      S3  S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ balanced rise
-XN2      S3  S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 0.7 ns on C0
-XP3      S4  S3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ balanced rise
-XN3      S4  S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 0.7 ns on C0
-XP4      S5  S4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ balanced rise
-XN4      S5  S4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 1.4 ns on twice C0
+* Long channels (0.7 um) set the stage delay without a larger fixed
+* capacitor, and their area keeps the mismatch of the lag small. PMOS at
+* twice the NMOS width balances the edges.
+XP1      S2  S1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ balanced rise
+XN1      S2  S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ 0.8 ns on C0
+XP2      S3  S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ balanced rise
+XN2      S3  S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ 0.8 ns on C0
+XP3      S4  S3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ balanced rise
+XN3      S4  S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ 0.8 ns on C0
+XP4      S5  S4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ balanced rise
+XN4      S5  S4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ 1.6 ns on twice C0
 
 * banks
 XB1      S1 VSS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 ring_bank
@@ -152,11 +153,17 @@ XCT      S5 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1   $ trims the lag at code 0
 * Both flops are held in reset by RING_EN, so both phases are low while the
 * ring is stopped. The retiming flop copies the divider every cycle, so the
 * second phase cannot start or stay in the wrong state.
-* Each flop is clocked through a buffer. The ring edges take up to 10 ns at
-* code 63, far beyond the flop's clock slew, and a retiming flop clocked
-* straight from S4 missed a capture at ff, 27 C.
-XCKD     S5 VSS VSS VDD VDD CKD sky130_fd_sc_hd__buf_1                   $ sharp clock edge, 2 fF on S5
-XCKL     S4 VSS VSS VDD VDD CKL sky130_fd_sc_hd__buf_1                   $ same buffer, same delay
+* Each flop is clocked through two inverters. The ring edges take up to
+* 10 ns at code 63, far beyond the flop's clock slew. The first inverter
+* senses the slow edge, so its threshold mismatch moves the lag directly,
+* and it is sized at 2.6 um2 of gate, which cut the lag's sigma from 0.0030
+* to 0.0009 of a period against a kit buffer.
+XCKDP    CKDB S5 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.7 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ large, small threshold mismatch
+XCKDN    CKDB S5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.7 ad=0.365 as=0.365 pd=3.1  ps=3.1    $ large, small threshold mismatch
+XCKDI    CKDB VSS VSS VDD VDD CKD sky130_fd_sc_hd__inv_1                                          $ sharp clock edge
+XCKLP    CKLB S4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.7 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ as the divider's
+XCKLN    CKLB S4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.7 ad=0.365 as=0.365 pd=3.1  ps=3.1    $ as the divider's
+XCKLI    CKLB VSS VSS VDD VDD CKL sky130_fd_sc_hd__inv_1                                          $ as the divider's
 XDIV     CKD QB RING_EN VSS VSS VDD VDD Q  QB  sky130_fd_sc_hd__dfrbp_1  $ smallest flop with reset
 XLATE    CKL Q  RING_EN VSS VSS VDD VDD QL QLB sky130_fd_sc_hd__dfrbp_1  $ same flop, same clock-to-output delay
 XOUT     Q  VSS VSS VDD VDD CHIRP      sky130_fd_sc_hd__buf_2            $ drives the route to the drivers and sequencer
@@ -175,6 +182,8 @@ CWQ      Q       VSS 1.5f
 CWQB     QB      VSS 1f
 CWQL     QL      VSS 1f
 CWQLB    QLB     VSS 0.5f
+CWCKDB   CKDB    VSS 1f
+CWCKLB   CKLB    VSS 1f
 CWCKD    CKD     VSS 1f
 CWCKL    CKL     VSS 1f
 CWC0     CODE0   VSS 10f

@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# test_cost_table.py : known answers for the bench cost table
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import cost_table  # noqa: E402
+
+
+def write_run(folder, bench, run, seconds):
+    path = folder / "spec" / bench / run
+    path.mkdir(parents=True)
+    # the last analysis time of a log is the run's own
+    text = f"noise\nTotal analysis time (seconds) = 0.5\nTotal analysis time (seconds) = {seconds}\n"
+    (path / "run.log").write_text(text)
+
+
+@pytest.mark.parametrize("order", [("xo", "clock"), ("clock", "xo")])
+def test_known_answer_sorted_by_total(tmp_path, order):
+    seconds = {"xo": [600.0, 1200.0], "clock": [100.0, 80.0, 120.0]}
+    for bench in order:
+        for index, value in enumerate(seconds[bench]):
+            write_run(tmp_path, bench, f"run{index}", value)
+    costs = cost_table.bench_costs(tmp_path)
+    assert costs["xo"] == pytest.approx([600.0, 1200.0])
+    lines = cost_table.table(costs)
+    assert lines[3].split() == ["xo", "2", "900.0", "30.0"]
+    assert lines[4].split() == ["clock", "3", "100.0", "5.0"]
+    assert lines[5].split() == ["all", "5", "35.0"]
+
+
+def test_log_without_time_fails(tmp_path):
+    (tmp_path / "spec" / "xo" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "xo" / "tt" / "run.log").write_text("Total analysis time (seconds) = \n")
+    with pytest.raises(ValueError):
+        cost_table.bench_costs(tmp_path)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(ValueError):
+        cost_table.bench_costs(tmp_path / "nothing")
+    assert cost_table.main(["cost_table.py", str(tmp_path / "nothing")]) == 1

@@ -4,9 +4,12 @@ Tobkick is a 24 MHz Pierce crystal oscillator IP for the SKY130 PDK that
 starts by self-timed chirp injection. It is built as the PLL reference of a
 duty-cycled processor, so start-up time and power are its main figures. A
 five-stage ring with a 6-bit capacitor bank, divided by two, drives the
-crystal in antiphase through two tristate drivers while a sequencer steps
-the bank from its lowest frequency (code 63) to its highest (code 0), N
-cycles a code. The drivers then release the crystal to an NMOS Pierce core
+crystal through two tristate drivers while a sequencer steps the bank from
+its lowest frequency (code 63) to its highest (code 0), N cycles a code.
+The drivers take two phases of the divided ring a sixth of a period apart
+and put a three-level wave across the crystal, which has no third harmonic,
+so the injected current does not depend on where the chirp's harmonics
+cross 24 MHz. The drivers then release the crystal to an NMOS Pierce core
 biased by a beta multiplier, and an AC-coupled slicer makes the clock.
 
 ```
@@ -15,12 +18,12 @@ biased by a beta multiplier, and an AC-coupled slicer makes the clock.
   |   +--v-----------+-------------------->| ring: NAND + 4 inverters,   |
   +-->| tobkick_ctrl |<--------------------| 6-bit MIM bank, divide by 2 |
   |   | (sequencer)  |       CHIRP         +--------------+--------------+
-  |   +--^-------+---+                                    | CHIRP
+  |   +--^-------+---+                                    | CHIRP, CHIRP_LATE
   |      |       | DRV_EN                                 |
   |      |BIAS_OK+------------------------+               |
   |   +--+------+   VBP    +--------------v---------------v-------------+
   +-->| bias    |--------->| xo_core: NMOS amplifier, PMOS source, R_F, |
-  |   | K = 4   |          | C1 = C2 = 12 pF, inj_driver                |
+  |   | K = 4   |          | C1 = C2 = 12 pF, three-level drivers       |
   |   +---------+          +--------------+------------------+----------+
   |                                   XIN |                  | XOUT
   |                                  [ 24 MHz crystal, off chip ]
