@@ -89,171 +89,169 @@ run.
      - rn
      - rn 553.8077 ohm (at least 240)
      - met
-     - 3.23
+     - 2.93
    * - ff_1v62_85
      - chirp
-     - chirp_high 59.7272 MHz (at least 25.2); chirp_low 13.4864 MHz (at most 22.8); chirp_floor 13.4864 MHz (at least 9); chirp_lag 0.167385 (at least 0.162, at most 0.171)
+     - chirp_high 46.818 MHz (at least 25.2); chirp_low 11.8821 MHz (at most 22.8); chirp_floor 11.8821 MHz (at least 9); chirp_lag 0.166543 (at least 0.162, at most 0.171)
      - met
-     - 44.07
+     - 43.54
    * - ff_1v62_85
      - driver
      - drive_ron 125.387 ohm (at most 150)
      - met
-     - 11.51
+     - 8.12
    * - ff_1v62_85
      - bias
      - bias_start 1.477782 us (at most 5), 2 values from 0.54214 to 1.4778; bias_loop 0.5197002 (at most 0.9)
      - met
-     - 18.35
+     - 17.76
    * - ff_1v62_85
      - slicer
      - duty 48.6708 % (at least 45, at most 55)
      - met
-     - 25.53
+     - 25.48
    * - ff_1v62_85
      - pull
      - pull -1.134467 ppm (at least -10, at most 10)
      - met
-     - 3.20
+     - 3.06
    * - ff_1v98_m40
      - rn
      - rn 592.8295 ohm (at least 240)
      - met
-     - 4.04
+     - 3.57
    * - ff_1v98_m40
      - chirp
-     - chirp_high 96.0782 MHz (at least 25.2); chirp_low 21.6026 MHz (at most 22.8); chirp_floor 21.6026 MHz (at least 9); chirp_lag 0.168026 (at least 0.162, at most 0.171)
+     - chirp_high 83.1904 MHz (at least 25.2); chirp_low 21.1577 MHz (at most 22.8); chirp_floor 21.1577 MHz (at least 9); chirp_lag 0.166807 (at least 0.162, at most 0.171)
      - met
-     - 76.43
+     - 75.38
    * - ff_1v98_m40
      - driver
      - drive_ron 77.0887 ohm (at most 150)
      - met
-     - 13.24
+     - 9.92
    * - ff_1v98_m40
      - bias
      - bias_start 1.271717 us (at most 5), 2 values from 0.33211 to 1.2717; bias_loop 0.5134592 (at most 0.9)
      - met
-     - 35.43
+     - 43.18
    * - ff_1v98_m40
      - slicer
      - duty 50.49 % (at least 45, at most 55)
      - met
-     - 23.54
+     - 24.55
    * - ff_1v98_m40
      - pull
      - pull 1.123218 ppm (at least -10, at most 10)
      - met
-     - 3.39
+     - 4.35
    * - ss_1v98_85
      - rn
      - rn 358.0815 ohm (at least 240)
      - met
-     - 3.47
+     - 2.93
    * - ss_1v98_85
      - chirp
-     - chirp_high 55.0906 MHz (at least 25.2); chirp_low 9.00863 MHz (at most 22.8); chirp_floor 9.00863 MHz (at least 9); chirp_lag 0.160458 (at least 0.162, at most 0.171)
+     - chirp_high 55.3335 MHz (at least 25.2); chirp_low 9.67383 MHz (at most 22.8); chirp_floor 9.67383 MHz (at least 9); chirp_lag 0.161576 (at least 0.162, at most 0.171)
      - missed chirp_lag
-     - 40.78
+     - 35.86
    * - ss_1v98_85
      - driver
      - drive_ron 119.893 ohm (at most 150)
      - met
-     - 10.48
+     - 8.83
    * - ss_1v98_85
      - bias
      - bias_start 1.475316 us (at most 5), 2 values from 0.57274 to 1.4753; bias_loop 0.491198 (at most 0.9)
      - met
-     - 17.48
+     - 21.20
    * - ss_1v98_85
      - slicer
      - duty 50.216 % (at least 45, at most 55)
      - met
-     - 26.25
+     - 26.59
    * - ss_1v98_85
      - pull
      - pull -0.02374806 ppm (at least -10, at most 10)
      - met
-     - 2.94
+     - 3.63
    * - ss_passives_low
      - rn
      - rn 605.1584 ohm (at least 240)
      - met
-     - 3.88
+     - 2.96
    * - ss_passives_low
      - chirp
-     - chirp_high 39.8892 MHz (at least 25.2); chirp_low 9.11473 MHz (at most 22.8); chirp_floor 9.11473 MHz (at least 9); chirp_lag 0.1673 (at least 0.162, at most 0.171)
+     - chirp_high 37.1626 MHz (at least 25.2); chirp_low 9.25054 MHz (at most 22.8); chirp_floor 9.25054 MHz (at least 9); chirp_lag 0.167614 (at least 0.162, at most 0.171)
      - met
-     - 45.45
+     - 34.20
    * - ss_passives_low
      - driver
      - drive_ron 133.259 ohm (at most 150)
      - met
-     - 9.39
+     - 7.91
    * - ss_passives_low
      - bias
      - bias_start 1.537636 us (at most 5), 2 values from 0.55714 to 1.5376; bias_loop 0.5113448 (at most 0.9)
      - met
-     - 10.61
+     - 16.65
    * - ss_passives_low
      - slicer
      - duty 50.6557 % (at least 45, at most 55)
      - met
-     - 23.61
+     - 26.42
    * - ss_passives_low
      - pull
      - pull -0.1204042 ppm (at least -10, at most 10)
      - met
-     - 3.00
+     - 3.31
    * - ff_passives_high
      - rn
      - rn 341.9517 ohm (at least 240)
      - met
-     - 4.01
+     - 3.39
    * - ff_passives_high
      - chirp
-     - chirp_high 74.0283 MHz (at least 25.2); chirp_low 11.8806 MHz (at most 22.8); chirp_floor 11.8806 MHz (at least 9); chirp_lag 0.164307 (at least 0.162, at most 0.171)
+     - chirp_high 66.0736 MHz (at least 25.2); chirp_low 11.3757 MHz (at most 22.8); chirp_floor 11.3757 MHz (at least 9); chirp_lag 0.163294 (at least 0.162, at most 0.171)
      - met
-     - 53.30
+     - 46.61
    * - ff_passives_high
      - driver
      - drive_ron 106.091 ohm (at most 150)
      - met
-     - 9.83
+     - 8.32
    * - ff_passives_high
      - bias
      - bias_start 1.409367 us (at most 5), 2 values from 0.49656 to 1.4094; bias_loop 0.4951615 (at most 0.9)
      - met
-     - 12.24
+     - 18.59
    * - ff_passives_high
      - slicer
      - duty 49.5181 % (at least 45, at most 55)
      - met
-     - 23.32
+     - 25.19
    * - ff_passives_high
      - pull
      - pull 0.04416308 ppm (at least -10, at most 10)
      - met
-     - 3.03
+     - 4.26
 
 One limit is missed. At ss_1v98_85 the lag of CHIRP_LATE at bank code 63
-is 0.1605 of a period, below its lower limit of 0.162, while lag_high
-reads 0.1594 there. The same crossing puts the lowest chirp frequency at
-9.009 MHz, only 0.1% above the 9 MHz floor. Every other run met its limits.
-The 30 runs took 565.0 s of CPU in all.
+is 0.1616 of a period, just below its lower limit of 0.162. Every other run
+met its limits. The 30 runs took 558.7 s of CPU in all.
 
 The lag falls with temperature and with supply, by about 0.004 from -40 to
 85 C and by 0.0016 from 1.62 to 1.98 V at the slow process, and the window
-of the row is 0.009 wide. At the sign-off corners it stays between 0.1639
-and 0.1685. Moving the whole range up by narrowing the enable NAND to
-1.55 um put tt at -40 C to 0.1709, at the upper limit, so the NAND was kept
-at 1.7 um and the miss at this crossing is listed as open.
+of the row is 0.009 wide. At the sign-off corners it stays between 0.1629
+and 0.1689. Moving the whole range up by narrowing the enable NAND put tt at
+-40 C at the upper limit, so the NAND was kept and the miss at this
+crossing is listed as open.
 
 2. Commands
 -----------
 
-The runs were made on 22 December 2026 from the project's root, one
-``signoff sim`` at a time. The layout was built first, then each bench was
+The runs were made on 22 December 2026 from the project's root, on the
+ring with its final sizes, one ``signoff sim`` at a time. The layout was built first, then each bench was
 run at each crossing under ``/usr/bin/time -f %U``, and the table was printed
 from the logs:
 

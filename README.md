@@ -74,20 +74,36 @@ mismatch samples. Rows that are missed or not built yet are listed in
 ## 2. Use
 
 Two commands on a fresh machine of this kind (SKY130 at `$PDK_ROOT`,
-ngspice with d_cosim, Icarus Verilog and `signoff` on the path):
+ngspice with d_cosim, Icarus Verilog, Magic, Netgen, KLayout and `signoff`
+on the path):
 
     make xo         # whole oscillator at the typical corner (CORNER=tt)
-    make test       # measurement tests and the crystal ring-down check
+    make test       # installs the Python packages, runs the tests
 
 Other targets take `CORNER=` as well, for example
-`make chirp CORNER=ss_1v62_m40`. `make signoff` runs the whole sign-off.
+`make chirp CORNER=ss_1v62_m40`. `make layout` draws the core into
+`build/layout/xo_core.gds`, and `make signoff` runs the whole sign-off of
+both configurations. The crossed corners are run by hand with
+`crossings/run_crossings.sh`.
 
 The project needs the `signoff` tool, which judges the benches against the
 locked rows of the specification. Only `SIGNOFF PASS` on its last line is a
 sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`, which CI prints.
 
-## 3. Layout of the project
+## 3. Drawn core
+
+The Pierce core with its two injection drivers (xo_core) is drawn by
+`layout/xo_core.tcl` with Magic's device generators. The NMOS amplifier is
+placed in fingers between dummies, C1 and C2 are mirrored 2 x 2 arrays of
+3 pF MIM units, and each driver sits beside the pin it drives. The core
+measures 173.16 um by 123.10 um, 21,316 um2 (0.0213 mm2), as reported by
+`signoff run signoff/xo_core.toml`, which also checks DRC, LVS and the
+extraction. The whole-circuit benches simulate the extracted core.
+
+![xo_core layout](doc/xo_core_layout.png)
+
+## 4. Layout of the project
 
 The files are arranged as below.
 
@@ -95,10 +111,11 @@ The files are arranged as below.
 |---|---|
 | `ip/` | one hand-written SPICE file a block, and the top level `tobkick.spice` |
 | `rtl/` | the sequencer in SystemVerilog |
+| `layout/` | the Magic script that draws the core |
 | `benches/` | ngspice benches, the crystal model and the d_cosim wrapper of the sequencer |
-| `tobkick/` | Python measurements used by the benches |
-| `tests/` | tests of the measurements, test inputs and planted faults |
-| `signoff/` | sign-off configuration, the locked rows and the pending list |
+| `tobkick/` | Python measurements used by the benches, and the chirp integration |
+| `tests/` | tests of the measurements and the chirp integration, test inputs and planted faults |
+| `signoff/` | sign-off configurations, the locked rows and the pending list |
 | `crossings/` | block benches at crossed corners, run by hand outside CI |
-| `doc/` | design review table, design failures and crossed-corner results |
-| `tools/` | the script that prints the results table above from a sign-off report |
+| `doc/` | design review, design failures, chirp integration, crossed corners and simulation cost |
+| `tools/` | scripts that print the results and cost tables from a sign-off run |
