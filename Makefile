@@ -6,7 +6,7 @@ CONFIG  := signoff/tobkick.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl layout xo chirp lag rn pull clock bias powerup driver slicer test signoff clean
+.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias powerup driver slicer test signoff clean
 
 all: rtl
 
@@ -29,16 +29,24 @@ layout: $(BUILD)/layout/xo_core.gds
 $(BUILD)/layout/xo_core.gds: layout/xo_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
+# Magic writes every finger as a device, and the whole-circuit benches
+# simulate the core with its fingers merged back into nf.
+extracted: $(BUILD)/extracted/xo_core_merged.spice
+
+$(BUILD)/extracted/xo_core_merged.spice: $(BUILD)/layout/xo_core.gds tools/merge_fingers.py
+	signoff extract signoff/xo_core.toml xo_core
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/xo_core.spice $@
+
 # ---------------------------------------------------------------------------
 # Benches at one corner
 # ---------------------------------------------------------------------------
-xo clock powerup: rtl layout
+xo clock powerup: rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 chirp lag:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-rn pull bias driver slicer: layout
+rn pull bias driver slicer: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -48,7 +56,7 @@ test: rtl
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extracted
 	signoff run $(CONFIG)
 	signoff run signoff/xo_core.toml
 

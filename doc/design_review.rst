@@ -98,7 +98,7 @@ run exists in the project yet.
        ring a sixth of a period apart, which has no third harmonic.
      - ``chirp`` (row chirp_lag), the crystal integration table in
        ``chirp_integration.rst``, and ``xo`` at ss at -40, -38 and -36 C
-       outside CI
+       outside CI, which gave 9.08, 9.16 and 9.36 uA
      - yes
    * - H2
      - A rising-edge divider on S3 gives a second phase 2 stage delays

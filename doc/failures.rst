@@ -216,3 +216,30 @@ inverter of 2.6 um2 of gate followed by a kit inverter, which with the
 doubled ring devices brought the sigma to 0.0009 and every sample within
 0.165 to 0.168. The fixed bank capacitor was shrunk from 2.6 to 1.4 um to
 make room for the larger devices at code 0.
+
+22. Injected current at ss set by the third harmonic's phase
+------------------------------------------------------------
+
+With a plain square-wave drive the xo bench at ss_1v62_m40 gave 20.6, 16.4
+and 6.9 uA at -40, -38 and -36 C, because the chirp's third harmonic
+crossed 24 MHz and added to or cancelled the fundamental with a phase that
+a 0.05% change of ring delay reverses. With the three-level drive and the
+final ring the same three runs (``signoff sim signoff/tobkick.toml xo
+--corner ss_1v62_m40 --at temp=-40``, then -38 and -36, on the schematic
+core, 22 December 2026) gave 9.08, 9.16 and 9.36 uA, with growth of 1.165
+in each. The crystal integration at the same corner gives 8.76 to 9.75 uA
+over eight delay steps.
+
+23. Extracted core tripled the whole-circuit run time
+-----------------------------------------------------
+
+With the layout key in place, the whole-circuit benches simulated Magic's
+netlist of the core, which writes every finger as a device of its own: 192
+MOSFETs where the schematic has 43 with nf. The xo bench at tt passed
+26 CPU-minutes without finishing, and the bias bench, which holds three
+copies of the core, went from 5 s to over 8 minutes. Parallel fingers with
+the same model, size and nets are now merged back into one device with nf
+by ``tools/merge_fingers.py`` (make target ``extracted``), and the merged
+netlist, with every extracted capacitor, is the one the configuration
+simulates. rn at tt, 27 C reads 452.95 ohm on it against 453.06 ohm on the
+unmerged netlist.

@@ -99,7 +99,8 @@ placed in fingers between dummies, C1 and C2 are mirrored 2 x 2 arrays of
 3 pF MIM units, and each driver sits beside the pin it drives. The core
 measures 173.16 um by 123.10 um, 21,316 um2 (0.0213 mm2), as reported by
 `signoff run signoff/xo_core.toml`, which also checks DRC, LVS and the
-extraction. The whole-circuit benches simulate the extracted core.
+extraction. The whole-circuit benches simulate the extracted core, with
+its parallel fingers merged back into one device each.
 
 ![xo_core layout](doc/xo_core_layout.png)
 
