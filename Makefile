@@ -34,7 +34,7 @@ $(BUILD)/layout/xo_core.gds: layout/xo_core.tcl
 extracted: $(BUILD)/extracted/xo_core_merged.spice
 
 $(BUILD)/extracted/xo_core_merged.spice: $(BUILD)/layout/xo_core.gds tools/merge_fingers.py
-	signoff extract signoff/xo_core.toml xo_core
+	signoff extract --out $(BUILD)/extract signoff/xo_core.toml xo_core
 	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/xo_core.spice $@
 
 # ---------------------------------------------------------------------------
