@@ -243,3 +243,24 @@ by ``tools/merge_fingers.py`` (make target ``extracted``), and the merged
 netlist, with every extracted capacitor, is the one the configuration
 simulates. rn at tt, 27 C reads 452.95 ohm on it against 453.06 ohm on the
 unmerged netlist.
+
+24. One mismatch run of the bias bench stalled
+----------------------------------------------
+
+In a whole sign-off run on 22 December 2026 the bias bench at tt, mismatch
+sample 17, stayed in its transient for over eight CPU-minutes, inside the
+device load loop, where the other 19 samples took about 5 s each. The run
+was stopped by hand and counted as a failure. The same deck, copied out of
+the run folder with the sign-off .spiceinit, then finished in 4 to 5 s in
+eight reruns, alone and six at a time, so the stall could not be
+reproduced and its cause was not found. The bias bench now has a time
+limit of 3 minutes, so a stall of this kind fails its run at once instead
+of holding CI.
+
+25. Extraction and sign-off shared a folder
+-------------------------------------------
+
+The make target that extracts the core ran ``signoff extract`` with its
+default folder, build/signoff/xo_core, which ``signoff run`` of the core's
+own configuration then refused as holding files it had not written. The
+extraction now keeps its logs in build/extract.

@@ -27,9 +27,24 @@ def test_known_answer_sorted_by_total(tmp_path, order):
     costs = cost_table.bench_costs(tmp_path)
     assert costs["xo"] == pytest.approx([600.0, 1200.0])
     lines = cost_table.table(costs)
-    assert lines[3].split() == ["xo", "2", "900.0", "30.0"]
-    assert lines[4].split() == ["clock", "3", "100.0", "5.0"]
+    assert lines[3].split() == ["xo", "2", "900.0", "30.0", "-", "-", "-"]
+    assert lines[4].split() == ["clock", "3", "100.0", "5.0", "-", "-", "-"]
     assert lines[5].split() == ["all", "5", "35.0"]
+
+
+def test_counts_are_means_a_run(tmp_path):
+    for run, accepted in (("tt", 1000), ("ss", 3000)):
+        path = tmp_path / "spec" / "xo" / run
+        path.mkdir(parents=True)
+        (path / "run.log").write_text(
+            f"Transient iterations = 9\nAccepted timepoints = 5\n"
+            f"Transient iterations = {accepted * 4}\nAccepted timepoints = {accepted}\n"
+            f"Rejected timepoints = {accepted // 10}\nTotal analysis time (seconds) = 60\n"
+        )
+    means = cost_table.bench_counts(tmp_path)
+    assert means["xo"] == {"accepted": 2000, "rejected": 200, "iterations": 8000}
+    line = cost_table.table(cost_table.bench_costs(tmp_path), means)[3]
+    assert line.split() == ["xo", "2", "60.0", "2.0", "2000", "200", "8000"]
 
 
 def test_log_without_time_fails(tmp_path):
