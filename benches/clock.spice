@@ -36,13 +36,15 @@ Cclk     clk 0 20f
 .control
 set num_threads=1
 * The step error tolerance is raised from the 1 that ngspice forces with
-* d_cosim to 3, which halves the run and moves duty by 0.1 points.
+* d_cosim to 3, which halves the run and moves duty by 0.1 points. The run
+* goes on 5.5 us after done, because at ss the core takes about 4.5 us to
+* recover its bias point after release, and duty is measured after that.
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 0.5u
 tran 0.5n 60u 0 0.5n
-let t_hold = time[length(time)-1] + 3u
+let t_hold = time[length(time)-1] + 5.5u
 delete all
 stop when time > $&t_hold
 resume

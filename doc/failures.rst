@@ -244,18 +244,20 @@ netlist, with every extracted capacitor, is the one the configuration
 simulates. rn at tt, 27 C reads 452.95 ohm on it against 453.06 ohm on the
 unmerged netlist.
 
-24. One mismatch run of the bias bench stalled
-----------------------------------------------
+24. Bias bench stalled under mismatch
+-------------------------------------
 
-In a whole sign-off run on 22 December 2026 the bias bench at tt, mismatch
-sample 17, stayed in its transient for over eight CPU-minutes, inside the
-device load loop, where the other 19 samples took about 5 s each. The run
-was stopped by hand and counted as a failure. The same deck, copied out of
-the run folder with the sign-off .spiceinit, then finished in 4 to 5 s in
-eight reruns, alone and six at a time, so the stall could not be
-reproduced and its cause was not found. The bias bench now has a time
-limit of 3 minutes, so a stall of this kind fails its run at once instead
-of holding CI.
+In whole sign-off runs on 22 December 2026 the bias bench at tt, mismatch
+samples 1 and 17, stayed in its transient for minutes where the other
+samples took about 5 s. Copied out of the run folder with the sign-off
+.spiceinit, sample 1 stalled every time between 0.9 and 1.0 us, near the
+end of the 1 us supply ramp, and whether it stalled depended on the stop
+time and the step ceiling (a stop at 0.97 us finished, 0.95 us did not).
+The trapezoidal rule was rejecting steps without end around the start-up
+of the bias. With Gear integration both samples finish in 3 to 4 s with
+the same start-up times, so the bench uses Gear, which is harmless there
+because it simulates no crystal. The bench also has a time limit of
+3 minutes, so a stall fails its run at once instead of holding CI.
 
 25. Extraction and sign-off shared a folder
 -------------------------------------------
@@ -264,3 +266,15 @@ The make target that extracts the core ran ``signoff extract`` with its
 default folder, build/signoff/xo_core, which ``signoff run`` of the core's
 own configuration then refused as holding files it had not written. The
 extraction now keeps its logs in build/extract.
+
+26. Duty cycle read before the core had settled at ss
+-----------------------------------------------------
+
+With the clock bench cut to 3 us after done, and duty read from 2 us after
+done, the duty row read 45.26% at ss_1v62_m40, only 0.26 points inside its
+limit, against 51.8% at tt. A run held 6 us after done showed the duty at
+ss dipping to 45.0% 2 us after release and settling to 52.2 to 52.3% only
+from 4.5 us on, while the core recovers its bias point through R_F, which
+is slowest at ss with high resistors. The bench now runs 5.5 us after done
+and reads duty and power from 4.5 us after done. The old reading from 2 us
+had hidden this at ss as well.

@@ -19,6 +19,7 @@ from tobkick.measure import MeasureError
 PERIOD = 1 / 24e6
 WINDOW = 6 * PERIOD
 GROWTH_DELAY = 40e-6
+SETTLE = 4.5e-6
 
 
 def run_folder():
@@ -83,7 +84,7 @@ def clock(folder):
     level = vdd / 2
 
     released = measure.first_crossing(time, done, level, "rise")
-    settled = released + 2e-6
+    settled = released + SETTLE
     first, last = measure.whole_cycle_window(time, clk, level, settled, time[-1])
     duty = measure.duty_cycle(time, clk, level, start=first)
     # ngspice gives the source current flowing into its positive node

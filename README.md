@@ -35,41 +35,31 @@ biased by a beta multiplier, and an AC-coupled slicer makes the clock.
 
 ## 1. Results
 
-Every figure below comes from simulation of the schematic (no block is drawn
-yet) in the whole sign-off run `signoff run signoff/tobkick.toml` made by
-`.ci/run` on 21 December 2026, at the corners tt, ss_1v62_m40 and
-ff_1v98_85. The table was printed from that run's report by
-`tools/results_table.py`. Each row
+The figures below come from the whole sign-off run `signoff run
+signoff/tobkick.toml` made by `.ci/run` on a clean clone on 22 December
+2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In the benches rn,
+pull, bias, xo, clock and powerup the Pierce core with its drivers is the
+extracted layout, with its parallel fingers merged. The ring (chirp, lag),
+the bias block, the slicer and the driver bench's own copy of the drivers
+are simulated from their schematics with estimated wire loads. The table
+was printed from the run's report by `tools/results_table.py`. Each row
 gives the worst figure over its corners, temperatures, supplies and
 mismatch samples. Rows that are missed or not built yet are listed in
 `signoff/pending` with their reasons.
 
-| Row | Result | Worst figure and where |
-|---|---|---|
-| rn | met | 369.7665 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 369.77 to 633.09 |
-| chirp_low | met | 20.4515 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.3026 to 20.451 |
-| chirp_high | met | 34.5658 MHz (at least 25.2) at ss_1v62_m40 temp=-40; 9 values from 34.566 to 97.618 |
-| im_chirp | met | 16.9822 uA (at least 5) at tt; 3 values from 16.982 to 24.402 |
-| pull | met | -1.271113 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.2711 to 1.2386 |
-| duty | met | 47.5699 % (at least 45, at most 55) at tt; 3 values from 47.57 to 51.581 |
-| duty_mismatch | met | 47.5287 % (at least 45, at most 55) at tt sample 18; 20 values from 47.529 to 51.425 |
-| power | met | 462.485 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 369.73 to 462.49 |
-| function_tt | met | 1.22054 (at least 1.02) at tt |
-| function | met | 1.17616 (at least 1.02) at ss_1v62_m40; 3 values from 1.1762 to 1.2941 |
-| bias_start | met | 1.61683 us (at most 5) at ss_1v62_m40; 6 values from 0.39752 to 1.6168 |
-| bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49455 to 0.51441 |
-| startup | missed | there is no [[bench]] named model yet |
-| model_im | missed | there is no [[bench]] named model yet |
-| model_sqrt | missed | there is no [[bench]] named model yet |
-| seq_bench | missed | there is no [[bench]] named seq yet |
-| seq_reset | missed | there is no [[bench]] named seq yet |
-| seq_route | missed | there is no [[bench]] named flow yet |
-| seq_setup | missed | there is no [[bench]] named flow yet |
-| seq_hold | missed | there is no [[bench]] named flow yet |
-| powerup_code | met | 63 (at least 63, at most 63) at tt supply_case=1; 9 values from 63 to 63 |
-| powerup_done | met | 1 (at least 1, at most 1) at tt supply_case=1; 9 values from 1 to 1 |
-| chirp_floor | missed | 5.30255 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.3026 to 20.451, 3 outside |
-| drive_ron | met | 133.259 ohm (at most 150) at ss_1v62_m40; 3 values from 106.09 to 133.26 |
+TABLE_PLACEHOLDER
+
+The drawn core's own configuration, `signoff run signoff/xo_core.toml` in
+the same CI run, passed DRC, LVS and extraction, caught both of its planted
+faults, and gave rn from 344.4 to 592.9 ohm on the extracted core alone
+over the three corners at -40, 27 and 85 C.
+
+The chirp's injected current no longer depends on where its third harmonic
+crosses 24 MHz. At ss the xo bench gave 9.08, 9.16 and 9.36 uA at -40, -38
+and -36 C (schematic core, outside CI), where the square-wave drive had
+given 20.6, 16.4 and 6.9 uA. The crystal integration over ring-delay steps
+is in `doc/chirp_integration.rst`, the crossed corners in
+`doc/crossings.rst` and the simulation cost in `doc/cost.rst`.
 
 ## 2. Use
 
