@@ -12,11 +12,11 @@ Simulation cost
 CI runs ``.ci/run`` on a clean clone, which builds the sequencer and the
 layout, runs the tests and then ``signoff run`` on both configurations.
 ``signoff`` runs eight simulations at a time on an 8-core machine. The
-figures below come from the whole run of 22 December 2026 on commit
-13be633, in which one bias run was stopped by its time limit (see the
-design failures, note 24). It took 24 minutes of wall time, and ``.ci/run``
-printed 143.9 CPU-minutes at its end, against a budget of 120 CPU-minutes
-for the whole run with the drawn core and of 30 minutes of wall time.
+figures below come from the whole run of 22 December 2026 on a clean clone
+of commit aa27175, which passed. It took 24 minutes of wall time, and
+``.ci/run`` printed 142.1 CPU-minutes at its end, against a budget of 120
+CPU-minutes for the whole run with the drawn core and of 30 minutes of wall
+time.
 
 The table below was printed by ``tools/cost_table.py`` from the run folders
 of the benches that print ngspice's statistics (``rusage all``). Analysis
@@ -29,16 +29,16 @@ Newton iterations are means a run.
     =========  ====  ==============  ===========  ========  ========  ============
     Bench      Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
     =========  ====  ==============  ===========  ========  ========  ============
-    xo            3          1069.1         53.5    414449     53759       1498001
-    clock        26            87.2         37.8     22103      5362        123932
-    powerup       9           214.5         32.2     71435     13956        306011
-    chirp         9            49.9          7.5     10011      2342         53981
-    lag          20            11.4          3.8      8100       834         32445
-    all          67                        134.7
+    xo            3          1046.4         52.3    414449     53759       1498001
+    clock        26           100.4         43.5     27719      5966        145907
+    powerup       9           211.3         31.7     71435     13956        306011
+    chirp         9            41.2          6.2     10011      2342         53981
+    lag          20            12.5          4.2      8100       834         32445
+    all          67                        137.9
     =========  ====  ==============  ===========  ========  ========  ============
 
-The xo runs took 1001 s at tt, 1241 s at ss and 965 s at ff, so the xo
-bench at ss misses its budget of 15 CPU-minutes by about 6 minutes. The
+The xo runs took 974 s at tt, 1183 s at ss and 982 s at ff, so the xo
+bench at ss misses its budget of 15 CPU-minutes by about 5 minutes. The
 benches that print no statistics are short. Their CPU times a run, from the
 crossed-corner runs of the same day under ``/usr/bin/time``, are 3 to 4 s
 for rn and pull and 8 to 10 s for driver, and a design run of the bias

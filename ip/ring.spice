@@ -112,11 +112,10 @@ CWB5     BOT5 VSS 4f
 * ---------------------------------------------------------------------------
 * The second phase is retimed by a flop on the rise of S4, four stage
 * delays after the rise of S5 that clocks the divider. S5 carries two
-* banks and the parasitics of a third node, so the fifth stage takes two
-* stage delays and the divided period is 24 of them. CHIRP_LATE then lags
-* CHIRP by exactly a sixth of a period at every code, and the lag holds
-* two rising and two falling edges, so it does not move with the ratio of
-* PMOS to NMOS drive.
+* banks, so the fifth stage takes two stage delays and the divided period
+* is 24 of them. CHIRP_LATE then lags CHIRP by close to a sixth of a period
+* at every code, and the lag holds two rising and two falling edges, so it
+* does not move with the ratio of PMOS to NMOS drive.
 .subckt ring VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP CHIRP_LATE
 
 * enable NAND

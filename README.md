@@ -36,10 +36,11 @@ biased by a beta multiplier, and an AC-coupled slicer makes the clock.
 ## 1. Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/tobkick.toml` made by `.ci/run` on a clean clone on 22 December
-2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In the benches rn,
-pull, bias, xo, clock and powerup the Pierce core with its drivers is the
-extracted layout, with its parallel fingers merged. The ring (chirp, lag),
+signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit aa27175
+on 22 December 2026, which ended `SIGNOFF OPEN`, at the corners tt,
+ss_1v62_m40 and ff_1v98_85. In the benches rn, pull, bias, xo, clock and
+powerup the Pierce core with its drivers is the extracted layout, with its
+parallel fingers merged. The ring (chirp, lag),
 the bias block, the slicer and the driver bench's own copy of the drivers
 are simulated from their schematics with estimated wire loads. The table
 was printed from the run's report by `tools/results_table.py`. Each row
@@ -47,7 +48,38 @@ gives the worst figure over its corners, temperatures, supplies and
 mismatch samples. Rows that are missed or not built yet are listed in
 `signoff/pending` with their reasons.
 
-TABLE_PLACEHOLDER
+| Row | Result | Worst figure and where |
+|---|---|---|
+| rn | met | 345.7182 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 345.72 to 590.04 |
+| chirp_low | met | 21.1577 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.6534 to 21.158 |
+| chirp_high | met | 34.409 MHz (at least 25.2) at ss_1v62_m40 temp=-40; 9 values from 34.409 to 83.19 |
+| im_chirp | met | 9.13228 uA (at least 5) at ss_1v62_m40; 3 values from 9.1323 to 21.767 |
+| pull | met | -1.113636 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.1136 to 1.0849 |
+| duty | met | 52.2708 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.67 to 52.271 |
+| duty_mismatch | met | 52.2819 % (at least 45, at most 55) at tt sample 16; 20 values from 51.288 to 52.282 |
+| power | met | 462.555 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 367.48 to 462.56 |
+| function_tt | met | 1.20637 (at least 1.02) at tt |
+| function | met | 1.14971 (at least 1.02) at ss_1v62_m40; 3 values from 1.1497 to 1.2901 |
+| bias_start | met | 1.649056 us (at most 5) at ss_1v62_m40; 6 values from 0.42841 to 1.6491 |
+| bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49582 to 0.51441 |
+| startup | missed | there is no [[bench]] named model yet |
+| model_im | missed | there is no [[bench]] named model yet |
+| model_sqrt | missed | there is no [[bench]] named model yet |
+| seq_bench | missed | there is no [[bench]] named seq yet |
+| seq_reset | missed | there is no [[bench]] named seq yet |
+| seq_route | missed | there is no [[bench]] named flow yet |
+| seq_setup | missed | there is no [[bench]] named flow yet |
+| seq_hold | missed | there is no [[bench]] named flow yet |
+| powerup_code | met | 63 (at least 63, at most 63) at tt supply_case=1; 9 values from 63 to 63 |
+| powerup_done | met | 1 (at least 1, at most 1) at tt supply_case=1; 9 values from 1 to 1 |
+| chirp_floor | missed | 5.65342 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.6534 to 21.158, 3 outside |
+| chirp_fifth | met | 5.65342 MHz (at least 5) at ss_1v62_m40 temp=-40; 9 values from 5.6534 to 21.158 |
+| chirp_lag | met | 0.162943 (at least 0.162, at most 0.171) at ff_1v98_85 temp=85; 9 values from 0.16294 to 0.16892 |
+| lag_mismatch | met | 0.16456 (at least 0.162, at most 0.171) at tt sample 1; 20 values from 0.16456 to 0.16723 |
+| bias_start_mismatch | met | 1.499628 us (at most 5) at tt sample 5; 40 values from 0.48924 to 1.4996 |
+| bias_ok_late | met | 0.008727 us (at least 0) at ff_1v98_85; 6 values from 0.008727 to 0.56065 |
+| bias_ok_mismatch | met | 0.102782 us (at least 0) at tt sample 20; 40 values from 0.10278 to 0.25287 |
+| drive_ron | met | 133.259 ohm (at most 150) at ss_1v62_m40; 3 values from 106.09 to 133.26 |
 
 The drawn core's own configuration, `signoff run signoff/xo_core.toml` in
 the same CI run, passed DRC, LVS and extraction, caught both of its planted
