@@ -53,27 +53,27 @@ the 23 bias runs, 27 pull runs, 9 rn runs and 3 driver runs add about
 Each step ceiling below was checked against a run at half of it or less
 (schematic core, tt, 27 C, 22 December 2026).
 
-======  ======================================  ==================================  =============================
-Bench   Change                                  Convergence check                   Effect
-======  ======================================  ==================================  =============================
-clock   ceiling 0.2 to 0.5 ns, step error       duty 51.78 % at 0.2 ns against      about 2 times cheaper, less
-        tolerance 3 (xtrtol); the run was       51.77 % at 0.5 ns; xtrtol 3 moved   the longer settling
-        lengthened to 5.5 us after done         it to 51.63 %, power within 0.03%
-        (note 26)
-powerup stop 5 us after done or the last        first code and count of done are    about 2 times cheaper
-        supply event, dip at 15 us, step        digital and did not move
-        error tolerance 3 (xtrtol)
-chirp   fast ring stopped after 0.3 us, four    lag 0.16631 at 0.1 ns against       less than half the run
-        periods from the second edge, step      0.16629 at 0.2 ns; f_low 11.183
-        error tolerance 1                       against 11.184 MHz
-xo      none kept                               im_chirp 15.368 uA at 0.1 ns        xtrtol 3 saved 12% but moved
-                                                against 15.289 uA at 0.2 ns         growth by 0.85%, so it was
-                                                (0.5%), growth 1.2272 against       not kept
-                                                1.2270
-all     extracted core with its fingers         rn 452.95 against 453.06 ohm        with the unmerged netlist xo
-        merged into nf                          at tt, 27 C                         at tt had not finished after
-                                                                                    26 CPU-minutes
-======  ======================================  ==================================  =============================
+=======  ======================================  ==================================  =============================
+Bench    Change                                  Convergence check                   Effect
+=======  ======================================  ==================================  =============================
+clock    ceiling 0.2 to 0.5 ns, step error       duty 51.78 % at 0.2 ns against      about 2 times cheaper, less
+         tolerance 3 (xtrtol); the run was       51.77 % at 0.5 ns; xtrtol 3 moved   the longer settling
+         lengthened to 5.5 us after done         it to 51.63 %, power within 0.03%
+         (note 26)
+powerup  stop 5 us after done or the last        first code and count of done are    about 2 times cheaper
+         supply event, dip at 15 us, step        digital and did not move
+         error tolerance 3 (xtrtol)
+chirp    fast ring stopped after 0.3 us, four    lag 0.16631 at 0.1 ns against       less than half the run
+         periods from the second edge, step      0.16629 at 0.2 ns; f_low 11.183
+         error tolerance 1                       against 11.184 MHz
+xo       none kept                               im_chirp 15.368 uA at 0.1 ns        xtrtol 3 saved 12% but moved
+                                                 against 15.289 uA at 0.2 ns         growth by 0.85%, so it was
+                                                 (0.5%), growth 1.2272 against       not kept
+                                                 1.2270
+all      extracted core with its fingers         rn 452.95 against 453.06 ohm        with the unmerged netlist xo
+         merged into nf                          at tt, 27 C                         at tt had not finished after
+                                                                                     26 CPU-minutes
+=======  ======================================  ==================================  =============================
 
 The xo bench keeps a ceiling of 0.2 ns, because the crystal needs it, and
 an error tolerance of 1, because the chirp's motional current moved with
