@@ -40,13 +40,13 @@ signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit aa27175
 on 22 December 2026, which ended `SIGNOFF OPEN`, at the corners tt,
 ss_1v62_m40 and ff_1v98_85. In the benches rn, pull, bias, xo, clock and
 powerup the Pierce core with its drivers is the extracted layout, with its
-parallel fingers merged. The ring (chirp, lag),
-the bias block, the slicer and the driver bench's own copy of the drivers
-are simulated from their schematics with estimated wire loads. The table
-was printed from the run's report by `tools/results_table.py`. Each row
-gives the worst figure over its corners, temperatures, supplies and
-mismatch samples. Rows that are missed or not built yet are listed in
-`signoff/pending` with their reasons.
+parallel fingers merged. The ring (chirp, lag), the bias block and the
+slicer are simulated from their schematics with estimated wire loads. The
+driver bench simulates the drivers' schematic, which has no wire loads
+since the core was drawn. The table was printed from the run's report by
+`tools/results_table.py`. Each row gives the worst figure over its corners,
+temperatures, supplies and mismatch samples. Rows that are missed or not
+built yet are listed in `signoff/pending` with their reasons.
 
 | Row | Result | Worst figure and where |
 |---|---|---|
