@@ -43,8 +43,8 @@ Cinj  VPGC  INJ   1
 Vinj  INJ   0     dc 0 ac 1
 
 * Gear integration, because with the trapezoidal rule the transient of some
-* mismatch samples stalled near the end of the supply ramp, rejecting steps
-* without end. No crystal is simulated here, so Gear's damping is harmless.
+* mismatch samples stalled near the end of the supply ramp. No crystal is
+* simulated here, so Gear's damping is harmless.
 .options method=gear
 
 .control

@@ -57,15 +57,15 @@ Each step ceiling below was checked against a run at half of it or less
 =======  ======================================  ==================================  =============================
 Bench    Change                                  Convergence check                   Effect
 =======  ======================================  ==================================  =============================
-clock    ceiling 0.2 to 0.5 ns, step error       duty 51.78 % at 0.2 ns against      about 2 times cheaper, less
-         tolerance 3 (xtrtol); the run was       51.77 % at 0.5 ns; xtrtol 3 moved   the longer settling
-         lengthened to 5.5 us after done         it to 51.63 %, power within 0.03%
+clock    ceiling 0.2 to 0.5 ns, step error       duty 51.78 % at 0.2 ns against      1.8 times cheaper (177 s a
+         tolerance 3 (xtrtol); the run was       51.77 % at 0.5 ns; xtrtol 3 moved   run at tt before, 100 s
+         lengthened to 5.5 us after done         it to 51.63 %, power within 0.03%   after)
          (note 26)
-powerup  stop 5 us after done or the last        first code and count of done are    about 2 times cheaper
-         supply event, dip at 15 us, step        digital and did not move
-         error tolerance 3 (xtrtol)
-chirp    fast ring stopped after 0.3 us, four    lag 0.16631 at 0.1 ns against       less than half the run
-         periods from the second edge, step      0.16629 at 0.2 ns; f_low 11.183
+powerup  stop 5 us after done or the last        first code and count of done are    1.6 times cheaper (1076 s
+         supply event, dip at 15 us, step        digital and did not move            for three runs at tt before,
+         error tolerance 3 (xtrtol)                                                  678 s after)
+chirp    fast ring stopped after 0.3 us, four    lag 0.16631 at 0.1 ns against       2.2 times cheaper (116 s at
+         periods from the second edge, step      0.16629 at 0.2 ns; f_low 11.183     ff, 27 C before, 52 s after)
          error tolerance 1                       against 11.184 MHz
 xo       none kept                               im_chirp 15.368 uA at 0.1 ns        xtrtol 3 saved 12% but moved
                                                  against 15.289 uA at 0.2 ns         growth by 0.85%, so it was
@@ -78,7 +78,7 @@ all      extracted core with its fingers         rn 452.95 against 453.06 ohm   
 
 The xo bench keeps a ceiling of 0.2 ns, because the crystal needs it, and
 an error tolerance of 1, because the chirp's motional current moved with
-any looser setting. It simulates 41 to 43 us of chirp at ss and 41 us of
+any looser setting. It simulates about 40 us of chirp at ss and 41 us of
 growth after release, and its cost is set by the number of time points
 (414,000 accepted on average) and by about 270 MOSFETs, each of which costs
 a few microseconds an iteration in this ngspice. The budget of the whole

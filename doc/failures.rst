@@ -253,8 +253,7 @@ samples took about 5 s. Copied out of the run folder with the sign-off
 .spiceinit, sample 1 stalled every time between 0.9 and 1.0 us, near the
 end of the 1 us supply ramp, and whether it stalled depended on the stop
 time and the step ceiling (a stop at 0.97 us finished, 0.95 us did not).
-The trapezoidal rule was rejecting steps without end around the start-up
-of the bias. With Gear integration both samples finish in 3 to 4 s with
+The cause inside the trapezoidal run was not found. With Gear integration both samples finish in 3 to 4 s with
 the same start-up times, so the bench uses Gear, which is harmless there
 because it simulates no crystal. The bench also has a time limit of
 3 minutes, so a stall fails its run at once instead of holding CI.

@@ -7,7 +7,7 @@
 usage: python3 tools/merge_fingers.py build/extracted/xo_core.spice OUT.spice
 
 Magic writes each finger as a device of its own, so the drawn core holds
-about 190 MOSFETs where the schematic holds 52 with nf. Fingers with the
+192 MOSFETs where the schematic holds 43 with nf. Fingers with the
 same model, length, width, gate and bulk between the same two nets are one
 device with nf fingers: its w, ad, as, pd and ps are the sums of theirs.
 Every other line is copied as it is.
