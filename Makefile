@@ -15,9 +15,9 @@ all: rtl
 # ---------------------------------------------------------------------------
 rtl: $(BUILD)/rtl/tobkick_ctrl.vvp
 
-$(BUILD)/rtl/tobkick_ctrl.vvp: rtl/tobkick_ctrl.sv
+$(BUILD)/rtl/tobkick_ctrl.vvp: rtl/tobkick_ctrl.sv rtl/tobkick_qual.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s tobkick_ctrl -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Layout of the Pierce core

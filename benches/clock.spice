@@ -25,7 +25,7 @@ Rn0      nsel0 0     1k
 * ---------------------------------------------------------------------------
 * Oscillator, crystal pre-charged near its final amplitude
 * ---------------------------------------------------------------------------
-Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk tobkick
+Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
 Xcrystal xin xout crystal_charged im0=1.0m
 Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
 Cclk     clk 0 20f

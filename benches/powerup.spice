@@ -38,7 +38,7 @@ Rn0      nsel0 0     1k
 * ---------------------------------------------------------------------------
 * Oscillator and crystal
 * ---------------------------------------------------------------------------
-Xdut     vdd 0 vdd nsel3 nsel2 nsel1 nsel0 xin xout clk tobkick
+Xdut     vdd 0 vdd nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 

@@ -25,7 +25,7 @@ Rn0      nsel0 vdd   1k
 * ---------------------------------------------------------------------------
 * Oscillator and crystal
 * ---------------------------------------------------------------------------
-Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk tobkick
+Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 

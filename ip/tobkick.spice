@@ -2,7 +2,7 @@
 * tobkick.spice : top level of the chirp-start crystal oscillator
 * ---------------------------------------------------------------------------
 
-.subckt tobkick VDD VSS EN NSEL3 NSEL2 NSEL1 NSEL0 XIN XOUT CLK
+.subckt tobkick VDD VSS EN NSEL3 NSEL2 NSEL1 NSEL0 XIN XOUT CLK READY
 
 * ---------------------------------------------------------------------------
 * Analog blocks
@@ -10,13 +10,21 @@
 Xbias   VDD VSS EN VBP BIAS_OK                              bias
 Xcore   VDD VSS EN VBP DRV_EN CHIRP CHIRP_LATE XIN XOUT     xo_core
 Xring   VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP CHIRP_LATE ring
-Xslicer VDD VSS EN XOUT CLK                                 slicer
+Xslicer VDD VSS EN XOUT CLK_RAW                             slicer
+Xampdet VDD VSS EN DRV_EN XOUT QUAL                         ampdet
+
+* ---------------------------------------------------------------------------
+* Clock gate
+* ---------------------------------------------------------------------------
+* READY changes just after a rise of CLK_RAW, while the gate's latch is
+* closed, so the first gated pulse is a whole one.
+Xgate   CLK_RAW READY VSS VSS VDD VDD CLK                   sky130_fd_sc_hd__dlclkp_2
 
 * ---------------------------------------------------------------------------
 * Sequencer
 * ---------------------------------------------------------------------------
-Xctrl   VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0
-+       CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE tobkick_ctrl
+Xctrl   VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 CLK_RAW QUAL
++       CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE READY tobkick_ctrl
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads between blocks
@@ -27,6 +35,9 @@ Cw_late    CHIRP_LATE VSS 15f
 Cw_drv     DRV_EN  VSS  15f
 Cw_ring    RING_EN VSS  10f
 Cw_bok     BIAS_OK VSS   5f
+Cw_clkraw  CLK_RAW VSS  10f
+Cw_qual    QUAL    VSS   5f
+Cw_ready   READY   VSS   5f
 Cw_code5   CODE5   VSS  10f
 Cw_code4   CODE4   VSS  10f
 Cw_code3   CODE3   VSS  10f

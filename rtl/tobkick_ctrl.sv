@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tobkick_ctrl.sv : chirp sequencer, code 63 down to 0
+// tobkick_ctrl.sv : chirp sequencer and clock-ready qualifier
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ns
 
@@ -8,10 +8,13 @@ module tobkick_ctrl (
   input  logic       bias_ok,
   input  logic       clk,
   input  logic [3:0] nsel,
+  input  logic       xclk,
+  input  logic       qual,
   output logic [5:0] code,
   output logic       ring_en,
   output logic       drive_en,
-  output logic       done
+  output logic       done,
+  output logic       ready
 );
 
   logic       rst_n;
@@ -41,5 +44,14 @@ module tobkick_ctrl (
 
   assign ring_en  = rst_n & ~done;
   assign drive_en = rst_n & ~done;
+
+  // clock-ready qualifier
+  tobkick_qual qualifier (
+    .rst_n (rst_n),
+    .xclk  (xclk),
+    .done  (done),
+    .qual  (qual),
+    .ready (ready)
+  );
 
 endmodule
