@@ -28,7 +28,9 @@ Xbchp 0     0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
 Xbias VDD   0     EN    VBP   BIAS_OK  bias
 Xcore VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc  VDD   0     EN    XOUT  CLK   slicer
-CS    XIN   XOUT  2p
+CS    XIN   XOUT  {cs_pf*1p}
+
+.param cs_pf = 2
 
 * test current into XIN, out of XOUT
 Itest XOUT  XIN   dc 0 ac 1
