@@ -6,7 +6,7 @@ CONFIG  := signoff/tobkick.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias powerup driver slicer test signoff clean
+.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias powerup driver slicer test signoff datasheet clean
 
 all: rtl
 
@@ -59,6 +59,14 @@ test: rtl
 signoff: rtl extracted
 	signoff run $(CONFIG)
 	signoff run signoff/xo_core.toml
+
+# ---------------------------------------------------------------------------
+# Datasheet tables and curves from the last sign-off run
+# ---------------------------------------------------------------------------
+RUN ?= sign-off run of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+datasheet:
+	PYTHONPATH=. $(PYTHON) tools/datasheet.py --signoff $(BUILD)/signoff --run "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)

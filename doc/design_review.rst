@@ -12,7 +12,9 @@ Design review
 The plan was reviewed by hand calculation against the specification before
 any circuit was drawn. A second reading added R2 and R3, and a review of
 the chirp's harmonics with a crystal integration added H1 to H6, which
-takes in the earlier case of the third harmonic at the slow corner.
+takes in the earlier case of the third harmonic at the slow corner. A
+review of the clock-ready qualifier and the start-up model, with a Pierce
+impedance calculation and the crystal integration, added Q1 to Q6.
 Each finding below gives the failing case, its severity, the fix taken into
 the design, and the run that covers it. The last column states whether that
 run exists in the project yet.
@@ -163,3 +165,69 @@ run exists in the project yet.
        and 90% amplitude.
      - model start-up and a READY row
      - no (qualifier not built)
+   * - Q1
+     - The chirp swings XOUT rail to rail, about a hundred times the 3 to
+       9 mV at release. An envelope detector with a hold of about 20
+       periods still reports that charge for about 27 cycles after done,
+       while the slicer already toggles on runt edges, so a count of 24 or
+       fewer raises READY at 7 to 21 uA after every start.
+     - serious
+     - The detector's storage node is discharged while DRV_EN is high, any
+       unqualified cycle clears the count, and the count is 48 cycles.
+     - ``seq`` case in which the qualification stays high for 40 cycles
+       after done and then falls, where READY must stay low (row
+       seq_bench); ``ready`` at about 20 uA (row ready_early)
+     - yes
+   * - Q2
+     - The clock bench measures duty and power over a window a few us
+       after done. A count above about 90 cycles leaves no gated edge in
+       that window, and lengthening the bench for a long count would cost
+       about 210 CPU-minutes over its runs.
+     - serious
+     - The count is 48 cycles, and the clock bench measures whole cycles
+       of the gated CLK from the later of READY and its settling time.
+     - ``clock`` at every corner and its mismatch samples (rows duty,
+       duty_mismatch, power)
+     - yes
+   * - Q3
+     - ``xo`` ends about 41 us after release near 2% of the final
+       amplitude, so no planned run shows READY rising, and a detector
+       threshold that follows a MOS threshold can exceed 90% of the slow
+       corner's final amplitude, where READY never rises while the model
+       still reports a start-up.
+     - serious
+     - ``xo`` prints the count of READY rises, which must be 0. A short
+       pre-charged bench at each corner shows READY low for the count plus
+       20 cycles at about 20 uA and high within the count plus 4 cycles at
+       90% of the final amplitude. The detector's bench prints its
+       threshold as a motional current, which the model takes.
+     - ``ready`` at every corner (rows ready_early, ready_cycles),
+       ``ampdet`` (row ampdet_threshold), ``xo`` (row ready_xo), ``model``
+     - yes
+   * - Q4
+     - The model's block runs would cost 20 to 27 CPU-minutes a corner if
+       they repeated the default chirp at ss against a budget of 10.
+     - serious
+     - The model compares the motional current with a transistor run at
+       N = 2, stopped at the fall of DRV_EN, and reads every code's period
+       from that run.
+     - ``model`` at every corner, with its CPU time printed
+     - yes
+   * - Q5
+     - A 30% error in the injected current moves start-up by only about
+       4%, while an error in abs(R_N) - R_m moves it in proportion, and no
+       row compares the growth rate with transistors.
+     - moderate
+     - The smallest-amplitude run of abs(R_N) must agree with the ``rn``
+       AC figure within 10%, checked inside the model bench, which fails
+       otherwise.
+     - ``model`` at every corner
+     - yes
+   * - Q6
+     - R_F ten times low and bank bits 5 and 4 swapped move no model figure
+       past its limit, so neither can serve as the planted model fault.
+     - moderate
+     - The planted fault swaps bank bits 0 and 5, checked with the model
+       before it was committed.
+     - fault bank_bits_swapped (row model_sqrt)
+     - yes

@@ -18,6 +18,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
+from tobkick import chirp
 from tobkick.measure import MeasureError
 
 CONFIG = Path("signoff/tobkick.toml")
@@ -194,6 +197,138 @@ def write_characteristics(out, run, signoff_folder):
 
 
 # ---------------------------------------------------------------------------
+# Typical curves from the model bench
+# ---------------------------------------------------------------------------
+def model_records(run_folder):
+    """The model bench's record at each corner, in corner order."""
+    records = {}
+    for corner in CORNERS:
+        path = Path(run_folder) / "spec" / "model" / corner / "model.json"
+        record = read_json(path)
+        for key in ("periods_s", "rn", "envelope", "n", "startup_s", "im_a", "lag", "r_on_ohm", "vdd"):
+            if key not in record or record[key] is None:
+                raise MeasureError(f"{path} has no {key}")
+        if len(record["periods_s"]) != chirp.CODES:
+            raise MeasureError(f"{path} holds {len(record['periods_s'])} periods, not {chirp.CODES}")
+        records[corner] = record
+    return records
+
+
+def chirp_trace(record, n):
+    """Time from the start of the chirp and motional current at the end of
+    every code, from the crystal integration with the bench's periods."""
+    periods = record["periods_s"]
+    arm = chirp.crystal_arm(record["r_on_ohm"])
+    i = q = elapsed = 0.0
+    times, currents = [0.0], [0.0]
+    for code in range(chirp.CODES - 1, -1, -1):
+        segments = chirp.three_level_period(periods[code], record["vdd"], record["lag"]) * n
+        i, q = chirp.integrate(arm, segments, i, q)
+        elapsed += n * periods[code]
+        times.append(elapsed)
+        currents.append(chirp.motional_amplitude(i, q, arm))
+    return np.array(times), np.array(currents)
+
+
+def plot_curves(records, out, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    out = Path(out)
+    style = {"figsize": (5.0, 3.2), "dpi": 110}
+    captions = []
+
+    # chirp frequency against code
+    figure, axes = pyplot.subplots(**style)
+    for corner, record in records.items():
+        frequency = 1e-6 / np.array(record["periods_s"])
+        axes.plot(range(chirp.CODES), frequency, label=corner)
+    axes.axhline(24, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("bank code")
+    axes.set_ylabel("CHIRP frequency (MHz)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_chirp.png")
+    pyplot.close(figure)
+    captions.append(("datasheet_chirp.png", "Chirp frequency against bank code, read from the "
+                     "whole-circuit run with N = 2 of the model bench (extracted core, ring schematic)."))
+
+    # motional current through the chirp and the start-up
+    figure, axes = pyplot.subplots(**style)
+    for corner, record in records.items():
+        envelope = record["envelope"]
+        times, currents = chirp_trace(record, envelope["n"])
+        start = record["t_bias_s"]
+        axes.plot(1e3 * (start + times), 1e6 * np.maximum(currents, 1e-3), label=corner)
+        growth_time = envelope["start_s"] + np.array(envelope["time_s"])
+        axes.plot(1e3 * growth_time, 1e6 * np.array(envelope["amplitude_a"]),
+                  color=axes.lines[-1].get_color())
+    axes.set_yscale("log")
+    axes.set_xscale("symlog", linthresh=0.05)
+    axes.set_xlabel("time from EN (ms)")
+    axes.set_ylabel("motional current (uA)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_envelope.png")
+    pyplot.close(figure)
+    captions.append(("datasheet_envelope.png", "Motional current through the chirp and the growth "
+                     "with the default N = 6 (model). The time axis is linear up to 0.05 ms."))
+
+    # negative resistance against amplitude
+    figure, axes = pyplot.subplots(**style)
+    for corner, record in records.items():
+        axes.plot(1e6 * np.array(record["rn"]["amplitude_a"]), record["rn"]["rn_ohm"], marker="o",
+                  markersize=3, label=corner)
+    axes.axhline(chirp.R_M, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xscale("log")
+    axes.set_xlabel("motional current amplitude (uA)")
+    axes.set_ylabel("abs(R_N) (ohm)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_rn.png")
+    pyplot.close(figure)
+    captions.append(("datasheet_rn.png", "abs(R_N) of the extracted core with bias and slicer "
+                     "against the motional current, from the model bench's short runs at a held "
+                     "amplitude. The dashed line is R_m."))
+
+    # start-up against N
+    figure, axes = pyplot.subplots(**style)
+    for corner, record in records.items():
+        axes.plot(record["n"], 1e3 * np.array(record["startup_s"]), marker="o", markersize=3, label=corner)
+    axes.axhline(3, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("N = NSEL + 1")
+    axes.set_ylabel("start-up (ms)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_startup_n.png")
+    pyplot.close(figure)
+    captions.append(("datasheet_startup_n.png", "Start-up from EN to the later of READY and 90% "
+                     "amplitude against N (model). The dashed line is the 3 ms limit."))
+
+    text = banner(run)
+    for number, (name, caption) in enumerate(captions, start=1):
+        text += f"Figure 5.{number} below shows {caption[0].lower()}{caption[1:]}\n\n"
+        text += f".. image:: {name}\n   :width: 70%\n\n"
+    (out / "datasheet_curves.rst").write_text(text)
+
+
+def write_nsel(records, out, run):
+    ns = records[CORNERS[0]]["n"]
+    headers = ["N"] + [f"{corner} (ms)" for corner in records] + [f"{corner} (uA)" for corner in records]
+    rows = []
+    for index, n in enumerate(ns):
+        row = [str(n)]
+        row += [f"{1e3 * record['startup_s'][index]:.3f}" for record in records.values()]
+        row += [f"{1e6 * record['im_a'][index]:.2f}" for record in records.values()]
+        rows.append(row)
+    text = banner(run)
+    text += ("The table below gives the start-up and the motional current at release against N "
+             "at each corner (model).\n\n")
+    (Path(out) / "datasheet_nsel.rst").write_text(text + rst_table(headers, rows) + "\n")
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 def main(argv=None):
@@ -204,6 +339,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write_characteristics(args.out, args.run, args.signoff)
+        records = model_records(Path(args.signoff) / "tobkick")
+        plot_curves(records, args.out, args.run)
+        write_nsel(records, args.out, args.run)
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,197 @@
+..
+   -------------------------------------------------------------------------
+   datasheet.rst : Tobkick 24 MHz crystal oscillator datasheet
+   -------------------------------------------------------------------------
+
+Tobkick 24 MHz chirp-start crystal oscillator
+=============================================
+
+1. Description
+--------------
+
+Tobkick is a 24 MHz Pierce crystal oscillator for the SKY130 PDK. It is
+built as the PLL reference of a duty-cycled processor, and starts by
+self-timed chirp injection, so that a usable clock is available within
+3 ms of enable at the worst corner. An NMOS common-source amplifier with a
+PMOS current-source load and a poly feedback resistor sustains the crystal.
+A beta-multiplier bias sets its current, so its transconductance follows a
+resistor rather than a threshold.
+
+At enable a five-stage ring with a 6-bit MIM bank, divided by two, drives
+the crystal through two tristate drivers. The drivers take two phases of
+the divided ring a sixth of a period apart and put a three-level wave
+across the pins, which has no third harmonic. A sequencer steps the bank
+from its lowest frequency (code 63) to its highest (code 0), holding each
+code for N = NSEL + 1 cycles of the ring, and then releases the crystal to
+the core. An AC-coupled self-biased inverter slices XOUT into the clock. A
+clock-ready qualifier counts cycles that an amplitude detector on XOUT
+qualifies, and then raises READY and opens a glitch-free clock gate on CLK.
+
+.. code-block:: text
+
+    EN   NSEL[3:0]
+     |      |         CODE[5:0], RING_EN    +------------------------------+
+     |   +--v-----------+------------------>| ring: NAND + 4 inverters,    |
+     +-->| tobkick_ctrl |<------------------| 6-bit MIM bank, divide by 2  |
+     |   | sequencer    |  CHIRP            +---------------+--------------+
+     |   | qualifier    |                                   | CHIRP, CHIRP_LATE
+     |   +--^--^--^--+--+                                   |
+     |      |  |  |  | DRV_EN                               |
+     |      |  |  |  +--------------------+                 |
+     |   +--+--|--|-+  VBP    +-----------v-----------------v-------------+
+     +-->| bias     |-------->| xo_core: NMOS amplifier, PMOS source, R_F, |
+     |   | (K = 4)  |         | C1 = C2 = 12 pF, three-level drivers       |
+     |   +----------+         +-------------+---------------------+--------+
+     |         |  |                     XIN |                     | XOUT
+     |         |  |                   [ 24 MHz crystal, off chip ]|
+     |         |  |   QUAL  +--------------------+                |
+     +---------|--+---------| ampdet             |<---------------+
+     |         |            +--------------------+                |
+     |         | CLK_RAW    +--------------------+                |
+     +---------+------------| slicer, hd buffer  |<---------------+
+                            +---------+----------+
+                                      | CLK_RAW     READY
+                               +------v-------------v---+
+                               | clock gate (dlclkp)    |--> CLK
+                               +------------------------+
+
+2. Pins
+-------
+
+The top level ``tobkick`` (``ip/tobkick.spice``) has the pins below.
+
+=========  =========  =========================================================
+Pin        Direction  Function
+=========  =========  =========================================================
+VDD        supply     1.62 to 1.98 V
+VSS        supply     ground
+EN         input      enable, active high; low holds every block off
+NSEL[3:0]  input      cycles of the ring a bank code, N = NSEL + 1 (1 to 16)
+XIN        analog     crystal pin, gate of the core amplifier
+XOUT       analog     crystal pin, drain of the core amplifier
+CLK        output     24 MHz clock, held low until READY
+READY      output     high once the clock is usable, low from the fall of EN
+=========  =========  =========================================================
+
+3. Operation
+------------
+
+3.1 Enable
+~~~~~~~~~~
+
+EN low holds every block off. No bias current flows, both drivers are in
+high impedance, the ring and its divider are held, and CLK and READY are
+low. When EN rises the bias starts and the core is enabled at once. The
+bias block raises BIAS_OK when its reference current has passed 95% of its
+final value. The sequencer, the divider and the qualifier are reset
+asynchronously while EN and BIAS_OK are not both high, so a supply ramp
+with EN tied high, or a brown-out, restarts the chirp from code 63.
+
+3.2 Chirp
+~~~~~~~~~
+
+When BIAS_OK rises the ring starts at code 63, its lowest frequency, and
+the drivers put the three-level wave across the crystal. XIN is driven by
+CHIRP AND CHIRP_LATE and XOUT by NOR(CHIRP, CHIRP_LATE), where CHIRP_LATE
+lags CHIRP by a sixth of a period, so both pins sit low in the zero state.
+The sequencer counts rising edges of CHIRP and lowers the code every N
+edges. The injection time is t_CI = N times the sum of the code periods,
+about 20 us at the typical corner with the default N = 6. The sweep covers
+24 MHz with margin at every corner, so the ring needs no trim.
+
+3.3 Release
+~~~~~~~~~~~
+
+After the N cycles of code 0 the sequencer sets done, which tristates the
+drivers (DRV_EN low) and stops the ring. The crystal then holds the energy
+of the chirp, and the core grows it at (abs(R_N) - R_m)/2L_m, slowing as
+the amplifier compresses. Start-up ends at 90% of the final amplitude.
+
+3.4 READY
+~~~~~~~~~
+
+The qualifier runs on the slicer output in its own clock domain. It
+synchronises done and the detector's output QUAL with two flops each, and
+counts 48 cycles that the detector qualifies after done. Any cycle that the
+detector does not qualify clears the count. The detector's storage node is
+discharged while DRV_EN is high, because the chirp drives XOUT rail to
+rail. When the count ends, READY rises and the clock gate passes the next
+whole pulse of the slicer output to CLK. READY stays high until EN or
+BIAS_OK falls, which clears it at once.
+
+4. Electrical characteristics
+-----------------------------
+
+Every row below is held at the corners tt (1.8 V, 27 C), ss_1v62_m40
+(slow, 1.62 V, -40 C, resistors and capacitors high) and ff_1v98_85 (fast,
+1.98 V, 85 C, resistors and capacitors low), and at -40, 27 and 85 C where
+the row says so. The Source column names what was simulated: the model
+(Python, with its block runs at the same corner), the extracted core (the
+drawn Pierce core and drivers extracted with their capacitance, the other
+blocks from their schematics with estimated wire loads), the schematic
+(every block from its schematic), the RTL or the gate netlist of the logic.
+Rows beyond the specification's own are the project's, and stretch rows
+gate nothing.
+
+.. include:: datasheet_rows.rst
+
+5. Typical curves
+-----------------
+
+.. include:: datasheet_curves.rst
+
+6. Layout
+---------
+
+The drawn block is xo_core, the Pierce amplifier with its enable switches,
+the feedback resistor, C1 and C2 and the two injection drivers. The NMOS
+amplifier is placed in fingers between dummies, C1 and C2 are mirrored
+arrays of 3 pF MIM units, and each driver sits beside the pin that it
+drives. The block measures 173.16 um by 123.10 um (0.0213 mm2), and its
+own sign-off configuration checks DRC, LVS and the extraction.
+
+.. image:: xo_core_layout.png
+   :width: 60%
+
+7. Integration
+--------------
+
+7.1 Crystal
+~~~~~~~~~~~
+
+The design is sized for the crystal below, with the load of 6 pF that C1
+and C2 give in series.
+
+==============================  ==========
+Parameter                       Value
+==============================  ==========
+Series resonance                24 MHz
+Motional resistance R_m         60 ohm
+Motional inductance L_m         39.789 mH
+Motional capacitance C_m        1.1052 fF
+Shunt capacitance C_S           2 pF
+Quality factor                  1e5
+==============================  ==========
+
+The negative resistance falls with the shunt capacitance of the crystal and
+its board. The table below gives abs(R_N) of the extracted core at the slow
+corner, from ``signoff sim signoff/tobkick.toml rn --corner ss_1v62_m40
+--at cs_pf=1,2,3,4,5,6 --at temp=-40,85`` (22 December 2026). A shunt
+capacitance of up to 3 pF keeps abs(R_N) at 240 ohm or more, four times
+R_m.
+
+=========  ==================  =================
+C_S (pF)   abs(R_N) at -40 C   abs(R_N) at 85 C
+=========  ==================  =================
+1          464.6               442.7
+2          362.3               345.7
+3          288.9               276.1
+4          234.9               224.8
+5          194.3               186.2
+6          163.1               156.5
+=========  ==================  =================
+
+7.2 Choosing NSEL
+~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_nsel.rst
