@@ -6,7 +6,7 @@ CONFIG  := signoff/tobkick.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias powerup driver slicer test signoff clean
+.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias powerup driver slicer seq flow test signoff clean
 
 all: rtl
 
@@ -48,6 +48,12 @@ chirp lag:
 
 rn pull bias driver slicer: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Logic benches and the OpenROAD flow
+# ---------------------------------------------------------------------------
+seq flow:
+	signoff sim $(CONFIG) $@ --corner tt
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

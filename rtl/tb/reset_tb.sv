@@ -1,0 +1,165 @@
+// ---------------------------------------------------------------------------
+// reset_tb.sv : unknown outputs around reset, for Icarus
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  localparam int TRIALS = 64;
+  localparam int CYCLES = 80;
+  localparam int SHOWN  = 20;
+
+  // -------------------------------------------------------------------------
+  // Device under test
+  // -------------------------------------------------------------------------
+  logic       en;
+  logic       bias_ok;
+  logic       clk  = 1'b0;
+  logic [3:0] nsel = 4'd0;
+  logic       xclk = 1'b0;
+  logic       qual = 1'b0;
+  logic [5:0] code;
+  logic       ring_en;
+  logic       drive_en;
+  logic       done;
+  logic       ready;
+
+  tobkick_ctrl dut (
+    .en       (en),
+    .bias_ok  (bias_ok),
+    .clk      (clk),
+    .nsel     (nsel),
+    .xclk     (xclk),
+    .qual     (qual),
+    .code     (code),
+    .ring_en  (ring_en),
+    .drive_en (drive_en),
+    .done     (done),
+    .ready    (ready)
+  );
+
+  // -------------------------------------------------------------------------
+  // Random numbers
+  // -------------------------------------------------------------------------
+  int unsigned random_state = 32'h5eed_0c1d;
+
+  function automatic int unsigned draw();
+    random_state = random_state ^ (random_state << 13);
+    random_state = random_state ^ (random_state >> 17);
+    random_state = random_state ^ (random_state << 5);
+    return random_state;
+  endfunction
+
+  function automatic int pick(int low, int high);
+    return low + int'(draw() % (high - low + 1));
+  endfunction
+
+  // -------------------------------------------------------------------------
+  // Register state
+  // -------------------------------------------------------------------------
+  // Each register keeps what the bench writes until the logic writes it.
+  task automatic scramble(bit unknown);
+    dut.code                 = unknown ? 'x : 6'(draw());
+    dut.count                = unknown ? 'x : 4'(draw());
+    dut.done                 = unknown ? 'x : 1'(draw());
+    dut.qualifier.reset_sync = unknown ? 'x : 2'(draw());
+    dut.qualifier.done_sync  = unknown ? 'x : 2'(draw());
+    dut.qualifier.qual_sync  = unknown ? 'x : 2'(draw());
+    dut.qualifier.count      = unknown ? 'x : 6'(draw());
+    dut.qualifier.ready      = unknown ? 'x : 1'(draw());
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Checks
+  // -------------------------------------------------------------------------
+  int unknown_outputs = 0;
+  int checks          = 0;
+
+  task automatic check(string step, int trial);
+    checks = checks + 1;
+    if ($isunknown(code) || $isunknown(ring_en) || $isunknown(drive_en)
+        || $isunknown(done) || $isunknown(ready)) begin
+      unknown_outputs = unknown_outputs
+                      + int'($isunknown(code)) + int'($isunknown(ring_en))
+                      + int'($isunknown(drive_en)) + int'($isunknown(done))
+                      + int'($isunknown(ready));
+      if (unknown_outputs <= SHOWN)
+        $display("reset_tb: trial %0d, %s: code %b ring_en %b drive_en %b done %b ready %b",
+                 trial, step, code, ring_en, drive_en, done, ready);
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Clocks
+  // -------------------------------------------------------------------------
+  task automatic chirp_cycle();
+    #(pick(7, 100)) clk = 1'b1;
+    #(pick(7, 100)) clk = 1'b0;
+  endtask
+
+  task automatic slicer_cycle();
+    #(pick(1, 30)) xclk = 1'b1;
+    #(pick(1, 30)) xclk = 1'b0;
+  endtask
+
+  task automatic run_clocks(string step, int trial);
+    for (int cycle = 0; cycle < CYCLES; cycle++) begin
+      if (pick(0, 3) == 0)
+        qual = !qual;
+      fork
+        chirp_cycle();
+        slicer_cycle();
+      join
+      check(step, trial);
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Trials
+  // -------------------------------------------------------------------------
+  // Each trial starts from X or random registers with EN and BIAS_OK high
+  // or unknown, as after a supply ramp, and drops one or both of them. The
+  // reset is asserted by that fall because a simulator applies an
+  // asynchronous reset only on its edge: a reset held low from time zero
+  // leaves the registers at their start values in Icarus and Verilator.
+  initial begin
+    for (int trial = 0; trial < TRIALS; trial++) begin
+      if (trial == 0 || pick(0, 1) == 0) begin
+        en      = 1'bx;
+        bias_ok = 1'bx;
+      end else begin
+        en      = 1'b1;
+        bias_ok = 1'b1;
+      end
+      nsel = 4'(pick(0, 15));
+      qual = 1'(pick(0, 1));
+      if (trial > 0)
+        scramble(trial % 2 == 1);
+      #1;
+
+      case (pick(0, 2))
+        0:       en = 1'b0;
+        1:       bias_ok = 1'b0;
+        default: begin
+          en      = 1'b0;
+          bias_ok = 1'b0;
+        end
+      endcase
+      #1;
+      check("in reset", trial);
+      run_clocks("in reset with clocks", trial);
+
+      en = 1'b1;
+      #(pick(1, 200));
+      bias_ok = 1'b1;
+      #1;
+      check("at release", trial);
+      run_clocks("after release", trial);
+    end
+
+    $display("reset_tb: %0d trials, %0d checks", TRIALS, checks);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
