@@ -6,7 +6,7 @@ current_design tobkick_ctrl
 # ---------------------------------------------------------------------------
 # Clocks
 # ---------------------------------------------------------------------------
-# CHIRP reaches 75 MHz at the fast corner, and the slicer clock is timed at
+# CHIRP reaches 83 MHz at ff, -40 C, and the slicer clock is timed at
 # twice its 24 MHz because runt pulses after release come closer than a
 # crystal period.
 create_clock -name chirp  -period 10.0 [get_ports clk]
