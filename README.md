@@ -105,7 +105,11 @@ on the path):
 Other targets take `CORNER=` as well, for example
 `make chirp CORNER=ss_1v62_m40`. `make layout` draws the core into
 `build/layout/xo_core.gds`, and `make signoff` runs the whole sign-off of
-both configurations. The crossed corners are run by hand with
+both configurations. `make model-startup CORNER=ff_1v98_85 N=4` prints the
+model's start-up of one case, `make startup-sweep` runs N = 1 to 16 at the
+three corners, `make seq` and `make flow` run the logic's bench and its
+OpenROAD flow, and `make datasheet` writes the datasheet's tables and
+curves from the last sign-off run. The crossed corners are run by hand with
 `crossings/run_crossings.sh`.
 
 The project needs the `signoff` tool, which judges the benches against the
@@ -133,12 +137,13 @@ The files are arranged as below.
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE file a block, and the top level `tobkick.spice` |
-| `rtl/` | the sequencer in SystemVerilog |
+| `rtl/` | the sequencer and the clock-ready qualifier in SystemVerilog, and their testbenches in `rtl/tb/` |
+| `flow/` | settings and constraints of the stock OpenROAD flow for the logic |
 | `layout/` | the Magic script that draws the core |
 | `benches/` | ngspice benches, the crystal model and the d_cosim wrapper of the sequencer |
-| `tobkick/` | Python measurements used by the benches, and the chirp integration |
+| `tobkick/` | Python measurements used by the benches, the chirp integration and the start-up model |
 | `tests/` | tests of the measurements and the chirp integration, test inputs and planted faults |
 | `signoff/` | sign-off configurations, the locked rows and the pending list |
 | `crossings/` | block benches at crossed corners, run by hand outside CI |
-| `doc/` | design review, design failures, chirp integration, crossed corners and simulation cost |
-| `tools/` | scripts that print the results and cost tables from a sign-off run |
+| `doc/` | datasheet, design review, design failures, chirp integration, crossed corners and simulation cost |
+| `tools/` | the logic benches' runners, and scripts that print the results, cost and datasheet tables from a sign-off run |
