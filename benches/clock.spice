@@ -31,7 +31,7 @@ Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
 Cclk     clk 0 20f
 
 .options method=trap
-.save v(clk) v(xdut.done) i(vsupply) l.xcrystal.l#branch
+.save v(clk) v(ready) v(xdut.done) i(vsupply) l.xcrystal.l#branch
 
 .control
 set num_threads=1
@@ -39,6 +39,8 @@ set num_threads=1
 * d_cosim to 3, which halves the run and moves duty by 0.1 points. The run
 * goes on 5.5 us after done, because at ss the core takes about 4.5 us to
 * recover its bias point after release, and duty is measured after that.
+* READY opens the clock gate about 2.2 us after done, so it does not move
+* the window at any corner.
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
@@ -48,7 +50,7 @@ let t_hold = time[length(time)-1] + 5.5u
 delete all
 stop when time > $&t_hold
 resume
-wrdata clock.dat v(clk) v(xdut.done) i(vsupply) l.xcrystal.l#branch
+wrdata clock.dat v(clk) v(ready) v(xdut.done) i(vsupply) l.xcrystal.l#branch
 rusage all
 .endc
 .end

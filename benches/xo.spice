@@ -30,7 +30,7 @@ Xcrystal xin xout crystal
 Cclk     clk 0 50f
 
 .options method=trap
-.save v(xdut.drv_en) v(xdut.ring_en) v(xdut.done) l.xcrystal.l#branch
+.save v(xdut.drv_en) v(xdut.ring_en) v(xdut.done) v(ready) l.xcrystal.l#branch
 
 .control
 set num_threads=1
@@ -42,7 +42,7 @@ let t_hold = time[length(time)-1] + 41u
 delete all
 stop when time > $&t_hold
 resume
-wrdata xo.dat v(xdut.drv_en) v(xdut.ring_en) l.xcrystal.l#branch
+wrdata xo.dat v(xdut.drv_en) v(xdut.ring_en) v(ready) l.xcrystal.l#branch
 rusage all
 .endc
 .end

@@ -277,3 +277,32 @@ from 4.5 us on, while the core recovers its bias point through R_F, which
 is slowest at ss with high resistors. The bench now runs 5.5 us after done
 and reads duty and power from 4.5 us after done. The old reading from 2 us
 had hidden this at ss as well.
+
+27. Detector qualified the bias step at release
+-----------------------------------------------
+
+The first amplitude detector compared the mean current of an NMOS, its gate
+coupled to XOUT through 200 fF and biased at a replica's gate through
+110 kohm, with four replica units. With the crystal pre-charged at 20 uA,
+QUAL rose for about 300 ns after release at tt. XOUT has no settled bias at
+release: the core pulls it from the drivers' low state to the supply within
+about 100 ns and holds it there for 1 to 1.5 us, and the coupled step looked
+like amplitude to the NMOS. At ff, 1.21 mA, the mean of XOUT fell at
+release instead, so neither polarity of detector alone was safe. The
+detector now senses the low swing with a PMOS, and its coupling cap is
+disconnected from XOUT and held at VSS while DRV_EN is high or EN is low.
+At release XOUT starts from the drivers' low state, so every later move of
+its mean is a rise, which holds the PMOS off.
+
+28. Replica gate pushed by the release step at ss
+-------------------------------------------------
+
+With the coupling cap held at VSS until release, the rise of XOUT to
+1.4 V at ss_1v62_m40 put about 280 fC through the bias resistor into the
+replica's gate, which moved up by 0.12 V on 2 pF and recovered only at the
+replica current, in about 1.4 us. At 1.21 mA QUAL then rose 640 ns after
+release and READY came 62 rises of CLK_RAW after it (limit 52). The
+replica now runs at twice the unit current with 4 pF on its gate, the
+comparison is made at 1.5 times the resting current instead of 4 times, the
+bias resistor is 33 kohm (8 ns with the coupling cap) and the comparison
+node has 50 fF, which brought QUAL to 170 ns and READY to 51 rises there.

@@ -11,7 +11,7 @@ Xbias   VDD VSS EN VBP BIAS_OK                              bias
 Xcore   VDD VSS EN VBP DRV_EN CHIRP CHIRP_LATE XIN XOUT     xo_core
 Xring   VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP CHIRP_LATE ring
 Xslicer VDD VSS EN XOUT CLK_RAW                             slicer
-Xampdet VDD VSS EN DRV_EN XOUT QUAL                         ampdet
+Xampdet VDD VSS EN VBP DRV_EN XOUT QUAL                     ampdet
 
 * ---------------------------------------------------------------------------
 * Clock gate

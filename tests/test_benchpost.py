@@ -46,6 +46,7 @@ def xo_columns(rate, start=1e-6, release=4e-6, amplitude=12e-6):
         "v(xdut.drv_en)": step(time, start) * (time < release),
         "v(xdut.ring_en)": step(time, start) * (time < release),
         "l.xcrystal.l#branch": envelope * np.sin(2 * math.pi * 24e6 * time),
+        "v(ready)": np.zeros(time.shape),
     }
 
 
@@ -55,7 +56,16 @@ def test_xo_known_answer(run):
     assert figures["im_chirp_ua"] == pytest.approx(12.0, rel=0.01)
     assert figures["t_ci_us"] == pytest.approx(3.0, rel=1e-3)
     assert figures["growth"] == pytest.approx(math.exp(3000.0 * 40e-6), rel=0.01)
+    assert figures["ready_rises"] == 0
     assert figures["cpu_s"] == pytest.approx(12.5)
+
+
+def test_xo_counts_ready_rises(run):
+    columns = xo_columns(rate=3000.0)
+    time = columns["time"]
+    columns["v(ready)"] = np.where(((time > 10e-6) & (time < 12e-6)) | (time > 30e-6), VDD, 0.0)
+    write(run, "xo.dat", columns)
+    assert benchpost.xo(run)["ready_rises"] == 2
 
 
 def test_xo_decay_reads_below_one(run):
@@ -87,14 +97,16 @@ def test_xo_missing_file_fails(run):
 # ---------------------------------------------------------------------------
 # clock
 # ---------------------------------------------------------------------------
-def clock_columns(duty, current):
+def clock_columns(duty, current, ready_at=3.5e-6):
     time = np.arange(0, 12e-6, PERIOD / 200)
     phase = ((time - 0.3037 * PERIOD) / PERIOD) % 1.0
+    ready = step(time, ready_at)
     return {
         "time": time,
-        "v(clk)": np.where(phase < duty, VDD, 0.0),
+        "v(clk)": np.where((phase < duty) & (ready > 0), VDD, 0.0),
+        "v(ready)": ready,
         "v(xdut.done)": step(time, 3e-6),
-        "i(vsupply)": np.full(time.shape, -current),
+        "i(vsupply)": np.where(time < 9e-6, -current, -2 * current),
     }
 
 
@@ -103,7 +115,24 @@ def test_clock_known_answer(run, duty):
     write(run, "clock.dat", clock_columns(duty, 250e-6))
     figures = benchpost.clock(run)
     assert figures["duty_pct"] == pytest.approx(100 * duty, abs=0.3)
-    assert figures["power_uw"] == pytest.approx(450.0, rel=1e-3)
+    # 4.5 us after done to the end: 1.5 us at 250 uA, then 3 us at 500 uA
+    assert figures["power_uw"] == pytest.approx(1.8 * (1.5 * 250 + 3 * 500) / 4.5, rel=0.01)
+    assert figures["ready_us"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_clock_window_starts_at_late_ready(run):
+    write(run, "clock.dat", clock_columns(0.5, 250e-6, ready_at=9e-6))
+    figures = benchpost.clock(run)
+    assert figures["power_uw"] == pytest.approx(1.8 * 500, rel=0.01)
+    assert figures["ready_us"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_clock_without_ready_fails(run):
+    columns = clock_columns(0.5, 250e-6)
+    columns["v(ready)"] = np.zeros(columns["time"].shape)
+    write(run, "clock.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.clock(run)
 
 
 def test_clock_without_done_fails(run):
@@ -112,6 +141,96 @@ def test_clock_without_done_fails(run):
     write(run, "clock.dat", columns)
     with pytest.raises(MeasureError):
         benchpost.clock(run)
+
+
+# ---------------------------------------------------------------------------
+# ready
+# ---------------------------------------------------------------------------
+ENABLE = 0.3e-6
+RELEASE = 3e-6
+
+
+def ready_columns(case, ready_rise=None, clk_during_off=False):
+    """Slicer rises at RELEASE + (k + 0.25) periods, READY just after rise ready_rise."""
+    time = np.arange(0, RELEASE + 90 * PERIOD, PERIOD / 48)
+    phase = ((time - RELEASE) / PERIOD) % 1.0
+    clk_raw = np.where((time > RELEASE) & (phase >= 0.25) & (phase < 0.75), VDD, 0.0)
+    ready = np.zeros(time.shape)
+    if ready_rise is not None:
+        ready = step(time, RELEASE + (ready_rise - 1 + 0.3) * PERIOD)
+    en = step(time, ENABLE)
+    clk = np.where(ready > 0, clk_raw, 0.0)
+    if clk_during_off:
+        clk = np.where(time < 0.1e-6, VDD, clk)
+    return {
+        "time": time,
+        "v(case)": np.full(time.shape, float(case)),
+        "v(en)": en,
+        "v(clk)": clk,
+        "v(ready)": ready,
+        "v(xdut.clk_raw)": clk_raw,
+        "v(xdut.drv_en)": step(time, 1e-6) * (time < RELEASE),
+    }
+
+
+@pytest.mark.parametrize("rise", [37, 50])
+def test_ready_cycles_known_answer(run, rise):
+    write(run, "ready.dat", ready_columns(2, ready_rise=rise))
+    figures = benchpost.ready(run)
+    assert figures["ready_cycles"] == rise
+    assert figures["off_level_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert "ready_early" not in figures
+
+
+def test_ready_cycles_catches_swapped_edge(run):
+    # with CLK_RAW inverted its rises come half a period later, so one fewer
+    # lies before READY
+    columns = ready_columns(2, ready_rise=50)
+    columns["v(xdut.clk_raw)"] = VDD - columns["v(xdut.clk_raw)"]
+    write(run, "ready.dat", columns)
+    assert benchpost.ready(run)["ready_cycles"] == 49
+
+
+@pytest.mark.parametrize("rise, early", [(None, 0), (60, 1), (80, 0)])
+def test_ready_early_known_answer(run, rise, early):
+    write(run, "ready.dat", ready_columns(1, ready_rise=rise))
+    assert benchpost.ready(run)["ready_early"] == early
+
+
+def test_ready_level_before_enable(run):
+    write(run, "ready.dat", ready_columns(1, clk_during_off=True))
+    assert benchpost.ready(run)["off_level_pct"] == pytest.approx(100.0)
+
+
+def test_ready_never_rising_fails(run):
+    write(run, "ready.dat", ready_columns(2))
+    with pytest.raises(MeasureError):
+        benchpost.ready(run)
+
+
+def test_ready_short_run_fails(run):
+    columns = ready_columns(1)
+    keep = columns["time"] < RELEASE + 40 * PERIOD
+    write(run, "ready.dat", {key: value[keep] for key, value in columns.items()})
+    with pytest.raises(MeasureError):
+        benchpost.ready(run)
+
+
+def test_ready_unknown_case_fails(run):
+    write(run, "ready.dat", ready_columns(3, ready_rise=50))
+    with pytest.raises(MeasureError):
+        benchpost.ready(run)
+
+
+def test_ready_missing_file_fails(run):
+    with pytest.raises(MeasureError):
+        benchpost.ready(run)
+
+
+def test_ready_garbled_file_fails(run):
+    (run / "ready.dat").write_text("time v(case) v(en)\n0 1 zero\n")
+    with pytest.raises(MeasureError):
+        benchpost.ready(run)
 
 
 # ---------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # benchpost.py : figures of the whole-circuit benches
 # ---------------------------------------------------------------------------
-"""Figures of the xo, clock and powerup benches from what their decks wrote.
+"""Figures of the xo, clock, ready and powerup benches from what their decks wrote.
 
 Run by signoff after each run, in the project root, with SIGNOFF_DIR set to
 the run folder.  Prints "name = value" lines and exits non-zero on any
@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from tobkick import measure
 from tobkick.measure import MeasureError
 
@@ -20,6 +22,7 @@ PERIOD = 1 / 24e6
 WINDOW = 6 * PERIOD
 GROWTH_DELAY = 40e-6
 SETTLE = 4.5e-6
+READY_QUIET = 68
 
 
 def run_folder():
@@ -57,6 +60,7 @@ def xo(folder):
     drive = measure.column(data, "v(xdut.drv_en)")
     ring = measure.column(data, "v(xdut.ring_en)")
     current = measure.column(data, "l.xcrystal.l#branch")
+    ready = measure.column(data, "v(ready)")
     level = supply() / 2
 
     start = measure.first_crossing(time, ring, level, "rise")
@@ -67,29 +71,86 @@ def xo(folder):
         "im_chirp_ua": 1e6 * at_release,
         "growth": growth,
         "t_ci_us": 1e6 * (release - start),
+        "ready_rises": measure.count_edges(time, ready, level, "rise"),
         "cpu_s": cpu_seconds(folder),
     }
 
 
 # ---------------------------------------------------------------------------
-# clock: duty and power over whole cycles
+# clock: duty and power over whole cycles of the gated clock
 # ---------------------------------------------------------------------------
 def clock(folder):
     data = measure.read_wrdata(folder / "clock.dat")
     time = measure.column(data, "time")
     clk = measure.column(data, "v(clk)")
     done = measure.column(data, "v(xdut.done)")
+    ready = measure.column(data, "v(ready)")
     supply_current = measure.column(data, "i(vsupply)")
     vdd = supply()
     level = vdd / 2
 
     released = measure.first_crossing(time, done, level, "rise")
-    settled = released + SETTLE
+    ready_at = measure.first_crossing(time, ready, level, "rise", after=released)
+    settled = max(released + SETTLE, ready_at)
     first, last = measure.whole_cycle_window(time, clk, level, settled, time[-1])
     duty = measure.duty_cycle(time, clk, level, start=first)
     # ngspice gives the source current flowing into its positive node
     power = -vdd * measure.mean_over(time, supply_current, first, last)
-    return {"duty_pct": duty, "power_uw": 1e6 * power, "cpu_s": cpu_seconds(folder)}
+    return {
+        "duty_pct": duty,
+        "power_uw": 1e6 * power,
+        "ready_us": 1e6 * (ready_at - released),
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
+# ---------------------------------------------------------------------------
+# ready: READY against the cycles of the slicer after release
+# ---------------------------------------------------------------------------
+def ready_edges(time, drive, clk_raw, ready, level):
+    """Release, the slicer's rises after it, and READY's rises."""
+    release = measure.first_crossing(time, drive, level, "fall")
+    rises = measure.crossings(time, clk_raw, level, "rise")
+    return release, rises[rises > release], measure.crossings(time, ready, level, "rise")
+
+
+def off_level_pct(time, en, signals, level, vdd):
+    """Highest of the signals while EN is low before enable, in percent of VDD."""
+    enable = measure.first_crossing(time, en, level, "rise")
+    before = time < enable
+    if np.count_nonzero(before) < 8:
+        raise MeasureError(f"fewer than 8 points before enable at {enable:g} s")
+    return 100.0 * max(float(signal[before].max()) for signal in signals) / vdd
+
+
+def ready(folder):
+    data = measure.read_wrdata(folder / "ready.dat")
+    time = measure.column(data, "time")
+    case = measure.column(data, "v(case)")
+    en = measure.column(data, "v(en)")
+    clk = measure.column(data, "v(clk)")
+    ready_pin = measure.column(data, "v(ready)")
+    clk_raw = measure.column(data, "v(xdut.clk_raw)")
+    drive = measure.column(data, "v(xdut.drv_en)")
+    vdd = supply()
+    level = vdd / 2
+
+    figures = {"off_level_pct": off_level_pct(time, en, (ready_pin, clk), level, vdd)}
+    release, rises, ready_rises = ready_edges(time, drive, clk_raw, ready_pin, level)
+    selected = round(float(case[0]))
+    if selected == 1:
+        if rises.size < READY_QUIET:
+            raise MeasureError(f"only {rises.size} rises of CLK_RAW after release, {READY_QUIET} needed")
+        figures["ready_early"] = int(np.count_nonzero(ready_rises <= rises[READY_QUIET - 1]))
+    elif selected == 2:
+        after = ready_rises[ready_rises > release]
+        if after.size == 0:
+            raise MeasureError("READY never rises after release")
+        figures["ready_cycles"] = int(np.count_nonzero(rises <= after[0]))
+    else:
+        raise MeasureError(f"unknown ready case {case[0]!r}")
+    figures["cpu_s"] = cpu_seconds(folder)
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -116,7 +177,7 @@ def powerup(folder):
     }
 
 
-BENCHES = {"xo": xo, "clock": clock, "powerup": powerup}
+BENCHES = {"xo": xo, "clock": clock, "ready": ready, "powerup": powerup}
 
 
 def main(argv):
