@@ -6,7 +6,7 @@ CONFIG  := signoff/tobkick.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias powerup driver slicer test signoff clean
+.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias powerup driver slicer model-startup startup-sweep test signoff clean
 
 all: rtl
 
@@ -48,6 +48,24 @@ chirp lag:
 
 rn pull bias driver slicer: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Start-up model
+# ---------------------------------------------------------------------------
+N         ?= 6
+MODEL_OUT := $(BUILD)/model/run_$(CORNER)
+
+# The start-up of the case is printed even when the bench fails after its
+# record is written (as it does while READY cannot be found), and the
+# target then fails with the bench.
+model-startup: rtl extracted
+	mkdir -p $(BUILD)/model
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT); \
+	status=$$?; \
+	$(PYTHON) -m tobkick.model startup --data $(MODEL_OUT)/spec/model/$(CORNER)/model.json --n $(N) && exit $$status
+
+startup-sweep: rtl extracted
+	$(PYTHON) -m tobkick.sweep
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -277,3 +277,22 @@ from 4.5 us on, while the core recovers its bias point through R_F, which
 is slowest at ss with high resistors. The bench now runs 5.5 us after done
 and reads duty and power from 4.5 us after done. The old reading from 2 us
 had hidden this at ss as well.
+
+27. Large-signal R_N did not settle deep in compression
+-------------------------------------------------------
+
+In the first staircase of the model's R_N runs, the level of 2.77 mA at
+ss_1v62_m40, where |R_N| is near 10 ohm, changed by a ratio of 0.98 from one
+window to the next, so its settled value could not be extrapolated and the
+bench failed. The bias point moves through R_F, and far into compression
+it settles much more slowly than the 1.6 to 2 us seen near the final
+amplitude. The staircase now ends at 2.1 mA, which brackets the final
+amplitude at every corner, and the levels above the second one under R_m
+are left out.
+
+28. Noise spectra were not in the current plot
+----------------------------------------------
+
+After the second noise analysis of the model's noise run, ngspice leaves
+the integrated noise as the current plot, and writing onoise_spectrum
+failed with "no such vector". The run selects the spectra by name.

@@ -1,0 +1,53 @@
+* model_chirp: whole oscillator from EN through a chirp of N = 2 and the release
+* ---------------------------------------------------------------------------
+* model_chirp.spice : transistor chirp for the start-up model
+* ---------------------------------------------------------------------------
+.include ip/tobkick.spice
+.include benches/ctrl_cosim.spice
+.include benches/crystal.spice
+
+* ---------------------------------------------------------------------------
+* Supply and pins
+* ---------------------------------------------------------------------------
+Vsupply  vsrc  0     {vdd}
+Rsupply  vsrc  vdd   0.5
+Cdecap   vdd   0     1n
+
+Ven      en_s  0     pwl 0 0 0.5u 0 0.52u {vdd}
+Xen      en_s  0 0 vdd vdd en  sky130_fd_sc_hd__buf_2
+
+* NSEL = 1, so N = 2 cycles a code
+Rn3      nsel3 0     1k
+Rn2      nsel2 0     1k
+Rn1      nsel1 0     1k
+Rn0      nsel0 vdd   1k
+
+* ---------------------------------------------------------------------------
+* Oscillator and crystal
+* ---------------------------------------------------------------------------
+Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
+Xcrystal xin xout crystal
+Cclk     clk 0 50f
+
+.options method=trap
+.save v(en) v(xdut.drv_en) v(xdut.done) v(xdut.chirp) v(xdut.chirp_late)
++     v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
++     v(xin) v(xout) v(xcrystal.m2) l.xcrystal.l#branch
+
+* ---------------------------------------------------------------------------
+* Run to the release and 3 us beyond it
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+stop when v(xdut.done) > 0.8 when time > 1u
+tran 0.2n 60u 0 0.2n
+let t_hold = time[length(time)-1] + 3u
+delete all
+stop when time > $&t_hold
+resume
+wrdata model_chirp.dat v(en) v(xdut.drv_en) v(xdut.chirp) v(xdut.chirp_late) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xin) v(xout) v(xcrystal.m2) l.xcrystal.l#branch
+rusage all
+.endc
+.end

@@ -1,0 +1,62 @@
+* model_rn: negative resistance of the Pierce core against motional current amplitude
+* ---------------------------------------------------------------------------
+* model_rn.spice : large-signal R_N of the core, bias and slicer
+* ---------------------------------------------------------------------------
+.include ../ip/bias.spice
+.include ../ip/xo_core.spice
+.include ../ip/inj_driver.spice
+.include ../ip/slicer.spice
+
+* ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+Vsup     SUP   0     {vdd}
+Rsup     SUP   VDD   1
+Cdec     VDD   DECR  100n
+Rdec     DECR  0     0.05
+
+* ---------------------------------------------------------------------------
+* Control inputs through kit buffers
+* ---------------------------------------------------------------------------
+Xben     VDD   0     0     VDD   VDD   EN      sky130_fd_sc_hd__buf_2
+Xbdrv    0     0     0     VDD   VDD   DRV_EN  sky130_fd_sc_hd__buf_2
+Xbchp    0     0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------------------
+* Oscillator with a 24 MHz current in place of the motional arm
+* ---------------------------------------------------------------------------
+Xbias    VDD   0     EN    VBP   BIAS_OK  bias
+Xcore    VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
+Xslc     VDD   0     EN    XOUT  CLK   slicer
+CS       XIN   XOUT  2p
+
+* Amplitude staircase, in volts for amperes. Each level is reached in six
+* periods and held for sixty, long enough to extrapolate the slow shift of
+* the bias point that the rectified drive causes through R_F.
+Vlevel   level 0 pwl(
++        0 0   0.5u 0   0.75u 10u   3.25u 10u
++        3.5u 50u   6u 50u   6.25u 150u   8.75u 150u
++        9u 300u   11.5u 300u   11.75u 450u   14.25u 450u
++        14.5u 520u   17u 520u   17.25u 600u   19.75u 600u
++        20u 690u   22.5u 690u   22.75u 790u   25.25u 790u
++        25.5u 910u   28u 910u   28.25u 1.05m   30.75u 1.05m
++        31u 1.2m   33.5u 1.2m   33.75u 1.38m   36.25u 1.38m
++        36.5u 1.58m   39u 1.58m   39.25u 1.82m   41.75u 1.82m
++        42u 2.1m   44.5u 2.1m)
+
+* drive into XIN, out of XOUT, as the rn bench's test current
+Bdrive   XOUT  XIN   I = v(level) * sin(2 * pi * 24e6 * time)
+
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xin) v(xout) v(level)
+* No crystal here, so the step is 1/100 of a period rather than 1/200.
+tran 0.4n 44.5u 0 0.4n
+wrdata model_rn.dat v(xin) v(xout) v(level)
+rusage all
+.endc
+.end

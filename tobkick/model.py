@@ -1,0 +1,509 @@
+# ---------------------------------------------------------------------------
+# model.py : start-up model of the chirp-injected oscillator
+# ---------------------------------------------------------------------------
+"""Start-up of the oscillator from EN to 90% of its final amplitude.
+
+The start-up is taken in four parts, after the energy-injection analysis of
+"A Regulation-Free Sub-0.5-V 16-/24-MHz Crystal Oscillator With 14.2-nJ
+Startup Energy and 31.8-uW Steady-State Power" (Section II):
+
+* the bias start, from EN to the rise of DRV_EN;
+* the chirp, t_CI = N x sum(t_i), which leaves the motional current that
+  tobkick.chirp integrates from the period of every code, the lag of
+  CHIRP_LATE and the drivers' resistance;
+* the release, while the core recovers its bias point and the crystal rings
+  down freely at R_m/(2 L_m);
+* the growth, in which the envelope A of the motional current obeys
+
+      dA/dt = A (|R_N(A)| - R_m) / (2 L_m),
+
+  until A reaches 90% of the final amplitude, where |R_N(A)| = R_m.
+
+The start-up also waits for READY, which rises COUNT + 2 crystal cycles
+after the envelope passes the threshold of the amplitude detector.
+
+|R_N| against A comes from short runs of the core with its bias and slicer
+and C_S = 2 pF, in which a 24 MHz current of fixed amplitude replaces the
+motional arm. That is the limit of a crystal pre-charged to the amplitude,
+because Q = 1e5 moves the amplitude by under 1% in 10 us. |R_N| is
+-Re(V1/I1) of the fundamental over whole periods, once the bias point has
+settled. Below the smallest amplitude run |R_N| is taken as constant.
+
+The phase noise is an estimate. ngspice has no periodic noise analysis, so
+the noise of the core comes from a .noise run at its operating point and is
+put into Leeson's equation (see phase_noise_estimate).
+"""
+
+import argparse
+import json
+import math
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tobkick import blockruns, chirp
+from tobkick.chirp import L_M, R_M, F_CRYSTAL
+from tobkick.measure import MeasureError
+
+# ---------------------------------------------------------------------------
+# Constants
+# ---------------------------------------------------------------------------
+BOLTZMANN = 1.380649e-23
+COUNT = 48                      # qualified cycles of the clock-ready qualifier
+READY_CYCLES = COUNT + 2        # two more for the synchroniser
+FINAL_FRACTION = 0.9            # start-up ends at 90% of the final amplitude
+RN_AGREEMENT = 0.10             # smallest run against the rn AC figure
+NS = tuple(range(1, chirp.N_MAX + 1))
+COMPARE_N = 2                   # N of the whole-circuit run
+PN_OFFSET = 1e3                 # phase noise offset, Hz
+RECOVERY_TOLERANCE = 0.02       # XIN back within 20 mV of its bias
+STAIRCASE_STOP = 44.5e-6        # end of the R_N staircase run, s
+DATA_FILE = "model.json"
+DETECTOR_NETLIST = blockruns.ROOT / "ip" / "ampdet.spice"
+DETECTOR_BENCH = "benches/ampdet.spice"
+
+
+# ---------------------------------------------------------------------------
+# Growth
+# ---------------------------------------------------------------------------
+def growth_rate(r_n):
+    """Growth rate of the envelope, 1/s, for a negative resistance r_n."""
+    return (abs(chirp.check_number(r_n, "R_N")) - R_M) / (2 * L_M)
+
+
+class RnCurve:
+    """|R_N| against motional current amplitude, straight in log-log between
+    the runs and constant below the smallest one."""
+
+    def __init__(self, amplitudes, resistances):
+        amplitudes = np.asarray(amplitudes, dtype=float)
+        resistances = np.abs(np.asarray(resistances, dtype=float))
+        if amplitudes.ndim != 1 or amplitudes.shape != resistances.shape or amplitudes.size < 2:
+            raise MeasureError("need two or more amplitudes, each with its R_N")
+        if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(resistances))):
+            raise MeasureError("R_N curve holds nan or inf")
+        if np.any(amplitudes <= 0) or np.any(resistances <= 0):
+            raise MeasureError("amplitudes and R_N must be above 0")
+        if np.any(np.diff(amplitudes) <= 0):
+            raise MeasureError("amplitudes must rise")
+        self.amplitudes = amplitudes
+        self.resistances = resistances
+
+    def __call__(self, amplitude):
+        amplitude = np.asarray(amplitude, dtype=float)
+        if np.any(amplitude <= 0):
+            raise MeasureError("amplitude must be above 0")
+        if np.any(amplitude > self.amplitudes[-1] * (1 + 1e-9)):
+            raise MeasureError(f"amplitude above the largest run ({self.amplitudes[-1] * 1e3:.3g} mA)")
+        logs = np.interp(np.log(amplitude), np.log(self.amplitudes), np.log(self.resistances))
+        return np.exp(logs)
+
+    def final_amplitude(self):
+        """Amplitude where |R_N| falls to R_m, between the runs that bracket it."""
+        if self.resistances[0] <= R_M:
+            raise MeasureError(f"|R_N| of {self.resistances[0]:.1f} ohm at the smallest amplitude does not exceed R_m")
+        below = np.nonzero(self.resistances <= R_M)[0]
+        if below.size == 0:
+            raise MeasureError(
+                f"|R_N| stays above R_m up to {self.amplitudes[-1] * 1e3:.3g} mA, so no run brackets the final amplitude"
+            )
+        high = int(below[0])
+        low = high - 1
+        x0, x1 = np.log(self.amplitudes[[low, high]])
+        y0, y1 = np.log(self.resistances[[low, high]])
+        return float(np.exp(x0 + (math.log(R_M) - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def growth_time(curve, start, stop, steps=4000):
+    """Time for the envelope to grow from start to stop, in s:
+    the integral of 2 L_m / (|R_N(A)| - R_m) over ln A."""
+    start = chirp.check_positive(start, "start amplitude")
+    stop = chirp.check_positive(stop, "stop amplitude")
+    if stop <= start:
+        return 0.0
+    logs = np.linspace(math.log(start), math.log(stop), steps + 1)
+    excess = curve(np.exp(logs)) - R_M
+    if np.any(excess <= 0):
+        raise MeasureError(f"|R_N| falls to R_m below {stop * 1e6:.1f} uA, so the envelope never gets there")
+    return float(np.trapezoid(2 * L_M / excess, logs))
+
+
+def envelope(curve, start, stop, points=200):
+    """Times (s from start) and amplitudes of the envelope growing from start to stop."""
+    amplitudes = np.geomspace(start, stop, points)
+    times = np.array([growth_time(curve, start, a, steps=400) for a in amplitudes])
+    return times, amplitudes
+
+
+# ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Startup:
+    released: float         # EN to the end of the release, s
+    amplitude_90: float     # EN to 90% of the final amplitude, s
+    ready: float            # EN to the rise of READY, s
+    final: float            # final motional current amplitude, A
+    at_release: float       # motional current after the release, A
+
+    @property
+    def time(self):
+        """Start-up: the later of 90% amplitude and READY."""
+        return max(self.amplitude_90, self.ready)
+
+
+def ring_down(amplitude, duration):
+    """Free decay of the crystal's amplitude over duration."""
+    return amplitude * math.exp(-R_M * duration / (2 * L_M))
+
+
+def startup(curve, injected, bias, t_ci, release, threshold, frequency=F_CRYSTAL):
+    """Start-up from EN given the bias start, the chirp length, the recovery
+    after release (all in s), the injected current and the detector threshold
+    (motional current amplitudes, A)."""
+    for value, name in ((bias, "bias start"), (t_ci, "t_CI"), (release, "release")):
+        if chirp.check_number(value, name) < 0:
+            raise MeasureError(f"{name} must be 0 or more, not {value:g} s")
+    injected = chirp.check_positive(injected, "injected current")
+    threshold = chirp.check_positive(threshold, "detector threshold")
+    final = curve.final_amplitude()
+    if threshold >= final:
+        raise MeasureError(
+            f"detector threshold {threshold * 1e6:.1f} uA is not below the final amplitude "
+            f"{final * 1e6:.1f} uA, so READY never rises"
+        )
+    released = bias + t_ci + release
+    at_release = ring_down(injected, release)
+    amplitude_90 = released + growth_time(curve, at_release, FINAL_FRACTION * final)
+    ready = released + growth_time(curve, at_release, threshold) + READY_CYCLES / frequency
+    return Startup(released, amplitude_90, ready, final, at_release)
+
+
+def chirp_envelope(periods, n, vdd, r_on, lag=chirp.LAG):
+    """Times (s from the first code) and motional current amplitudes at the
+    end of every code of the chirp, code 63 first."""
+    periods = chirp.check_periods(periods)
+    arm = chirp.crystal_arm(r_on)
+    i = q = elapsed = 0.0
+    times, amplitudes = [], []
+    for code in range(chirp.CODES - 1, -1, -1):
+        i, q = chirp.integrate(arm, chirp.three_level_period(periods[code], vdd, lag) * chirp.check_cycles(n), i, q)
+        elapsed += n * periods[code]
+        times.append(elapsed)
+        amplitudes.append(chirp.motional_amplitude(i, q, arm))
+    return np.array(times), np.array(amplitudes)
+
+
+# ---------------------------------------------------------------------------
+# Square-root law and agreement
+# ---------------------------------------------------------------------------
+def chirp_length(periods, n, overhead=0.0):
+    """t_CI for N, with the run's own time from DRV_EN to the first code."""
+    return chirp.chirp_duration(periods, n) + overhead
+
+
+def error_percent(model, transistor):
+    model = chirp.check_number(model, "model current")
+    transistor = chirp.check_positive(transistor, "transistor current")
+    return 100 * abs(model - transistor) / transistor
+
+
+# ---------------------------------------------------------------------------
+# Phase noise (estimate)
+# ---------------------------------------------------------------------------
+def phase_noise_estimate(offset, noise, flicker_corner, amplitude, impedance, frequency=F_CRYSTAL):
+    """Single-sideband phase noise estimate, dBc/Hz, by Leeson's equation
+
+        L(df) = S_e / (A |Z_c|)^2 * (1 + (f0 / (2 Q_L df))^2) * (1 + f_c / df)
+
+    noise is S_e, the open-circuit noise voltage across the pins from the
+    core's .noise run (V^2/Hz at f0), and R_m adds its own 4kT R_m to it
+    where the caller includes it. A |Z_c| is the carrier across the pins for
+    a motional amplitude A through the core impedance Z_c, so the first
+    factor is the floor. Q_L = 2 pi f0 L_m / |Z_c| is the crystal's Q loaded
+    by that impedance, so the second term is the motional current's own
+    phase noise, S_e / (A 2 L_m 2 pi df)^2. f_c is the flicker corner of the
+    core's noise sources as weighted at f0, used as Leeson's upconversion.
+    """
+    offset = chirp.check_positive(offset, "offset")
+    noise = chirp.check_positive(noise, "pin noise")
+    flicker_corner = chirp.check_number(flicker_corner, "flicker corner")
+    if flicker_corner < 0:
+        raise MeasureError("flicker corner must be 0 or more")
+    amplitude = chirp.check_positive(amplitude, "amplitude")
+    magnitude = chirp.check_positive(abs(impedance), "core impedance")
+    loaded_q = 2 * math.pi * frequency * L_M / magnitude
+    floor = noise / (amplitude * magnitude) ** 2
+    value = floor * (1 + (frequency / (2 * loaded_q * offset)) ** 2) * (1 + flicker_corner / offset)
+    return 10 * math.log10(value)
+
+
+def crystal_noise(temp_c):
+    """Thermal noise of R_m, V^2/Hz."""
+    return 4 * BOLTZMANN * (temp_c + 273.15) * R_M
+
+
+# ---------------------------------------------------------------------------
+# Detector threshold
+# ---------------------------------------------------------------------------
+def detector_threshold(corner, netlist=DETECTOR_NETLIST):
+    """Threshold of the amplitude detector as a motional current, A, from
+    the detector's own bench run at the corner."""
+    if not Path(netlist).exists():
+        raise MeasureError(
+            f"{Path(netlist).relative_to(blockruns.ROOT)} does not exist yet, so the detector threshold "
+            "and READY cannot be found"
+        )
+    deck = blockruns.compose(DETECTOR_BENCH, corner, "model_ampdet")
+    text = blockruns.run_ngspice(deck, minutes=5)
+    return 1e-6 * chirp.check_positive(blockruns.printed_figure(text, "threshold_ua", "ampdet"), "threshold")
+
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+def rn_small_signal(corner):
+    deck = blockruns.compose("benches/rn.spice", corner, "model_rn_ac")
+    return blockruns.printed_figure(blockruns.run_ngspice(deck, minutes=2), "rn_ohm", "rn")
+
+
+def core_curve(corner):
+    deck = blockruns.compose("benches/model_rn.spice", corner, "model_rn")
+    blockruns.run_ngspice(deck, minutes=8)
+    data = blockruns.read_run_data(corner.directory / "model_rn.dat", ["v(xin)", "v(xout)", "v(level)"], stop=STAIRCASE_STOP)
+    return blockruns.core_levels(data, enough_below=R_M)
+
+
+def drive_resistance(corner):
+    deck = blockruns.compose("benches/model_ron.spice", corner, "model_ron")
+    return blockruns.driver_resistance(blockruns.run_ngspice(deck, minutes=2))
+
+
+def core_noise(corner):
+    deck = blockruns.compose("benches/model_noise.spice", corner, "model_noise")
+    blockruns.run_ngspice(deck, minutes=2)
+    noise = blockruns.pin_noise(blockruns.read_ascii_raw(corner.directory / "model_noise_24meg.raw"))
+    spectrum = blockruns.read_run_data(corner.directory / "model_noise_spectrum.dat", ["onoise_spectrum"], scale="frequency")
+    frequency = spectrum["frequency"]
+    if not (frequency[0] <= 1e3 and frequency[-1] >= 50e6):
+        raise MeasureError("the noise spectrum does not span 1 kHz to 50 MHz")
+    return noise, spectrum
+
+
+def whole_chirp(corner):
+    if "ampdet" not in blockruns.defined_subcircuits(corner.netlist.read_text()):
+        raise MeasureError("the netlist holds no ampdet, which the top level instantiates, so the whole circuit cannot run")
+    deck = blockruns.compose("benches/model_chirp.spice", corner, "model_chirp")
+    blockruns.run_ngspice(deck, minutes=20)
+    data = blockruns.read_run_data(corner.directory / "model_chirp.dat", blockruns.CHIRP_COLUMNS)
+    return data, blockruns.chirp_run(data, corner.vdd)
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def bench():
+    corner = blockruns.environment_corner()
+    record = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp}
+
+    # small-signal R_N and the staircase
+    rn_ac = rn_small_signal(corner)
+    levels = core_curve(corner)
+    amplitudes = [level.amplitude for level in levels]
+    resistances = [level.negative_resistance for level in levels]
+    rn_small = resistances[0]
+    figure("rn_ac_ohm", rn_ac)
+    figure("rn_small_ohm", rn_small)
+    if abs(rn_small - rn_ac) > RN_AGREEMENT * abs(rn_ac):
+        raise MeasureError(
+            f"|R_N| of the smallest run, {rn_small:.1f} ohm at {amplitudes[0] * 1e6:.0f} uA, is more than "
+            f"{RN_AGREEMENT:.0%} from the rn AC figure of {rn_ac:.1f} ohm"
+        )
+    curve = RnCurve(amplitudes, resistances)
+    final = curve.final_amplitude()
+    figure("final_ua", final * 1e6)
+    record["rn"] = {"amplitude_a": amplitudes, "rn_ohm": resistances, "rn_ac_ohm": rn_ac}
+
+    # drivers and noise
+    r_on = drive_resistance(corner)
+    figure("r_on_ohm", r_on)
+    noise, spectrum = core_noise(corner)
+
+    # whole circuit with N = 2
+    data, run = whole_chirp(corner)
+    release = blockruns.recovery_time(data, run.release, levels[0].xin_bias, RECOVERY_TOLERANCE)
+    overhead = (run.release - run.drive_on) - chirp.chirp_duration(run.periods, COMPARE_N)
+    bias = run.drive_on - run.enable
+    figure("t_bias_us", bias * 1e6)
+    figure("t_ci_us", (run.release - run.drive_on) * 1e6)
+    figure("t_release_us", release * 1e6)
+    figure("lag", run.lag)
+    figure("code_24mhz", chirp.nearest_code(run.periods))
+
+    # chirp against transistors
+    im_model = chirp.injected_current(run.periods, COMPARE_N, corner.vdd, r_on, run.lag)
+    figure("im_model_ua", im_model * 1e6)
+    figure("im_transistor_ua", run.motional * 1e6)
+    figure("im_error_pct", error_percent(im_model, run.motional))
+
+    # square-root law
+    currents = {n: chirp.injected_current(run.periods, n, corner.vdd, r_on, run.lag) for n in NS}
+    lengths = {n: chirp_length(run.periods, n, overhead) for n in NS}
+    exponent = chirp.sqrt_exponent(run.periods, corner.vdd, r_on, run.lag)
+    for n in NS:
+        figure(f"im_n{n}_ua", currents[n] * 1e6)
+    figure("tci_exponent", exponent)
+
+    # phase noise estimate
+    impedance = complex(
+        np.interp(math.log(final), np.log(amplitudes), [level.impedance.real for level in levels]),
+        np.interp(math.log(final), np.log(amplitudes), [level.impedance.imag for level in levels]),
+    )
+    pin_total = noise.total + crystal_noise(corner.temp)
+    pn = phase_noise_estimate(PN_OFFSET, pin_total, noise.corner, final, impedance)
+    figure("pn_flicker_corner_estimate_khz", noise.corner / 1e3)
+    figure("pn_1khz_dbc", pn)
+
+    # start-up to 90% amplitude
+    startups_90 = {}
+    for n in NS:
+        at_release = ring_down(currents[n], release)
+        startups_90[n] = bias + lengths[n] + release + growth_time(curve, at_release, FINAL_FRACTION * final)
+    figure("startup_90_ms", startups_90[chirp.TABLE_N] * 1e3)
+
+    times, envelope_amplitudes = envelope(curve, ring_down(currents[chirp.TABLE_N], release), FINAL_FRACTION * final)
+    chirp_times, chirp_amplitudes = chirp_envelope(run.periods, chirp.TABLE_N, corner.vdd, r_on, run.lag)
+    record.update({
+        "periods_s": run.periods.tolist(),
+        "lag": run.lag,
+        "r_on_ohm": r_on,
+        "t_bias_s": bias,
+        "t_ci_overhead_s": overhead,
+        "t_release_s": release,
+        "final_a": final,
+        "im_model_a": im_model,
+        "im_transistor_a": run.motional,
+        "tci_exponent": exponent,
+        "n": list(NS),
+        "t_ci_s": [lengths[n] for n in NS],
+        "im_a": [currents[n] for n in NS],
+        "startup_90_s": [startups_90[n] for n in NS],
+        "envelope": {
+            "n": chirp.TABLE_N,
+            "chirp_start_s": bias,
+            "chirp_time_s": chirp_times.tolist(),
+            "chirp_amplitude_a": chirp_amplitudes.tolist(),
+            "growth_start_s": bias + lengths[chirp.TABLE_N] + release,
+            "growth_time_s": times.tolist(),
+            "growth_amplitude_a": envelope_amplitudes.tolist(),
+        },
+        "noise": {
+            "pin_v2_hz": noise.total,
+            "flicker_v2_hz": noise.flicker,
+            "resistor_thermal_v2_hz": noise.resistors,
+            "flicker_corner_hz": noise.corner,
+            "pn_1khz_dbc_estimate": pn,
+            "frequency_hz": spectrum["frequency"].tolist(),
+            "pin_noise_v_rthz": spectrum["onoise_spectrum"].tolist(),
+        },
+        "threshold_a": None,
+        "startup_s": None,
+    })
+    write_record(corner, record)
+
+    # READY, from the detector
+    threshold = detector_threshold(corner)
+    figure("threshold_ua", threshold * 1e6)
+    results = {n: startup(curve, currents[n], bias, lengths[n], release, threshold) for n in NS}
+    figure("ready_ms", results[chirp.TABLE_N].ready * 1e3)
+    figure("startup_ms", results[chirp.TABLE_N].time * 1e3)
+    record["threshold_a"] = threshold
+    record["startup_s"] = [results[n].time for n in NS]
+    record["ready_s"] = [results[n].ready for n in NS]
+    write_record(corner, record)
+
+
+def write_record(corner, record):
+    (corner.directory / DATA_FILE).write_text(json.dumps(record, indent=1) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Start-up of one case from a bench record
+# ---------------------------------------------------------------------------
+def read_record(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path} is not JSON ({error})") from error
+    if not isinstance(record, dict):
+        raise MeasureError(f"{path} holds no record")
+    return record
+
+
+def field(record, name):
+    if name not in record or record[name] is None:
+        raise MeasureError(f"the model record has no {name}")
+    return record[name]
+
+
+def case_startup(record, n):
+    """Start-up of one N from a bench record, recomputed from its inputs."""
+    n = chirp.check_cycles(n)
+    rn = field(record, "rn")
+    curve = RnCurve(field(rn, "amplitude_a"), field(rn, "rn_ohm"))
+    periods = chirp.check_periods(field(record, "periods_s"))
+    injected = chirp.injected_current(periods, n, field(record, "vdd"), field(record, "r_on_ohm"), field(record, "lag"))
+    t_ci = chirp_length(periods, n, field(record, "t_ci_overhead_s"))
+    threshold = field(record, "threshold_a")
+    return startup(curve, injected, field(record, "t_bias_s"), t_ci, field(record, "t_release_s"), threshold), injected, t_ci
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+def parser():
+    command = argparse.ArgumentParser(prog="python3 -m tobkick.model", description="Start-up model of the oscillator.")
+    actions = command.add_subparsers(dest="action", required=True)
+    actions.add_parser("bench", help="block runs and model figures at the corner that signoff gives")
+    case = actions.add_parser("startup", help="start-up of one N from a bench record")
+    case.add_argument("--data", required=True, help="model.json written by the bench")
+    case.add_argument("--n", required=True, type=int, help="cycles a code, 1 to 16")
+    return command
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        if arguments.action == "bench":
+            try:
+                bench()
+            finally:
+                usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+                print(f"model: block runs took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds")
+            return 0
+        record = read_record(arguments.data)
+        n = chirp.check_cycles(arguments.n)
+        print(f"{record.get('corner', '?')}, N = {n}: 90% amplitude at {field(record, 'startup_90_s')[n - 1] * 1e3:.3f} ms")
+        result, injected, t_ci = case_startup(record, n)
+        print(
+            f"{record.get('corner', '?')}, N = {n}: im {injected * 1e6:.2f} uA after t_CI {t_ci * 1e6:.2f} us, "
+            f"90% amplitude at {result.amplitude_90 * 1e3:.3f} ms, READY at {result.ready * 1e3:.3f} ms"
+        )
+        print(f"startup_ms = {result.time * 1e3:.4f}")
+        return 0
+    except MeasureError as error:
+        print(f"model: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
