@@ -370,6 +370,7 @@ def bench():
     pn = phase_noise_estimate(PN_OFFSET, pin_total, noise.corner, final, impedance)
     figure("pn_flicker_corner_estimate_khz", noise.corner / 1e3)
     figure("pn_1khz_dbc", pn)
+    print("model: pn_1khz_dbc is an estimate, from .noise at the operating point by Leeson's equation")
 
     # start-up to 90% amplitude
     startups_90 = {}
@@ -487,8 +488,12 @@ def main(argv=None):
             try:
                 bench()
             finally:
-                usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-                print(f"model: block runs took {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds")
+                runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+                own = resource.getrusage(resource.RUSAGE_SELF)
+                print(
+                    f"model: block runs took {runs.ru_utime + runs.ru_stime:.1f} CPU-seconds "
+                    f"and the model {own.ru_utime + own.ru_stime:.1f}"
+                )
             return 0
         record = read_record(arguments.data)
         n = chirp.check_cycles(arguments.n)
