@@ -306,3 +306,22 @@ replica now runs at twice the unit current with 4 pF on its gate, the
 comparison is made at 1.5 times the resting current instead of 4 times, the
 bias resistor is 33 kohm (8 ns with the coupling cap) and the comparison
 node has 50 fF, which brought QUAL to 170 ns and READY to 51 rises there.
+
+29. Large-signal R_N did not settle deep in compression
+-------------------------------------------------------
+
+In the first staircase of the model's R_N runs, the level of 2.77 mA at
+ss_1v62_m40, where |R_N| is near 10 ohm, changed by a ratio of 0.98 from one
+window to the next, so its settled value could not be extrapolated and the
+bench failed. The bias point moves through R_F, and far into compression
+it settles much more slowly than the 1.6 to 2 us seen near the final
+amplitude. The staircase now ends at 2.1 mA, which brackets the final
+amplitude at every corner, and the levels above the second one under R_m
+are left out.
+
+30. Noise spectra were not in the current plot
+----------------------------------------------
+
+After the second noise analysis of the model's noise run, ngspice leaves
+the integrated noise as the current plot, and writing onoise_spectrum
+failed with "no such vector". The run selects the spectra by name.

@@ -1,0 +1,228 @@
+# ---------------------------------------------------------------------------
+# sweep.py : start-up against N at the three corners
+# ---------------------------------------------------------------------------
+"""Runs the model bench at each corner and tabulates the start-up for
+N = 1 to 16 in doc/startup_sweep.rst, with a plot in doc/startup_sweep.png.
+
+A corner whose bench fails, or an N whose start-up cannot be found, stays in
+the table with the reason.
+"""
+
+import argparse
+import datetime
+import shutil
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+from tobkick import chirp, model
+from tobkick.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/tobkick.toml"
+CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_85")
+RECORDS = ROOT / "build" / "model"
+TABLE = ROOT / "doc" / "startup_sweep.rst"
+PLOT = ROOT / "doc" / "startup_sweep.png"
+LIMIT_MS = 3.0
+STRETCH_MS = 1.5
+
+
+# ---------------------------------------------------------------------------
+# Bench runs
+# ---------------------------------------------------------------------------
+def run_corner(corner, config=CONFIG, bench="model"):
+    """Run the model bench at one corner and keep its record and log."""
+    out = RECORDS / f"run_{corner}"
+    result = subprocess.run(
+        ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)],
+        cwd=ROOT, capture_output=True, text=True, check=False,
+    )
+    folder = out / "spec" / bench / corner
+    log = RECORDS / f"{corner}.log"
+    command_log = folder / "command.log"
+    log.write_text(result.stdout + result.stderr + (command_log.read_text() if command_log.exists() else ""))
+    record = folder / model.DATA_FILE
+    kept = RECORDS / f"{corner}.json"
+    if record.exists():
+        shutil.copyfile(record, kept)
+    elif kept.exists():
+        kept.unlink()
+    return result.returncode, log
+
+
+def bench_failure(log):
+    """The model's last message in a bench log, or the log's last line."""
+    lines = [line.strip() for line in Path(log).read_text().splitlines() if line.strip()]
+    for line in reversed(lines):
+        if line.startswith("model:") and "CPU-seconds" not in line:
+            return line[len("model:"):].strip()
+    return lines[-1] if lines else "no output"
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+def corner_cases(corner):
+    """One row for every N at a corner: N, t_CI, im, 90% time, start-up or reason."""
+    record_path = RECORDS / f"{corner}.json"
+    log = RECORDS / f"{corner}.log"
+    if not record_path.exists():
+        reason = bench_failure(log) if log.exists() else "the bench was not run"
+        return [(corner, n, None, None, None, None, reason) for n in model.NS]
+    record = model.read_record(record_path)
+    rows = []
+    for n in model.NS:
+        index = n - 1
+        t_ci = model.field(record, "t_ci_s")[index]
+        im = model.field(record, "im_a")[index]
+        amplitude_90 = model.field(record, "startup_90_s")[index]
+        try:
+            result, _, _ = model.case_startup(record, n)
+            rows.append((corner, n, t_ci, im, amplitude_90, result.time, None))
+        except MeasureError as error:
+            reason = str(error)
+            if record.get("threshold_a") is None and log.exists():
+                reason = bench_failure(log)
+            rows.append((corner, n, t_ci, im, amplitude_90, None, reason))
+    return rows
+
+
+def verdict(startup_s, amplitude_90_s):
+    if startup_s is None:
+        if amplitude_90_s is not None and amplitude_90_s * 1e3 > LIMIT_MS:
+            return "not found, 90% over 3 ms"
+        return "not found"
+    milliseconds = startup_s * 1e3
+    if milliseconds > LIMIT_MS:
+        return "over 3 ms"
+    if milliseconds > STRETCH_MS:
+        return "meets 3 ms"
+    return "meets 1.5 ms"
+
+
+# ---------------------------------------------------------------------------
+# Table and plot
+# ---------------------------------------------------------------------------
+def number(value, scale, digits):
+    return "--" if value is None else f"{value * scale:.{digits}f}"
+
+
+def write_table(rows, stamp, note=""):
+    headers = ["Corner", "N", "t_CI (us)", "im (uA)", "90% (ms)", "Start-up (ms)", "Result"]
+    body = [
+        [corner, str(n), number(t_ci, 1e6, 2), number(im, 1e6, 2), number(t90, 1e3, 3), number(start, 1e3, 3), verdict(start, t90)]
+        for corner, n, t_ci, im, t90, start, _ in rows
+    ]
+    reasons = sorted({(corner, reason) for corner, *_, reason in rows if reason})
+    lines = [
+        "..",
+        "   " + "-" * 73,
+        "   startup_sweep.rst : start-up against N at three corners (generated)",
+        "   " + "-" * 73,
+        "",
+        "Start-up sweep",
+        "==============",
+        "",
+        *textwrap.wrap(
+            "This page is generated by ``tobkick/sweep.py``, which ``make startup-sweep`` runs, and must "
+            f"not be edited by hand. It was written on {stamp['date']} from commit {stamp['commit']}, with one "
+            f"run of the ``{stamp['bench']}`` bench of ``{stamp['config']}`` at each corner through "
+            "``signoff sim``. The start-up is the model's, from EN to the later of READY and 90% of the "
+            "final amplitude. The periods of every code come from the bench's transistor run with N = 2, "
+            "so every other N is the model's alone. " + note,
+            76,
+        ),
+        "",
+        "1. Start-up against N",
+        "---------------------",
+        "",
+        "The table below gives t_CI, the motional current at release, the time to",
+        "90% amplitude and the start-up for every N at each corner.",
+        "",
+        *chirp.simple_table(headers, body),
+        "",
+    ]
+    if reasons:
+        lines += [
+            "2. Cases not found",
+            "------------------",
+            "",
+            "The cases below have no start-up, for the reason given.",
+            "",
+        ]
+        for corner, reason in reasons:
+            lines.append(f"* {corner}: {reason}")
+        lines.append("")
+    TABLE.write_text("\n".join(lines))
+
+
+def write_plot(rows):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axis = pyplot.subplots(figsize=(7.5, 3.6), dpi=100)
+    for corner in CORNERS:
+        points = [(n, t90, start) for c, n, _, _, t90, start, _ in rows if c == corner]
+        found = [(n, start * 1e3) for n, _, start in points if start is not None]
+        partial = [(n, t90 * 1e3) for n, t90, _ in points if t90 is not None]
+        if found:
+            axis.plot(*zip(*found), marker="o", label=f"{corner}, start-up")
+        if partial:
+            axis.plot(*zip(*partial), marker="x", linestyle="--", label=f"{corner}, 90% amplitude")
+    axis.axhline(LIMIT_MS, color="red", linewidth=1, label="limit 3 ms")
+    axis.axhline(STRETCH_MS, color="grey", linewidth=1, linestyle=":", label="stretch 1.5 ms")
+    axis.set_xlabel("N, cycles a code")
+    axis.set_ylabel("start-up from EN (ms)")
+    axis.set_xticks(list(model.NS))
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    figure.tight_layout()
+    figure.savefig(PLOT)
+    pyplot.close(figure)
+
+
+def stamp(config, bench):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=False)
+    return {
+        "date": datetime.date.today().isoformat(),
+        "commit": commit.stdout.strip() or "unknown",
+        "config": config,
+        "bench": bench,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+def main(argv=None):
+    command = argparse.ArgumentParser(prog="python3 -m tobkick.sweep", description="Start-up against N at three corners.")
+    command.add_argument("--no-run", action="store_true", help="tabulate the records already in build/model")
+    command.add_argument("--config", default=CONFIG, help=f"configuration to run ({CONFIG})")
+    command.add_argument("--bench", default="model", help="its model bench (model)")
+    command.add_argument("--note", default="", help="a sentence on the runs, for the page")
+    arguments = command.parse_args(argv)
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    failed = []
+    if not arguments.no_run:
+        for corner in CORNERS:
+            status, log = run_corner(corner, arguments.config, arguments.bench)
+            print(f"{corner}: model bench exited with {status} ({log})")
+            if status:
+                failed.append(corner)
+    rows = [row for corner in CORNERS for row in corner_cases(corner)]
+    write_table(rows, stamp(arguments.config, arguments.bench), arguments.note)
+    write_plot(rows)
+    print(f"wrote {TABLE.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
+    missing = [row for row in rows if row[5] is None]
+    if failed or missing:
+        print(f"{len(missing)} of {len(rows)} cases have no start-up")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
