@@ -127,17 +127,10 @@ def test_clock_window_starts_at_late_ready(run):
     assert figures["ready_us"] == pytest.approx(6.0, rel=1e-3)
 
 
-def test_clock_without_ready_fails(run):
+@pytest.mark.parametrize("flat", ["v(ready)", "v(xdut.done)"])
+def test_clock_without_ready_or_done_fails(run, flat):
     columns = clock_columns(0.5, 250e-6)
-    columns["v(ready)"] = np.zeros(columns["time"].shape)
-    write(run, "clock.dat", columns)
-    with pytest.raises(MeasureError):
-        benchpost.clock(run)
-
-
-def test_clock_without_done_fails(run):
-    columns = clock_columns(0.5, 250e-6)
-    columns["v(xdut.done)"] = np.zeros(columns["time"].shape)
+    columns[flat] = np.zeros(columns["time"].shape)
     write(run, "clock.dat", columns)
     with pytest.raises(MeasureError):
         benchpost.clock(run)

@@ -51,16 +51,19 @@ def cpu_seconds(folder):
     return float(found[-1])
 
 
+def waves(folder, name, *columns):
+    """The named columns of one wrdata file of the run, in the order asked."""
+    data = measure.read_wrdata(folder / name)
+    return [measure.column(data, column) for column in columns]
+
+
 # ---------------------------------------------------------------------------
 # xo: chirp, release and growth
 # ---------------------------------------------------------------------------
 def xo(folder):
-    data = measure.read_wrdata(folder / "xo.dat")
-    time = measure.column(data, "time")
-    drive = measure.column(data, "v(xdut.drv_en)")
-    ring = measure.column(data, "v(xdut.ring_en)")
-    current = measure.column(data, "l.xcrystal.l#branch")
-    ready = measure.column(data, "v(ready)")
+    time, drive, ring, current, ready = waves(
+        folder, "xo.dat", "time", "v(xdut.drv_en)", "v(xdut.ring_en)", "l.xcrystal.l#branch", "v(ready)"
+    )
     level = supply() / 2
 
     start = measure.first_crossing(time, ring, level, "rise")
@@ -80,12 +83,9 @@ def xo(folder):
 # clock: duty and power over whole cycles of the gated clock
 # ---------------------------------------------------------------------------
 def clock(folder):
-    data = measure.read_wrdata(folder / "clock.dat")
-    time = measure.column(data, "time")
-    clk = measure.column(data, "v(clk)")
-    done = measure.column(data, "v(xdut.done)")
-    ready = measure.column(data, "v(ready)")
-    supply_current = measure.column(data, "i(vsupply)")
+    time, clk, done, ready, supply_current = waves(
+        folder, "clock.dat", "time", "v(clk)", "v(xdut.done)", "v(ready)", "i(vsupply)"
+    )
     vdd = supply()
     level = vdd / 2
 
@@ -124,14 +124,9 @@ def off_level_pct(time, en, signals, level, vdd):
 
 
 def ready(folder):
-    data = measure.read_wrdata(folder / "ready.dat")
-    time = measure.column(data, "time")
-    case = measure.column(data, "v(case)")
-    en = measure.column(data, "v(en)")
-    clk = measure.column(data, "v(clk)")
-    ready_pin = measure.column(data, "v(ready)")
-    clk_raw = measure.column(data, "v(xdut.clk_raw)")
-    drive = measure.column(data, "v(xdut.drv_en)")
+    time, case, en, clk, ready_pin, clk_raw, drive = waves(
+        folder, "ready.dat", "time", "v(case)", "v(en)", "v(clk)", "v(ready)", "v(xdut.clk_raw)", "v(xdut.drv_en)"
+    )
     vdd = supply()
     level = vdd / 2
 
@@ -157,12 +152,10 @@ def ready(folder):
 # powerup: first code and count of done
 # ---------------------------------------------------------------------------
 def powerup(folder):
-    data = measure.read_wrdata(folder / "powerup.dat")
-    time = measure.column(data, "time")
-    ring = measure.column(data, "v(xdut.ring_en)")
-    done = measure.column(data, "v(xdut.done)")
-    bits = [measure.column(data, f"v(xdut.code{bit})") for bit in range(6)]
-    watch = measure.column(data, "v(watch)")
+    bit_names = [f"v(xdut.code{bit})" for bit in range(6)]
+    time, ring, done, watch, *bits = waves(
+        folder, "powerup.dat", "time", "v(xdut.ring_en)", "v(xdut.done)", "v(watch)", *bit_names
+    )
     vdd = supply()
     level = vdd / 2
 
