@@ -48,8 +48,9 @@ run exists in the project yet.
      - N is limited to 1 to 16, the sweep rises in frequency, each driver is
        at most 150 ohm at ss and 1.62 V, and the exponent is fitted over
        N = 2, 4, 8.
-     - ``driver`` (row drive_ron); the model's tci_exponent (row model_sqrt)
-     - driver yes, model no
+     - ``driver`` (row drive_ron); ``model`` at every corner, its
+       tci_exponent (row model_sqrt)
+     - yes
    * - DR3
      - A fixed-length whole-circuit run reads the motional current in
        mid-chirp at ss, where the chirp lasts 35 to 50 us.
@@ -75,8 +76,10 @@ run exists in the project yet.
      - moderate
      - The qualifier runs on the slicer clock in its own domain and holds
        CLK and READY low until a count of clean cycles after done.
-     - sequencer bench with two asynchronous clocks
-     - no (qualifier not built)
+     - ``seq``, whose slicer clock starts late with runt pulses and is
+       asynchronous to the sequencer's (row seq_bench); ``clock`` measures
+       the gated CLK after READY (rows duty, power)
+     - yes
    * - DR6
      - R_N is nearly proportional to g_m up to about 4 mS, and a larger
        core current breaks the power row at ff with low resistors.
@@ -146,16 +149,19 @@ run exists in the project yet.
      - serious
      - The lag is made a sixth of the period, and the current and exponent
        are checked with the crystal integration over ring-delay steps.
-     - ``chirp_integration.rst``; row model_sqrt comes with the model
-     - integration yes, model no
+     - ``chirp_integration.rst``; ``model`` at every corner (row
+       model_sqrt)
+     - yes
    * - R2
      - EN low stops the slicer, the qualifier's only clock, so READY keeps
        its state through sleep and is high at the next wake.
      - moderate
      - The qualifier is reset asynchronously while EN and BIAS_OK are not
        both high, and only the release is synchronised to the slicer clock.
-     - sequencer bench that stops the clock with EN
-     - no (qualifier not built)
+     - ``seq``, which stops the slicer clock with EN and checks READY low
+       (row seq_bench); the Icarus reset test (row seq_reset); ``ready``
+       with EN low before enable (row ready_off)
+     - yes
    * - R3
      - A fixed count of slicer cycles cannot tell that the amplitude is
        large enough for the duty-cycle row, and no row checks READY.
@@ -163,8 +169,10 @@ run exists in the project yet.
      - The count starts from an amplitude detector on XOUT, set where the
        duty cycle meets its limits, and start-up ends at the later of READY
        and 90% amplitude.
-     - model start-up and a READY row
-     - no (qualifier not built)
+     - ``model`` start-up at every corner, taken at the later of READY and
+       90% amplitude (row startup); ``ready`` at every corner (rows
+       ready_quiet, ready_cycles); ``ampdet`` (row ampdet_threshold)
+     - yes
    * - Q1
      - The chirp swings XOUT rail to rail, about a hundred times the 3 to
        9 mV at release. An envelope detector with a hold of about 20
@@ -176,7 +184,7 @@ run exists in the project yet.
        unqualified cycle clears the count, and the count is 48 cycles.
      - ``seq`` case in which the qualification stays high for 40 cycles
        after done and then falls, where READY must stay low (row
-       seq_bench); ``ready`` at about 20 uA (row ready_early)
+       seq_bench); ``ready`` at about 20 uA (row ready_quiet)
      - yes
    * - Q2
      - The clock bench measures duty and power over a window a few us
@@ -201,7 +209,8 @@ run exists in the project yet.
        20 cycles at about 20 uA and high within the count plus 4 cycles at
        90% of the final amplitude. The detector's bench prints its
        threshold as a motional current, which the model takes.
-     - ``ready`` at every corner (rows ready_early, ready_cycles),
+     - ``ready`` at every corner (rows ready_quiet, ready_cycles,
+       ready_off),
        ``ampdet`` (row ampdet_threshold), ``xo`` (row ready_xo), ``model``
      - yes
    * - Q4
