@@ -80,3 +80,39 @@ def test_source_of_bench(tmp_path):
     assert datasheet.bench_source(tmp_path, "model") == "model"
     with pytest.raises(MeasureError):
         datasheet.bench_source(tmp_path, "clock")
+
+
+# ---------------------------------------------------------------------------
+# Envelope of the start-up curve
+# ---------------------------------------------------------------------------
+def envelope_record():
+    return {"envelope": {
+        "chirp_start_s": 1e-6, "chirp_time_s": [0.0, 2e-6], "chirp_amplitude_a": [1e-7, 5e-6],
+        "growth_start_s": 20e-6, "growth_time_s": [0.0, 1e-3], "growth_amplitude_a": [4e-6, 1e-3],
+    }}
+
+
+def test_envelope_times_start_from_en():
+    chirp_time, chirp_current, growth_time, growth_current = datasheet.envelope_trace(envelope_record())
+    assert chirp_time.tolist() == pytest.approx([1e-6, 3e-6])
+    assert growth_time.tolist() == pytest.approx([20e-6, 1.02e-3])
+    assert chirp_current.tolist() == pytest.approx([1e-7, 5e-6])
+    assert growth_current.tolist() == pytest.approx([4e-6, 1e-3])
+
+
+def test_envelope_without_growth_fails():
+    record = envelope_record()
+    del record["envelope"]["growth_time_s"]
+    with pytest.raises(MeasureError, match="growth_time_s"):
+        datasheet.envelope_trace(record)
+
+
+def test_envelope_of_unequal_lengths_fails():
+    record = envelope_record()
+    record["envelope"]["chirp_amplitude_a"] = [1e-7]
+    with pytest.raises(MeasureError, match="chirp envelope"):
+        datasheet.envelope_trace(record)
+
+
+def test_cell_text_escapes_markup():
+    assert datasheet.rst_text("Negative resistance |R_N| at 2*f") == "Negative resistance \\|R_N\\| at 2\\*f"

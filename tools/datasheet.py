@@ -167,9 +167,17 @@ def characteristics(config_path, run_folder):
             raise MeasureError(f"row {name} is not in the report")
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append([name, row.get("about", ""), limit_text(row), figure_text,
+        lines.append([name, rst_text(row.get("about", "")), limit_text(row), figure_text,
                       row.get("unit", ""), where, source, status])
     return lines
+
+
+def rst_text(text):
+    """Text for a table cell, with the characters that reStructuredText
+    reads as markup (|R_N| would be a substitution) escaped."""
+    for mark in ("\\", "|", "*", "`"):
+        text = text.replace(mark, "\\" + mark)
+    return text
 
 
 def rst_table(headers, rows):
@@ -214,20 +222,25 @@ def model_records(run_folder):
     return records
 
 
-def chirp_trace(record, n):
-    """Time from the start of the chirp and motional current at the end of
-    every code, from the crystal integration with the bench's periods."""
-    periods = record["periods_s"]
-    arm = chirp.crystal_arm(record["r_on_ohm"])
-    i = q = elapsed = 0.0
-    times, currents = [0.0], [0.0]
-    for code in range(chirp.CODES - 1, -1, -1):
-        segments = chirp.three_level_period(periods[code], record["vdd"], record["lag"]) * n
-        i, q = chirp.integrate(arm, segments, i, q)
-        elapsed += n * periods[code]
-        times.append(elapsed)
-        currents.append(chirp.motional_amplitude(i, q, arm))
-    return np.array(times), np.array(currents)
+ENVELOPE_KEYS = ("chirp_start_s", "chirp_time_s", "chirp_amplitude_a",
+                 "growth_start_s", "growth_time_s", "growth_amplitude_a")
+
+
+def envelope_trace(record):
+    """Times from EN (s) and motional currents (A) through the chirp and
+    through the growth, as the model bench wrote them."""
+    envelope = record["envelope"]
+    missing = [key for key in ENVELOPE_KEYS if key not in envelope]
+    if missing:
+        raise MeasureError(f"the model record's envelope has no {', '.join(missing)}")
+    traces = []
+    for part in ("chirp", "growth"):
+        times = np.asarray(envelope[f"{part}_time_s"], dtype=float)
+        currents = np.asarray(envelope[f"{part}_amplitude_a"], dtype=float)
+        if times.size < 2 or times.shape != currents.shape:
+            raise MeasureError(f"the model record's {part} envelope holds {times.size} times and {currents.size} currents")
+        traces += [envelope[f"{part}_start_s"] + times, currents]
+    return tuple(traces)
 
 
 def plot_curves(records, out, run):
@@ -255,25 +268,23 @@ def plot_curves(records, out, run):
                      "whole-circuit run with N = 2 of the model bench (extracted core, ring schematic)."))
 
     # motional current through the chirp and the start-up
-    figure, axes = pyplot.subplots(**style)
+    figure, (early, late) = pyplot.subplots(1, 2, figsize=(6.4, 3.2), dpi=110, sharey=True)
     for corner, record in records.items():
-        envelope = record["envelope"]
-        times, currents = chirp_trace(record, envelope["n"])
-        start = record["t_bias_s"]
-        axes.plot(1e3 * (start + times), 1e6 * np.maximum(currents, 1e-3), label=corner)
-        growth_time = envelope["start_s"] + np.array(envelope["time_s"])
-        axes.plot(1e3 * growth_time, 1e6 * np.array(envelope["amplitude_a"]),
-                  color=axes.lines[-1].get_color())
-    axes.set_yscale("log")
-    axes.set_xscale("symlog", linthresh=0.05)
-    axes.set_xlabel("time from EN (ms)")
-    axes.set_ylabel("motional current (uA)")
-    axes.legend(fontsize=8)
+        chirp_time, chirp_current, growth_time, growth_current = envelope_trace(record)
+        shown = chirp_current > 0
+        early.plot(1e6 * chirp_time[shown], 1e6 * chirp_current[shown], label=corner)
+        late.plot(1e3 * growth_time, 1e6 * growth_current, color=early.lines[-1].get_color())
+    early.set_yscale("log")
+    early.set_xlabel("time from EN (us), chirp")
+    late.set_xlabel("time from EN (ms), growth")
+    early.set_ylabel("motional current (uA)")
+    early.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "datasheet_envelope.png")
     pyplot.close(figure)
-    captions.append(("datasheet_envelope.png", "Motional current through the chirp and the growth "
-                     "with the default N = 6 (model). The time axis is linear up to 0.05 ms."))
+    captions.append(("datasheet_envelope.png", "Motional current at the end of every code of the chirp "
+                     "(left) and through the growth from the end of the release (right), with the "
+                     "default N = 6 (model)."))
 
     # negative resistance against amplitude
     figure, axes = pyplot.subplots(**style)

@@ -10,66 +10,83 @@ The drivers take two phases of the divided ring a sixth of a period apart
 and put a three-level wave across the crystal, which has no third harmonic,
 so the injected current does not depend on where the chirp's harmonics
 cross 24 MHz. The drivers then release the crystal to an NMOS Pierce core
-biased by a beta multiplier, and an AC-coupled slicer makes the clock.
+biased by a beta multiplier, and an AC-coupled slicer makes the clock. A
+clock-ready qualifier counts 48 cycles that an amplitude detector on XOUT
+qualifies, and then raises READY and opens a glitch-free gate on CLK.
 
 ```
- EN   NSEL[3:0]
-  |      |          CODE[5:0], RING_EN     +-----------------------------+
-  |   +--v-----------+-------------------->| ring: NAND + 4 inverters,   |
-  +-->| tobkick_ctrl |<--------------------| 6-bit MIM bank, divide by 2 |
-  |   | (sequencer)  |       CHIRP         +--------------+--------------+
-  |   +--^-------+---+                                    | CHIRP, CHIRP_LATE
-  |      |       | DRV_EN                                 |
-  |      |BIAS_OK+------------------------+               |
-  |   +--+------+   VBP    +--------------v---------------v-------------+
-  +-->| bias    |--------->| xo_core: NMOS amplifier, PMOS source, R_F, |
-  |   | K = 4   |          | C1 = C2 = 12 pF, three-level drivers       |
-  |   +---------+          +--------------+------------------+----------+
-  |                                   XIN |                  | XOUT
-  |                                  [ 24 MHz crystal, off chip ]
-  |                                                          |
-  |                                        +-----------------v--+
-  +--------------------------------------->| slicer, hd buffer  |--> CLK
-                                           +--------------------+
+EN   NSEL[3:0]
+ |      |         CODE[5:0], RING_EN    +------------------------------+
+ |   +--v-----------+------------------>| ring: NAND + 4 inverters,    |
+ +-->| tobkick_ctrl |<------------------| 6-bit MIM bank, divide by 2  |
+ |   | sequencer    |  CHIRP            +---------------+--------------+
+ |   | qualifier    |                                   | CHIRP, CHIRP_LATE
+ |   +--^--^--^--+--+                                   |
+ |      |  |  |  | DRV_EN                               |
+ |      |  |  |  +--------------------+                 |
+ |   +--+--|--|-+  VBP    +-----------v-----------------v-------------+
+ +-->| bias     |-------->| xo_core: NMOS amplifier, PMOS source, R_F, |
+ |   | (K = 4)  |         | C1 = C2 = 12 pF, three-level drivers       |
+ |   +----------+         +-------------+---------------------+--------+
+ |         |  |                     XIN |                     | XOUT
+ |         |  |                   [ 24 MHz crystal, off chip ]|
+ |         |  |   QUAL  +--------------------+                |
+ +---------|--+---------| ampdet             |<---------------+
+ |         |            +--------------------+                |
+ |         | CLK_RAW    +--------------------+                |
+ +---------+------------| slicer, hd buffer  |<---------------+
+                        +---------+----------+
+                                  | CLK_RAW     READY
+                           +------v-------------v---+
+                           | clock gate (dlclkp)    |--> CLK
+                           +------------------------+
 ```
 
 ## 1. Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit aa27175
-on 22 December 2026, which ended `SIGNOFF OPEN`, at the corners tt,
-ss_1v62_m40 and ff_1v98_85. In the benches rn, pull, bias, xo, clock and
-powerup the Pierce core with its drivers is the extracted layout, with its
-parallel fingers merged. The ring (chirp, lag), the bias block and the
-slicer are simulated from their schematics with estimated wire loads. The
-driver bench simulates the drivers' schematic, which has no wire loads
-since the core was drawn. The table was printed from the run's report by
-`tools/results_table.py`. Each row gives the worst figure over its corners,
-temperatures, supplies and mismatch samples. Rows that are missed or not
-built yet are listed in `signoff/pending` with their reasons.
+signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 8855485
+on 22 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
+the benches rn, pull, bias, xo, clock, ready, ampdet, powerup and model the
+Pierce core with its drivers is the extracted layout, with its parallel
+fingers merged. The ring (chirp, lag), the bias block, the slicer and the
+amplitude detector are simulated from their schematics with estimated wire
+loads. The driver bench simulates the drivers' schematic. The rows
+startup, model_im and model_sqrt come from the Python model with its block
+runs at the same corner, seq_bench and seq_reset from the RTL, and the
+three flow rows from the gate netlist. The table was printed from the run's
+report by `tools/results_table.py`. Each row gives the worst figure over its
+corners, temperatures, supplies and mismatch samples. That run ended
+`SIGNOFF FAIL` only because `signoff/pending` still held three rows
+(startup, model_im, model_sqrt) under which nothing failed; those rows were
+then removed, and their three lines of the report are left out of the
+table. The missed row chirp_floor is listed in `signoff/pending` with its
+reason, as are the stretch rows startup_fast (1.81 to 2.81 ms against
+1.5 ms) and phase_noise (an estimate of -122.8 to -122.0 dBc/Hz against
+-130 dBc/Hz), which gate nothing.
 
 | Row | Result | Worst figure and where |
 |---|---|---|
 | rn | met | 345.7182 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 345.72 to 590.04 |
 | chirp_low | met | 21.1577 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.6534 to 21.158 |
 | chirp_high | met | 34.409 MHz (at least 25.2) at ss_1v62_m40 temp=-40; 9 values from 34.409 to 83.19 |
-| im_chirp | met | 9.13228 uA (at least 5) at ss_1v62_m40; 3 values from 9.1323 to 21.767 |
+| im_chirp | met | 9.12821 uA (at least 5) at ss_1v62_m40; 3 values from 9.1282 to 21.903 |
 | pull | met | -1.113636 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.1136 to 1.0849 |
-| duty | met | 52.2708 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.67 to 52.271 |
-| duty_mismatch | met | 52.2819 % (at least 45, at most 55) at tt sample 16; 20 values from 51.288 to 52.282 |
-| power | met | 462.555 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 367.48 to 462.56 |
-| function_tt | met | 1.20637 (at least 1.02) at tt |
-| function | met | 1.14971 (at least 1.02) at ss_1v62_m40; 3 values from 1.1497 to 1.2901 |
+| duty | met | 52.1832 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.489 to 52.183 |
+| duty_mismatch | met | 52.2097 % (at least 45, at most 55) at tt sample 16; 20 values from 51.269 to 52.21 |
+| power | met | 468.138 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.31 to 468.14 |
+| function_tt | met | 1.2032 (at least 1.02) at tt |
+| function | met | 1.14883 (at least 1.02) at ss_1v62_m40; 3 values from 1.1488 to 1.2857 |
 | bias_start | met | 1.649056 us (at most 5) at ss_1v62_m40; 6 values from 0.42841 to 1.6491 |
 | bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49582 to 0.51441 |
-| startup | missed | there is no [[bench]] named model yet |
-| model_im | missed | there is no [[bench]] named model yet |
-| model_sqrt | missed | there is no [[bench]] named model yet |
-| seq_bench | missed | there is no [[bench]] named seq yet |
-| seq_reset | missed | there is no [[bench]] named seq yet |
-| seq_route | missed | there is no [[bench]] named flow yet |
-| seq_setup | missed | there is no [[bench]] named flow yet |
-| seq_hold | missed | there is no [[bench]] named flow yet |
+| startup | met | 2.80817 ms (at most 3) at ss_1v62_m40; 3 values from 1.8129 to 2.8082 |
+| model_im | met | 3.3371 % (at most 30) at ss_1v62_m40; 3 values from 0.94014 to 3.3371 |
+| model_sqrt | met | 0.441551 (at least 0.4, at most 0.6) at ff_1v98_85; 3 values from 0.44155 to 0.53828 |
+| seq_bench | met | 0 (at most 0) at tt |
+| seq_reset | met | 0 (at most 0) at tt |
+| seq_route | met | 0 (at most 0) at tt |
+| seq_setup | met | 1.7421 ns (at least 0) at tt |
+| seq_hold | met | 0.1024 ns (at least 0) at tt |
 | powerup_code | met | 63 (at least 63, at most 63) at tt supply_case=1; 9 values from 63 to 63 |
 | powerup_done | met | 1 (at least 1, at most 1) at tt supply_case=1; 9 values from 1 to 1 |
 | chirp_floor | missed | 5.65342 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.6534 to 21.158, 3 outside |
@@ -80,6 +97,11 @@ built yet are listed in `signoff/pending` with their reasons.
 | bias_ok_late | met | 0.008727 us (at least 0) at ff_1v98_85; 6 values from 0.008727 to 0.56065 |
 | bias_ok_mismatch | met | 0.102782 us (at least 0) at tt sample 20; 40 values from 0.10278 to 0.25287 |
 | drive_ron | met | 133.259 ohm (at most 150) at ss_1v62_m40; 3 values from 106.09 to 133.26 |
+| ampdet_threshold | met | 163.746 uA (at least 60, at most 600) at tt; 3 values from 163.75 to 289.18 |
+| ready_quiet | met | 0 (at most 0) at tt ready_case=1; 3 values from 0 to 0 |
+| ready_cycles | met | 51 (at most 52) at ss_1v62_m40 ready_case=2; 3 values from 50 to 51 |
+| ready_off | met | 2.7482e-05 % (at least -5, at most 10) at ss_1v62_m40 ready_case=2; 6 values from 2.7482e-05 to 5.4603e-05 |
+| ready_xo | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 
 The drawn core's own configuration, `signoff run signoff/xo_core.toml` in
 the same CI run, passed DRC, LVS and extraction, caught both of its planted
