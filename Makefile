@@ -6,7 +6,7 @@ CONFIG  := signoff/tobkick.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias powerup driver slicer seq flow model-startup startup-sweep test signoff datasheet clean
+.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias ready powerup driver slicer ampdet seq flow model-startup startup-sweep test signoff datasheet clean
 
 all: rtl
 
@@ -40,13 +40,13 @@ $(BUILD)/extracted/xo_core_merged.spice: $(BUILD)/layout/xo_core.gds tools/merge
 # ---------------------------------------------------------------------------
 # Benches at one corner
 # ---------------------------------------------------------------------------
-xo clock powerup: rtl extracted
+xo clock ready powerup: rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 chirp lag:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-rn pull bias driver slicer: extracted
+rn pull bias driver slicer ampdet: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -62,8 +62,7 @@ N         ?= 6
 MODEL_OUT := $(BUILD)/model/run_$(CORNER)
 
 # The start-up of the case is printed even when the bench fails after its
-# record is written (as it does while READY cannot be found), and the
-# target then fails with the bench.
+# record is written, and the target then fails with the bench.
 model-startup: rtl extracted
 	mkdir -p $(BUILD)/model
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT); \

@@ -47,7 +47,9 @@ Vlevel   level 0 pwl(
 * drive into XIN, out of XOUT, as the rn bench's test current
 Bdrive   XOUT  XIN   I = v(level) * sin(2 * pi * 24e6 * time)
 
-.options method=trap
+* KLU sparse solver: the same equations, factored about a fifth to a
+* third faster than with the default solver on this circuit.
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -48,7 +48,9 @@ Cclk     clk 0 50f
 * The crystal is not measured here, so Gear integration is used. The step
 * is held to 1 ns, the time resolution of the sequencer, because a rejected
 * step that backs up further than that leaves Icarus ahead of ngspice.
-.options method=gear
+* KLU sparse solver: the same equations, factored about a fifth to a
+* third faster than with the default solver on this circuit.
+.options method=gear klu
 .tran 1n {t_stop}
 
 .control

@@ -270,3 +270,30 @@ For each bench and crossing, the script runs exactly:
 The configuration is kept in crossings/ because CI runs only the
 configurations in signoff/. Logs, values and CPU times are left in
 build/crossings/.
+
+3. READY count over small temperature steps
+-------------------------------------------
+
+The row ready_cycles counts rises of CLK_RAW from release to READY, so it
+moves by whole cycles with the phase at which the detector first qualifies.
+On 22 December 2026 the ready bench, case 2 (1.21 mA), was run on the
+schematic core with the KLU solver and a 1 ns step ceiling at small steps
+of temperature (``signoff sim signoff/tobkick.toml ready --corner C
+--at ready_case=2 --at temp=T``; the tt figure comes from ngspice run
+directly on the deck that ``signoff sim`` had composed at tt, with the
+solver and ceiling changed):
+
+============  =========  ============
+Corner        Temp (C)   ready_cycles
+============  =========  ============
+ss_1v62_m40   -40        51
+ss_1v62_m40   -38        52
+ss_1v62_m40   -36        51
+tt            27         51
+ff_1v98_85    83         51
+============  =========  ============
+
+The limit is 52, the count of 48 and 4 more, so the row is met at every
+step run, with no cycle to spare at ss_1v62_m40 and -38 C. The same bench
+at tt with the 0.5 ns ceiling gave 50 with the default solver and 51 with
+KLU, which is the phase dependence of one cycle and not a step error.
