@@ -30,9 +30,10 @@ Xcrystal xin xout crystal_charged im0=1.0m
 Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
 Cclk     clk 0 20f
 
-* KLU sparse solver: the same equations, factored about a fifth to a
-* third faster than with the default solver on this circuit.
-.options method=trap klu
+* The default solver is kept here: with KLU at this ceiling the kit clock
+* gate dropped one pulse of CLK at ff_1v98_85 while READY stayed high, and
+* duty read 46.98% instead of 51.49%. At 0.25 ns with KLU it read 51.48%.
+.options method=trap
 .save v(clk) v(ready) v(xdut.done) i(vsupply) l.xcrystal.l#branch
 
 .control
@@ -42,14 +43,14 @@ set num_threads=1
 * goes on 5.5 us after done, because at ss the core takes about 4.5 us to
 * recover its bias point after release, and duty is measured after that.
 * READY opens the clock gate about 2.2 us after done, so it does not move
-* the window at any corner. The step ceiling of 1 ns, the sequencer's time
-* resolution, moved duty from 51.70 to 51.62% and power from 409.93 to
-* 410.01 uW against 0.5 ns at tt, and took 98 s instead of 131 s.
+* the window at any corner. A step ceiling of 1 ns moved duty by only
+* 0.08 points at tt but from 51.49 to 46.79% at ff_1v98_85, so the
+* ceiling stays at 0.5 ns.
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 0.5u
-tran 1n 60u 0 1n
+tran 0.5n 60u 0 0.5n
 let t_hold = time[length(time)-1] + 5.5u
 delete all
 stop when time > $&t_hold

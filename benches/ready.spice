@@ -48,14 +48,17 @@ Xrdyload ready 0 0 vdd vdd ready_next sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-* Same step settings as the clock bench, 1 ns ceiling included. The run goes on 3.3 us after done
-* in case 2 and 5.5 us in case 1, because at small amplitude XOUT sits at
-* the supply for up to 2 us after release and CLK_RAW skips those cycles.
+* Same solver and step error tolerance as the clock bench, with a 0.5 ns
+* ceiling: at 1 ns the slicer edges and the detector just after release
+* moved, and ready_cycles at ff_1v98_85 went from 51 to 54. The run goes
+* on 3.3 us after done in case 2 and 5.5 us in case 1, because at small
+* amplitude XOUT sits at the supply for up to 2 us after release and
+* CLK_RAW skips those cycles.
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 0.5u
-tran 1n 60u 0 1n
+tran 0.5n 60u 0 0.5n
 let t_more = 3.3u
 if v(case)[0] lt 1.5
   let t_more = 5.5u

@@ -24,7 +24,8 @@ def test_known_answer_sorted_by_total(tmp_path, order):
     for bench in order:
         for index, value in enumerate(seconds[bench]):
             write_run(tmp_path, bench, f"run{index}", value)
-    costs = cost_table.bench_costs(tmp_path)
+    costs, quiet = cost_table.bench_costs(tmp_path)
+    assert quiet == []
     assert costs["xo"] == pytest.approx([600.0, 1200.0])
     lines = cost_table.table(costs)
     assert lines[3].split() == ["xo", "2", "900.0", "30.0", "-", "-", "-"]
@@ -43,7 +44,7 @@ def test_counts_are_means_a_run(tmp_path):
         )
     means = cost_table.bench_counts(tmp_path)
     assert means["xo"] == {"accepted": 2000, "rejected": 200, "iterations": 8000}
-    line = cost_table.table(cost_table.bench_costs(tmp_path), means)[3]
+    line = cost_table.table(cost_table.bench_costs(tmp_path)[0], means)[3]
     assert line.split() == ["xo", "2", "60.0", "2.0", "2000", "200", "8000"]
 
 
@@ -58,3 +59,33 @@ def test_missing_folder_fails(tmp_path):
     with pytest.raises(ValueError):
         cost_table.bench_costs(tmp_path / "nothing")
     assert cost_table.main(["cost_table.py", str(tmp_path / "nothing")]) == 1
+
+
+def test_model_logs_add_up_and_faults_are_their_own_benches(tmp_path):
+    model = tmp_path / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    (model / "model_rn.log").write_text("Total analysis time (seconds) = 90\n")
+    (model / "model_chirp.log").write_text("Total analysis time (seconds) = 300\n")
+    (model / "model_ron.log").write_text("no statistics printed\n")
+    (model / "command.log").write_text("Total analysis time (seconds) = 1000\n")
+    fault = tmp_path / "faults" / "bank_bits_swapped" / "run" / "spec" / "model" / "ss"
+    fault.mkdir(parents=True)
+    (fault / "model_chirp.log").write_text("Total analysis time (seconds) = 420\n")
+    quiet_run = tmp_path / "spec" / "bias" / "tt"
+    quiet_run.mkdir(parents=True)
+    (quiet_run / "run.log").write_text("bias figures only\n")
+    costs, quiet = cost_table.bench_costs(tmp_path)
+    assert costs == {"model": [390.0], "fault bank_bits_swapped": [420.0]}
+    assert quiet == ["bias"]
+    lines = cost_table.table(costs, None, quiet)
+    assert lines[3].split()[:4] == ["fault", "bank_bits_swapped", "1", "420.0"]
+    assert lines[-1] == "Benches that print no analysis time: bias"
+
+
+def test_bench_with_timed_and_untimed_runs_fails(tmp_path):
+    for run, text in (("tt", "Total analysis time (seconds) = 5\n"), ("ss", "nothing\n")):
+        path = tmp_path / "spec" / "xo" / run
+        path.mkdir(parents=True)
+        (path / "run.log").write_text(text)
+    with pytest.raises(ValueError, match="others none"):
+        cost_table.bench_costs(tmp_path)
