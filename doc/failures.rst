@@ -325,3 +325,26 @@ are left out.
 After the second noise analysis of the model's noise run, ngspice leaves
 the integrated noise as the current plot, and writing onoise_spectrum
 failed with "no such vector". The run selects the spectra by name.
+
+31. A 1 ns step ceiling moved the release and the duty at ff
+------------------------------------------------------------
+
+To cut the CPU time of CI, the clock and READY benches were run with a
+step ceiling of 1 ns, the sequencer's time resolution, instead of 0.5 ns.
+At tt duty moved by 0.08 points, but the CI run of commit c04e96c gave
+ready_cycles of 54 at ff_1v98_85 (limit 52, 51 at 0.5 ns), because the
+slicer's first edges and the detector's rise just after release moved, and
+duty of 46.8% at ff_1v98_85 instead of 51.5%. Both benches are back at
+0.5 ns. A ceiling is now checked at ff as well as at tt before it is kept.
+
+32. KLU at 0.5 ns dropped a pulse of the gated clock at ff
+----------------------------------------------------------
+
+With the KLU solver, the clock bench at ff_1v98_85 showed CLK low through
+one whole cycle 5.1 us after done while CLK_RAW pulsed and READY stayed
+high, so duty read 46.98% instead of 51.49%. The kit clock gate cannot drop
+a pulse with its enable held high, and the same run at 0.25 ns with KLU,
+or at 0.5 ns with the default solver, gave 51.48 and 51.49% with every
+pulse present, so this is an error of the integration and not of the
+circuit. The clock bench keeps the default solver; the benches that use
+KLU were compared with the default solver on their own figures.
