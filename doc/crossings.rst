@@ -245,7 +245,35 @@ The lag falls with temperature and with supply, by about 0.004 from -40 to
 of the row is 0.009 wide. At the sign-off corners it stays between 0.1629
 and 0.1689. Moving the whole range up by narrowing the enable NAND put tt at
 -40 C at the upper limit, so the NAND was kept and the miss at this
-crossing is listed as open.
+crossing was listed as open.
+
+A third attempt widened the PMOS of the inverter that senses S4 for the
+retiming flop from 2.52 to 3.3 um, so that it trips later on the rise of S4
+and the lag at code 63 rises by about 0.001 at every corner; a width of
+2.9 um gave only 0.16201 at ss_1v98_85. On 22 December 2026 the chirp
+bench was run on the changed ring at each crossing (``signoff sim
+crossings/tobkick_crossings.toml chirp --corner NAME --samples 0``) and at
+the sign-off corners (``signoff sim signoff/tobkick.toml chirp --corner
+NAME``), and the lag bench with its 20 mismatch samples at tt. The row
+chirp_lag then reads:
+
+===================  ========  =========
+Where                Before    3.3 um
+===================  ========  =========
+ss_1v98_85           0.16158   0.16263
+ff_passives_high     0.16329   0.16409
+ff_1v62_85           0.16654   0.16784
+ss_passives_low      0.16761   0.16859
+ff_1v98_m40          0.16681   0.16790
+tt, -40 C            0.16797   0.16908
+ss_1v62_m40, -40 C   0.16892   0.16917
+===================  ========  =========
+
+Every crossing and corner is now within 0.162 to 0.171, and lag_mismatch
+reads 0.16533 to 0.16842 over its 20 samples, so the change was kept. The
+rows chirp_high, chirp_low and chirp_floor were met in the same runs at
+every crossing. The other benches of the crossings were not rerun, since
+the change moves only the sensing of S4 after the ring.
 
 2. Commands
 -----------

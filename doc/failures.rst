@@ -311,7 +311,7 @@ node has 50 fF, which brought QUAL to 170 ns and READY to 51 rises there.
 -------------------------------------------------------
 
 In the first staircase of the model's R_N runs, the level of 2.77 mA at
-ss_1v62_m40, where |R_N| is near 10 ohm, changed by a ratio of 0.98 from one
+ss_1v62_m40, where abs(R_N) is near 10 ohm, changed by a ratio of 0.98 from one
 window to the next, so its settled value could not be extrapolated and the
 bench failed. The bias point moves through R_F, and far into compression
 it settles much more slowly than the 1.6 to 2 us seen near the final

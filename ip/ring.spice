@@ -156,11 +156,13 @@ XCT      S5 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1   $ trims the lag at code 0
 * 10 ns at code 63, far beyond the flop's clock slew. The first inverter
 * senses the slow edge, so its threshold mismatch moves the lag directly,
 * and it is sized at 2.6 um2 of gate, which cut the lag's sigma from 0.0030
-* to 0.0009 of a period against a kit buffer.
+* to 0.0009 of a period against a kit buffer. The PMOS of the S4 inverter
+* is wider than the divider's, so it trips later on the rise of S4, which
+* lifts the lag at code 63 by about 0.001 into the middle of its window.
 XCKDP    CKDB S5 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.7 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ large, small threshold mismatch
 XCKDN    CKDB S5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.7 ad=0.365 as=0.365 pd=3.1  ps=3.1    $ large, small threshold mismatch
 XCKDI    CKDB VSS VSS VDD VDD CKD sky130_fd_sc_hd__inv_1                                          $ sharp clock edge
-XCKLP    CKLB S4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.7 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ as the divider's
+XCKLP    CKLB S4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.3  l=0.7 ad=0.957 as=0.957 pd=7.18 ps=7.18   $ wider than the divider's: later trip, lag up 0.001
 XCKLN    CKLB S4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.7 ad=0.365 as=0.365 pd=3.1  ps=3.1    $ as the divider's
 XCKLI    CKLB VSS VSS VDD VDD CKL sky130_fd_sc_hd__inv_1                                          $ as the divider's
 XDIV     CKD QB RING_EN VSS VSS VDD VDD Q  QB  sky130_fd_sc_hd__dfrbp_1  $ smallest flop with reset
