@@ -11,48 +11,58 @@ Simulation cost
 
 CI runs ``.ci/run`` on a clean clone, which builds the sequencer and the
 layout, runs the tests and then ``signoff run`` on both configurations.
-``signoff`` runs eight simulations at a time on an 8-core machine. The
-figures below come from the whole run of 22 December 2026 on a clean clone
-of commit aa27175, which passed. It took 24 minutes of wall time, and
-``.ci/run`` printed 142.1 CPU-minutes at its end, against a budget of 120
-CPU-minutes for the whole run with the drawn core and of 30 minutes of wall
-time. A second whole run on commit 20a4ae4 gave the same figures in 24
-minutes and 152.8 CPU-minutes, with xo at ss taking 1262 s.
+``signoff`` runs eight simulations at a time on an 8-core machine, and the
+planted faults last, two at a time. The figures below come from the whole
+run of 22 December 2026 on a clean clone of commit ead5e07. It took 38
+minutes of wall time, and ``.ci/run`` printed 215.3 CPU-minutes at its end,
+against a budget of 160 CPU-minutes for the whole run with the model and
+the flow and of 30 minutes of wall time. The run of commit 8855485 on the
+same machine and day, before the KLU solver, took 264.1 CPU-minutes and 42
+minutes; the landing run of that commit on an earlier machine had taken
+235.1, so a machine's speed alone moves these figures by about a tenth.
 
 The table below was printed by ``tools/cost_table.py`` from the run folders
-of the benches that print ngspice's statistics (``rusage all``). Analysis
-time is ngspice's wall-clock time, which equals CPU time when no more runs
-than cores are under way, as here. Accepted and rejected time points and
-Newton iterations are means a run.
+of the benches that print ngspice's statistics (``rusage all``), the model's
+block runs and the planted faults' reruns included. Analysis time is
+ngspice's wall-clock time, which equals CPU time when no more runs than
+cores are under way, as here. Accepted and rejected time points and Newton
+iterations are means a run.
 
 ::
 
-    =========  ====  ==============  ===========  ========  ========  ============
-    Bench      Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
-    =========  ====  ==============  ===========  ========  ========  ============
-    xo            3          1046.4         52.3    414449     53759       1498001
-    clock        26           100.4         43.5     27719      5966        145907
-    powerup       9           211.3         31.7     71435     13956        306011
-    chirp         9            41.2          6.2     10011      2342         53981
-    lag          20            12.5          4.2      8100       834         32445
-    all          67                        137.9
-    =========  ====  ==============  ===========  ========  ========  ============
+    =======================  ====  ==============  ===========  ========  ========  ============
+    Bench                    Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
+    =======================  ====  ==============  ===========  ========  ========  ============
+    xo                          3          1160.8         58.0    417467     53916       1751075
+    clock                      26           123.6         53.6     28076      6093        159039
+    powerup                     9           238.2         35.7     72799     14786        349943
+    fault bank_bits_swapped     3           395.7         19.8    267460     15725        959032
+    model                       3           375.4         18.8    267521     15652        958244
+    ready                       6           108.3         10.8     26239      5256        142836
+    chirp                       9            38.5          5.8     10006      2346         53761
+    lag                        20            10.6          3.5      8098       830         32431
+    ampdet                      3            65.2          3.3     70850       864        219522
+    all                        82                        209.3
+    =======================  ====  ==============  ===========  ========  ========  ============
+    Benches that print no analysis time: bias, driver, fault bias_resistor_slip, pull, rn
 
-The xo runs took 974 s at tt, 1183 s at ss and 982 s at ff, so the xo
-bench at ss misses its budget of 15 CPU-minutes by about 5 minutes. The
-benches that print no statistics are short. Their CPU times a run, from the
-crossed-corner runs of the same day under ``/usr/bin/time``, are 3 to 4 s
-for rn and pull and 8 to 10 s for driver, and a design run of the bias
-bench on the merged core at tt took 5 s. The drawn core's own
-configuration took 23 s in all. The 9 rn runs of the planted bias fault,
-the 23 bias runs, 27 pull runs, 9 rn runs and 3 driver runs add about
-5 CPU-minutes.
+The xo runs took 1081 s at tt, 1297 s at ss and 1104 s at ff, so the xo
+bench at ss misses its budget of 15 CPU-minutes by about 7 minutes. The
+model bench printed 350, 427 and 356 CPU-seconds of block runs at tt, ss
+and ff, within its budget of 10 CPU-minutes a corner. The benches that
+print no statistics are short: 3 to 10 s a run for rn, pull and driver and
+about 5 s for bias, about 5 CPU-minutes in all with the drawn core's own
+configuration. The clock bench runs twice at tt, once for duty and once
+for the power row at 1.8 V and 27 C, and 20 times more for its mismatch
+row; those runs are set by the locked rows.
 
 2. Levers
 ---------
 
-Each step ceiling below was checked against a run at half of it or less
-(schematic core, tt, 27 C, 22 December 2026).
+Each change below was tried on 22 December 2026 on the schematic core. The
+step ceilings of the first rows were checked against a run at half of them
+or less at tt and 27 C; after the 1 ns trial, a change is also checked at
+ff_1v98_85 before it is kept. Rows marked "not kept" were undone.
 
 =======  ======================================  ==================================  =============================
 Bench    Change                                  Convergence check                   Effect
@@ -71,6 +81,27 @@ xo       none kept                               im_chirp 15.368 uA at 0.1 ns   
                                                  against 15.289 uA at 0.2 ns         growth by 0.85%, so it was
                                                  (0.5%), growth 1.2272 against       not kept
                                                  1.2270
+xo       KLU sparse solver, also in ready,       xo at tt: im_chirp 15.360 against   xo at tt 1430 s before, 1227 s
+         powerup, ampdet and the model's two     15.341 uA, growth 1.2032 both;      after; powerup case 2 at tt
+         transient runs                          model at tt: startup 2.1136         440 s, 380 s; model block runs
+                                                 against 2.1123 ms, tci_exponent     at tt 487, 383 CPU-s; the
+                                                 0.4930 against 0.4944; ready at     whole run 264.1 CPU-minutes
+                                                 ff: 51 both; ampdet threshold       before, 215.3 after
+                                                 163.746 uA both; powerup codes
+                                                 unchanged
+clock    KLU (not kept)                          duty at ff_1v98_85 46.98 % against  a pulse of the gated CLK was
+                                                 51.49 % (note 32 of Design          lost; 131 s at tt against
+                                                 failures)                           139 s
+clock,   ceiling 0.5 to 1 ns (not kept)          duty at tt 51.70 against 51.62 %,   about 1.3 times cheaper, but
+ready                                            but at ff 51.49 against 46.79 %,    not converged at ff
+                                                 and ready_cycles at ff 51 against
+                                                 54 (note 31 of Design failures)
+all      bypass of unchanged devices             ready_cycles at ff 51 against 54,   ready at tt 87 s against
+         (not kept)                              and the model's R_N staircase did   66 s
+                                                 not settle at tt
+model    chirp run ceiling 0.2 to 0.4 ns         tci_exponent at tt 0.4944 against   383 against 378 CPU-s, so
+         (not kept)                              0.4745, 4%                          its cost is in the edges,
+                                                                                     not the ceiling
 all      extracted core with its fingers         rn 452.95 against 453.06 ohm        with the unmerged netlist xo
          merged into nf                          at tt, 27 C                         at tt had not finished after
                                                                                      26 CPU-minutes
@@ -80,6 +111,6 @@ The xo bench keeps a ceiling of 0.2 ns, because the crystal needs it, and
 an error tolerance of 1, because the chirp's motional current moved with
 any looser setting. It simulates about 40 us of chirp at ss and 41 us of
 growth after release, and its cost is set by the number of time points
-(414,000 accepted on average) and by about 270 MOSFETs, each of which costs
+(417,000 accepted on average in the run above) and by about 270 MOSFETs, each of which costs
 a few microseconds an iteration in this ngspice. The budget of the whole
 run and of xo at ss is listed as open.

@@ -303,25 +303,28 @@ build/crossings/.
 -------------------------------------------
 
 The row ready_cycles counts rises of CLK_RAW from release to READY, so it
-moves by whole cycles with the phase at which the detector first qualifies.
-On 22 December 2026 the ready bench, case 2 (1.21 mA), was run on the
-schematic core with the KLU solver and a 1 ns step ceiling at small steps
-of temperature (``signoff sim signoff/tobkick.toml ready --corner C
---at ready_case=2 --at temp=T``; the tt figure comes from ngspice run
-directly on the deck that ``signoff sim`` had composed at tt, with the
-solver and ceiling changed):
+moves by whole cycles with the crystal's phase at release: the slicer skips
+one or two cycles while XOUT recovers its bias, and QUAL rises some tens to
+hundreds of ns after release. On 22 December 2026 the ready bench, case 2
+(1.21 mA), was run on the schematic core with the KLU solver and a 0.5 ns
+step ceiling, before the S4 sensing inverter of the ring was widened, at
+small steps of temperature (``signoff sim signoff/tobkick.toml ready
+--corner C --at ready_case=2 --at temp=T``); the figure at ss_1v62_m40 and
+-40 C is from the CI run of commit 8855485 (default solver):
 
-============  =========  ============
-Corner        Temp (C)   ready_cycles
-============  =========  ============
-ss_1v62_m40   -40        51
-ss_1v62_m40   -38        52
-ss_1v62_m40   -36        51
-tt            27         51
-ff_1v98_85    83         51
-============  =========  ============
+============  ==============  ============
+Corner        Temp (C)        ready_cycles
+============  ==============  ============
+tt            25, 27, 29      51, 50, 52
+ss_1v62_m40   -40, -38, -36   51, 51, 51
+ff_1v98_85    81, 83, 85      51, 51, 51
+============  ==============  ============
 
-The limit is 52, the count of 48 and 4 more, so the row is met at every
-step run, with no cycle to spare at ss_1v62_m40 and -38 C. The same bench
-at tt with the 0.5 ns ceiling gave 50 with the default solver and 51 with
-KLU, which is the phase dependence of one cycle and not a step error.
+The limit is 52, the count of 48 and 4 more, so that ring met the row at
+every step run, with no cycle to spare at tt and 29 C. After the widening,
+which moved the lag by 0.001 of a period and so the chirp's timing, the CI
+run of commit ead5e07 gave 52 at tt, 53 at ss_1v62_m40 and 56 at
+ff_1v98_85, with QUAL rising 152, 191 and 264 ns after release. The row is
+therefore not held over the phase at release and is listed as unmet. A run
+with a 1 ns ceiling is not a valid check of this row (Design failures,
+note 31).
