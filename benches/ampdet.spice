@@ -41,8 +41,8 @@ CS     XIN    XOUT  2p
 Vamp   amp    0     pwl 0 0 0.5u 0 1u 50 5.5u 50 9.5u 600 13.5u 0
 Bmot   XIN    XOUT  I = v(amp)*1e-6*sin(2*pi*24e6*time)
 
-* KLU sparse solver: the same equations, factored about a fifth to a
-* third faster than with the default solver on this circuit.
+* KLU sparse solver: the same equations; runs at tt on 22 December 2026
+* took 14 to 28% less time than with the default solver (Simulation cost).
 .options method=trap klu
 .save v(vdd) v(amp) v(clk) v(qual) v(xout) v(xdet.det) i(vdet)
 

@@ -29,8 +29,8 @@ Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 
-* KLU sparse solver: the same equations, factored about a fifth to a
-* third faster than with the default solver on this circuit.
+* KLU sparse solver: the same equations; runs at tt on 22 December 2026
+* took 14 to 28% less time than with the default solver (Simulation cost).
 .options method=trap klu
 .save v(en) v(xdut.drv_en) v(xdut.done) v(xdut.chirp) v(xdut.chirp_late)
 +     v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)

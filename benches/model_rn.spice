@@ -47,8 +47,8 @@ Vlevel   level 0 pwl(
 * drive into XIN, out of XOUT, as the rn bench's test current
 Bdrive   XOUT  XIN   I = v(level) * sin(2 * pi * 24e6 * time)
 
-* KLU sparse solver: the same equations, factored about a fifth to a
-* third faster than with the default solver on this circuit.
+* KLU sparse solver: the same equations; runs at tt on 22 December 2026
+* took 14 to 28% less time than with the default solver (Simulation cost).
 .options method=trap klu
 
 .control

@@ -48,8 +48,8 @@ Cclk     clk 0 50f
 * The crystal is not measured here, so Gear integration is used. The step
 * is held to 1 ns, the time resolution of the sequencer, because a rejected
 * step that backs up further than that leaves Icarus ahead of ngspice.
-* KLU sparse solver: the same equations, factored about a fifth to a
-* third faster than with the default solver on this circuit.
+* KLU sparse solver: the same equations; runs at tt on 22 December 2026
+* took 14 to 28% less time than with the default solver (Simulation cost).
 .options method=gear klu
 .tran 1n {t_stop}
 

@@ -41,15 +41,15 @@ Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
 Cclk     clk 0 20f
 Xrdyload ready 0 0 vdd vdd ready_next sky130_fd_sc_hd__buf_1
 
-* KLU sparse solver: the same equations, factored about a fifth to a
-* third faster than with the default solver on this circuit.
+* KLU sparse solver: the same equations; runs at tt on 22 December 2026
+* took 14 to 28% less time than with the default solver (Simulation cost).
 .options method=trap klu
 .save v(case) v(en) v(clk) v(ready) v(xdut.done) v(xdut.clk_raw) v(xdut.drv_en) v(xdut.qual) l.xcrystal.l#branch
 
 .control
 set num_threads=1
-* Same solver and step error tolerance as the clock bench, with a 0.5 ns
-* ceiling: at 1 ns the slicer edges and the detector just after release
+* Same step error tolerance and 0.5 ns ceiling as the clock bench, but
+* with KLU, which gave the same ready_cycles at ff_1v98_85. At 1 ns the slicer edges and the detector just after release
 * moved, and ready_cycles at ff_1v98_85 went from 51 to 54. The run goes
 * on 3.3 us after done in case 2 and 5.5 us in case 1, because at small
 * amplitude XOUT sits at the supply for up to 2 us after release and

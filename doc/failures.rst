@@ -348,3 +348,29 @@ or at 0.5 ns with the default solver, gave 51.48 and 51.49% with every
 pulse present, so this is an error of the integration and not of the
 circuit. The clock bench keeps the default solver; the benches that use
 KLU were compared with the default solver on their own figures.
+
+33. The lag fix moved two phase-dependent rows out of their limits
+------------------------------------------------------------------
+
+Widening the PMOS of the S4 sensing inverter from 2.52 to 3.3 um met
+chirp_lag at every crossed corner, but it moved the lag, and with it the
+chirp's timing, by 0.001 of a period. In the CI run of commit ead5e07
+model_sqrt read 0.630 at ss_1v62_m40 (0.534 before; limit 0.6) and
+ready_cycles read 53 at ss_1v62_m40 and 56 at ff_1v98_85 (51 before; limit
+52). Cause: both figures depend on phases of the chirp, the exponent on
+where the codes fall against 24 MHz and the READY count on the crystal's
+phase at release, and earlier steps of ring delay had already shown
+model_sqrt at ss ranging 0.507 to 0.653. The passes before the change held
+at those corners only. No fix is made yet: both rows, and the planted bank
+fault that model_sqrt must catch, are listed as unmet.
+
+34. The gated clock lost a pulse at ff with the default solver
+--------------------------------------------------------------
+
+In the CI runs of commits ead5e07 and 339ca1e the clock bench at
+ff_1v98_85 (default solver, 0.5 ns) showed CLK low through one crystal
+cycle about 5.0 us after done, as the KLU run of note 32 had, and duty read
+49.3%. The same deck rerun with the latch node of the clock gate, CLK_RAW
+and READY saved kept every pulse, with READY and the latch node high
+throughout, so no cause in the circuit was seen. The cause is not found and
+no fix is made; the item is listed as open.
