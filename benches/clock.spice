@@ -39,19 +39,20 @@ Cclk     clk 0 20f
 .control
 set num_threads=1
 * The step error tolerance is raised from the 1 that ngspice forces with
-* d_cosim to 3, which halves the run and moves duty by 0.1 points. The run
-* goes on 5.5 us after done, because at ss the core takes about 4.5 us to
-* recover its bias point after release, and duty is measured after that.
-* READY opens the clock gate about 2.2 us after done, so it does not move
-* the window at any corner. A step ceiling of 1 ns moved duty by only
-* 0.08 points at tt but from 51.49 to 46.79% at ff_1v98_85, so the
-* ceiling stays at 0.5 ns.
+* d_cosim to 3, which halves the run and moves duty by 0.1 points. Duty
+* and power are measured from READY, about 2.2 us after done, to the end
+* of the run 3.6 us after done. The restore block settles the core's bias
+* within a few cycles of release, and on 22 December 2026 this window gave
+* the same duty and power, within 0.1 points and 0.2 uW at each corner, as
+* a window from 4.5 to 5.5 us after done. A step ceiling of 1 ns moved
+* duty by only 0.08 points at tt but from 51.49 to 46.79% at ff_1v98_85,
+* so the ceiling stays at 0.5 ns.
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 0.5u
 tran 0.5n 60u 0 0.5n
-let t_hold = time[length(time)-1] + 5.5u
+let t_hold = time[length(time)-1] + 3.6u
 delete all
 stop when time > $&t_hold
 resume

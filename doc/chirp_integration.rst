@@ -130,3 +130,49 @@ a code that lands close to the crystal adds a single-tone term that grows
 as N, and the exponent leaves 0.4 to 0.6 at some delays of the wider
 sweep. The row on the exponent is therefore at risk at ss and is listed as
 such until the model bench judges it.
+
+5. Causes of the spread, and candidates
+---------------------------------------
+
+On 22 December 2026 the crystal integration above was driven with the
+periods, lag and driver resistance that the model bench measured in the CI
+run of commit e2f9ca9, to find what moves the exponent. The figures below
+come from the integration alone. The exploratory scripts that fed it other
+period tables and code sequences are not kept in the project, and no
+candidate was simulated on transistors.
+
+Over steps of -10 to 10 the point where 24 MHz falls between two codes
+moves by only 0.09 of a code at ss, while the chirp's length moves by about
+half a crystal cycle. The exponent therefore moves because terms of
+different phase interfere, not because another code lands nearest. The
+largest terms come from the abrupt start and end of the drive. Each grows,
+against the crossing of 24 MHz, as the square root of the sweep rate, so
+it weighs most at N = 2 and tilts the fit. At ss the chirp ends 9.7 MHz
+above 24 MHz, and at ff it starts 5.6 MHz below. With both ends removed
+from a smooth chirp through the same periods, the spread at ss fell to
+0.479 to 0.539, and to 0.504 to 0.521 with the lag exactly a sixth. The
+staircase of codes in place of the smooth chirp widened it again to 0.504
+to 0.583.
+
+The table gives the exponent of each candidate over steps of -10 to 10, and
+over -60 to 60 in brackets where it was run.
+
+=======================================  ===============  ===============  ===============
+Candidate                                tt               ss_1v62_m40      ff_1v98_85
+=======================================  ===============  ===============  ===============
+As built                                 0.453 to 0.557   0.523 to 0.668   0.436 to 0.526
+                                         [0.422, 0.557]   [0.386, 0.668]   [0.427, 0.564]
+Dither between adjacent codes            0.475 to 0.548   0.508 to 0.659   0.437 to 0.524
+One unit less on every ring stage        0.458 to 0.553   0.443 to 0.564   0.456 to 0.562
+                                         [0.418, 0.560]   [0.373, 0.556]   [0.419, 0.560]
+1.5 units less, with the dither          0.451 to 0.515   0.413 to 0.550   0.476 to 0.568
+                                         [0.445, 0.562]   [0.427, 0.584]   [0.421, 0.567]
+As above, drivers in four legs enabled   0.475 to 0.504   0.444 to 0.546   0.493 to 0.539
+one more a code from code 63             [0.444, 0.557]   [0.451, 0.559]   [0.461, 0.538]
+=======================================  ===============  ===============  ===============
+
+The ring candidates take each corner's period as linear in the stage load.
+Only the last holds the window with about 0.04 to spare over both ranges,
+and it changes the drawn drivers, the ring and the sequencer. The third
+holds it by 0.013, which that linear model of the ring does not resolve.
+None is built, and the row stays open.

@@ -302,29 +302,31 @@ build/crossings/.
 3. READY count over small temperature steps
 -------------------------------------------
 
-The row ready_cycles counts rises of CLK_RAW from release to READY, so it
-moves by whole cycles with the crystal's phase at release: the slicer skips
-one or two cycles while XOUT recovers its bias, and QUAL rises some tens to
-hundreds of ns after release. On 22 December 2026 the ready bench, case 2
-(1.21 mA), was run on the schematic core with the KLU solver and a 0.5 ns
-step ceiling, before the S4 sensing inverter of the ring was widened, at
-small steps of temperature (``signoff sim signoff/tobkick.toml ready
---corner C --at ready_case=2 --at temp=T``); the figure at ss_1v62_m40 and
--40 C is from the CI run of commit 8855485 (default solver):
+The row ready_cycles counts rises of CLK_RAW from release to READY. The
+qualifier needs at least 50 (two for its synchronisers and 48 for the
+count), so the detector must qualify before the third rise after release
+to meet the limit of 52. Where that falls moves with the crystal's phase
+at release, so the row is checked at small steps of temperature, which
+move the ring's timing and hence that phase. On 22 December 2026 the ready
+bench, case 2 (1.21 mA), was run on the schematic core with the restore
+block and the 10 fF detector capacitor, at 1 C steps (``signoff sim
+signoff/tobkick.toml ready --corner C --at ready_case=2 --at temp=T
+--samples 0``):
 
-============  ==============  ============
-Corner        Temp (C)        ready_cycles
-============  ==============  ============
-tt            25, 27, 29      51, 50, 52
-ss_1v62_m40   -40, -38, -36   51, 51, 51
-ff_1v98_85    81, 83, 85      51, 51, 51
-============  ==============  ============
+============  ==============  ============  ====================
+Corner        Temp (C)        ready_cycles  QUAL after release
+============  ==============  ============  ====================
+tt            23 to 31        50 to 51      26 to 58 ns
+ss_1v62_m40   -40 to -32      50 to 51      23 to 45 ns
+ff_1v98_85    77 to 85        50 to 51      26 to 61 ns
+============  ==============  ============  ====================
 
-The limit is 52, the count of 48 and 4 more, so that ring met the row at
-every step run, with no cycle to spare at tt and 29 C. After the widening,
-which moved the lag by 0.001 of a period and so the chirp's timing, the CI
-run of commit ead5e07 gave 52 at tt, 53 at ss_1v62_m40 and 56 at
-ff_1v98_85, with QUAL rising 152, 191 and 264 ns after release. The row is
-therefore not held over the phase at release and is listed as unmet. A run
-with a 1 ns ceiling is not a valid check of this row (Design failures,
-note 31).
+Every step met the row with at least one cycle to spare. Case 1 (20 uA)
+gave no rise of READY within 68 rises of CLK_RAW at tt (27 and 30 C),
+ss_1v62_m40 (-40 and -36 C) and ff_1v98_85 (85 and 80 C).
+
+Before the restore block, the CI run of commit ead5e07 gave 52 at tt, 53 at
+ss_1v62_m40 and 56 at ff_1v98_85, with QUAL rising 152 to 264 ns after
+release, because the pin means started far from the bias point (Design
+failures, note 35). A run with a 1 ns ceiling is not a valid check of this
+row (Design failures, note 31).

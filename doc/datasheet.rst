@@ -23,7 +23,9 @@ the divided ring a sixth of a period apart and put a three-level wave
 across the pins, which has no third harmonic. A sequencer steps the bank
 from its lowest frequency (code 63) to its highest (code 0), holding each
 code for N = NSEL + 1 cycles of the ring, and then releases the crystal to
-the core. An AC-coupled self-biased inverter slices XOUT into the clock. A
+the core. A switch across the pins brings them back to the core's bias
+point just after release. An AC-coupled self-biased inverter slices XOUT
+into the clock. A
 clock-ready qualifier counts cycles that an amplitude detector on XOUT
 qualifies, and then raises READY and opens a glitch-free clock gate on CLK.
 
@@ -44,6 +46,9 @@ qualifies, and then raises READY and opens a glitch-free clock gate on CLK.
      |   +----------+         +-------------+---------------------+--------+
      |         |  |                     XIN |                     | XOUT
      |         |  |                   [ 24 MHz crystal, off chip ]|
+     |         |  |         +--------------------+  XIN, XOUT     |
+     |         |  | DRV_EN  | restore            |<---------------+
+     |         |  |         +--------------------+                |
      |         |  |   QUAL  +--------------------+                |
      +---------|--+---------| ampdet             |<---------------+
      |         |            +--------------------+                |
@@ -109,10 +114,20 @@ the amplifier compresses. Start-up ends at the later of 90% of the final
 amplitude and the rise of READY. In the model of the CI run of commit
 ead5e07 (22 December 2026) READY rises first at every corner, at 0.52 ms at
 tt, 0.99 ms at ss_1v62_m40 and 0.34 ms at ff_1v98_85 with N = 6, so the
-start-up is the growth to 90% amplitude. The READY bench of that run counted
-52 to 56 rises of CLK_RAW from release to READY at 90% amplitude, against
-the count of 48 and 4 more, so READY can come up to about 170 ns later than
-the model's count assumes; this is listed as unmet.
+start-up is the growth to 90% amplitude.
+
+The drivers stop at any phase of the motional current, which then charges
+C1 and C2 from where the chirp left them. The pin means can therefore start
+up to I_m/(w C1) from the bias point, 0.67 V at 1.21 mA, and R_F alone
+would take several microseconds to bring them back. The restore block joins
+XIN and XOUT through about 3 kohm from the fall of DRV_EN, so the core
+biases itself within about 50 ns, and opens over about 400 ns, slowly
+against a crystal cycle, so that opening it leaves no offset of its own.
+With the crystal pre-charged to 90% of the smallest final amplitude, the
+READY bench counted 50 to 51 rises of CLK_RAW from release to READY, against
+the count of 48 and 4 more, in schematic runs at 1 C steps over nine
+temperatures at each corner on 22 December 2026 (Crossed corners, section
+3). The detector qualified 23 to 61 ns after release in those runs.
 
 3.4 READY
 ~~~~~~~~~

@@ -193,9 +193,10 @@ run exists in the project yet.
        about 210 CPU-minutes over its runs.
      - serious
      - The count is 48 cycles, and the clock bench measures whole cycles
-       of the gated CLK from the later of READY and its settling time.
+       of the gated CLK from READY, and counts every period outside half
+       to one and a half crystal periods.
      - ``clock`` at every corner and its mismatch samples (rows duty,
-       duty_mismatch, power)
+       duty_mismatch, power, clock_cycles, clock_cycles_mismatch)
      - yes
    * - Q3
      - ``xo`` ends about 41 us after release near 2% of the final

@@ -374,3 +374,24 @@ cycle about 5.0 us after done, as the KLU run of note 32 had, and duty read
 and READY saved kept every pulse, with READY and the latch node high
 throughout, so no cause in the circuit was seen. The cause is not found and
 no fix is made; the item is listed as open.
+
+35. The pin means started far from the bias point after release
+---------------------------------------------------------------
+
+The row ready_cycles read 52 to 56 in the CI run of commit ead5e07. In a
+ready run at ff_1v98_85 with the pins saved, XIN swung about a mean of
+1.15 V and XOUT was clipped at ground with a swing of only 0.5 V for
+several hundred ns after release, so QUAL rose 264 ns after release. Cause:
+the drivers stop at any phase of the motional current, which then charges
+C1 and C2 from where the chirp left them, so each pin mean starts up to
+I_m/(w C1), 0.67 V at 1.21 mA, from the bias point and returns only through
+R_F with a time constant of 2.4 us. The same offset held the clock bench's
+window 4.5 us after done. Fix: the restore block joins XIN and XOUT from
+the fall of DRV_EN and opens over about 400 ns, so the core self-biases
+within about 50 ns. An NMOS-only switch still left the means 0.9 V apart
+for 250 ns at ss_1v62_m40, where the pins sit too high for it, so a PMOS
+path was added. With that switch, releases that left the first swing
+short still gave QUAL after the second rise of CLK_RAW and a count of 52,
+with the detector's storage capacitor at 50 fF (ss_1v62_m40, -38 C) and at
+32 fF (ff_1v98_85, 77 and 83 C). It went to 10 fF, so that one full swing
+after release trips QUAL.

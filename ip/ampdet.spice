@@ -5,9 +5,10 @@
 * The detector PMOS has its gate coupled to IN and biased at the gate of a
 * four-unit replica. In weak inversion its mean current is I0(A/nUT) times
 * its current at rest, so comparing it with a fixed share of the replica
-* current sets a threshold in units of nUT that does not follow VT. A rise
-* of the mean of IN holds the PMOS off, and the mean of XOUT only rises
-* after release, so the bias step there cannot qualify a cycle.
+* current sets a threshold in units of nUT that does not follow VT. After
+* release the restore block brings the mean of XOUT to the core's bias
+* point within a few cycles, so a step of that mean can qualify at most
+* those cycles, far fewer than the qualifier's count.
 .subckt ampdet VDD VSS EN VBP DRV_EN IN QUAL
 
 * ---------------------------------------------------------------------------
@@ -25,9 +26,9 @@ xabn   armb  arm    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 
 * ---------------------------------------------------------------------------
 * Input switch
 * ---------------------------------------------------------------------------
-* The coupling cap sees IN only while armed and is held at VSS otherwise.
-* The drivers leave XOUT low at release, so the detector starts from a
-* settled bias instead of the chirp's last swing.
+* The coupling cap sees IN only while armed and is held at VSS otherwise,
+* so the detector starts from a settled bias instead of the chirp's last
+* swing.
 xtgn   xs    arm    IN    VSS  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ about 2 kohm with xtgp, 0.5 ns with the cap
 xtgp   xs    armb   IN    VDD  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ passes the top of the swing
 xclr   xs    armb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds the cap while not armed
@@ -64,7 +65,7 @@ xrg    gate  vg     VSS        sky130_fd_pr__res_high_po w=0.35  l=33           
 xpd    dp    gate   VDD   VDD  sky130_fd_pr__pfet_01v8 w=6     l=1     ad=1.74  as=1.74  pd=12.58 ps=12.58 $ detector unit
 xcas   det   armb   dp    VDD  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ cascode and arming switch
 xrst   det   armb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ discharges DET while not armed
-xcd    det   VSS               sky130_fd_pr__cap_mim_m3_1 w=5     l=5                                             $ 50 fF, the sinks take 0.2 V a cycle
+xcd    det   VSS               sky130_fd_pr__cap_mim_m3_1 w=2     l=2                                             $ 10 fF, 30 fF with the inverter gates, so one full swing trips QUAL
 
 * ---------------------------------------------------------------------------
 * Output

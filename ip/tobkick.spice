@@ -12,6 +12,7 @@ Xcore   VDD VSS EN VBP DRV_EN CHIRP CHIRP_LATE XIN XOUT     xo_core
 Xring   VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP CHIRP_LATE ring
 Xslicer VDD VSS EN XOUT CLK_RAW                             slicer
 Xampdet VDD VSS EN VBP DRV_EN XOUT QUAL                     ampdet
+Xrestore VDD VSS DRV_EN XIN XOUT                            restore
 
 * ---------------------------------------------------------------------------
 * Clock gate

@@ -115,9 +115,25 @@ def test_clock_known_answer(run, duty):
     write(run, "clock.dat", clock_columns(duty, 250e-6))
     figures = benchpost.clock(run)
     assert figures["duty_pct"] == pytest.approx(100 * duty, abs=0.3)
-    # 4.5 us after done to the end: 1.5 us at 250 uA, then 3 us at 500 uA
-    assert figures["power_uw"] == pytest.approx(1.8 * (1.5 * 250 + 3 * 500) / 4.5, rel=0.01)
+    # READY to the end: 5.5 us at 250 uA, then 3 us at 500 uA
+    assert figures["power_uw"] == pytest.approx(1.8 * (5.5 * 250 + 3 * 500) / 8.5, rel=0.01)
     assert figures["ready_us"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["bad_cycles"] == 0
+
+
+def test_clock_lost_pulse_is_counted(run):
+    columns = clock_columns(0.5, 250e-6)
+    late = columns["time"] > 6e-6
+    columns["v(clk)"][late & (columns["time"] < 6e-6 + PERIOD)] = 0.0
+    write(run, "clock.dat", columns)
+    assert benchpost.clock(run)["bad_cycles"] == 1
+
+
+def test_clock_late_first_pulse_is_counted(run):
+    columns = clock_columns(0.5, 250e-6)
+    columns["v(clk)"][columns["time"] < 3.5e-6 + 1.6 * PERIOD] = 0.0
+    write(run, "clock.dat", columns)
+    assert benchpost.clock(run)["bad_cycles"] == 1
 
 
 def test_clock_window_starts_at_late_ready(run):

@@ -99,6 +99,32 @@ def test_frequency_known():
     assert measure.frequency(time, signal, 0.9) == pytest.approx(24e6, rel=1e-4)
 
 
+def test_bad_cycles_clean_clock():
+    time, signal = square(0.5, delay=0.21 * PERIOD)
+    assert measure.bad_cycles(time, signal, 0.9, 0.0, time[-1], PERIOD) == 0
+
+
+def test_bad_cycles_lost_pulse_and_runt():
+    time, signal = square(0.5, delay=0.21 * PERIOD)
+    cycle = np.floor((time - 0.21 * PERIOD) / PERIOD)
+    lost = np.where(cycle == 17, 0.0, signal)
+    runt = signal.copy()
+    runt[(cycle == 25) & (((time - 0.21 * PERIOD) / PERIOD) % 1.0 > 0.70) & (((time - 0.21 * PERIOD) / PERIOD) % 1.0 < 0.80)] = 1.8
+    assert measure.bad_cycles(time, lost, 0.9, 0.0, time[-1], PERIOD) == 1
+    assert measure.bad_cycles(time, runt, 0.9, 0.0, time[-1], PERIOD) == 1
+
+
+def test_bad_cycles_window_and_period():
+    time, signal = square(0.5, delay=0.21 * PERIOD)
+    lost = np.where(np.floor((time - 0.21 * PERIOD) / PERIOD) == 30, 0.0, signal)
+    assert measure.bad_cycles(time, lost, 0.9, 0.0, 20 * PERIOD, PERIOD) == 0
+    assert measure.bad_cycles(time, signal, 0.9, 0.0, time[-1], PERIOD / 2) == 39
+    with pytest.raises(MeasureError):
+        measure.bad_cycles(time, signal, 0.9, 0.0, time[-1], 0.0)
+    with pytest.raises(MeasureError):
+        measure.bad_cycles(time, signal, 0.9, 0.0, 1.5 * PERIOD, PERIOD)
+
+
 def test_mean_over_known():
     time = np.linspace(0, 1, 101)
     assert measure.mean_over(time, 2 * time, 0.0, 1.0) == pytest.approx(1.0)

@@ -21,7 +21,6 @@ from tobkick.measure import MeasureError
 PERIOD = 1 / 24e6
 WINDOW = 6 * PERIOD
 GROWTH_DELAY = 40e-6
-SETTLE = 4.5e-6
 READY_QUIET = 68
 
 
@@ -91,13 +90,15 @@ def clock(folder):
 
     released = measure.first_crossing(time, done, level, "rise")
     ready_at = measure.first_crossing(time, ready, level, "rise", after=released)
-    settled = max(released + SETTLE, ready_at)
-    first, last = measure.whole_cycle_window(time, clk, level, settled, time[-1])
+    first, last = measure.whole_cycle_window(time, clk, level, ready_at, time[-1])
     duty = measure.duty_cycle(time, clk, level, start=first)
+    bad = measure.bad_cycles(time, clk, level, first, last, PERIOD)
+    bad += int(first - ready_at > 1.5 * PERIOD)
     # ngspice gives the source current flowing into its positive node
     power = -vdd * measure.mean_over(time, supply_current, first, last)
     return {
         "duty_pct": duty,
+        "bad_cycles": bad,
         "power_uw": 1e6 * power,
         "ready_us": 1e6 * (ready_at - released),
         "cpu_s": cpu_seconds(folder),

@@ -154,6 +154,20 @@ def whole_cycle_window(time, signal, level, start, stop):
     return float(rises[0]), float(rises[-1])
 
 
+def bad_cycles(time, signal, level, start, stop, period):
+    """Periods between rising edges in the window that lie outside half to
+    one and a half of the nominal period, so a lost pulse or a runt late in
+    its cycle counts once."""
+    if not period > 0:
+        raise MeasureError(f"nominal period must be positive, not {period!r}")
+    rises = crossings(time, signal, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise MeasureError(f"fewer than two whole cycles between {start:g} and {stop:g} s")
+    ratio = np.diff(rises) / period
+    return int(np.count_nonzero((ratio < 0.5) | (ratio > 1.5)))
+
+
 def mean_over(time, signal, start, stop):
     """Time average of signal between start and stop, by trapezoids."""
     time = np.asarray(time, dtype=float)

@@ -294,8 +294,10 @@ def core_noise(corner):
 
 
 def whole_chirp(corner):
-    if "ampdet" not in blockruns.defined_subcircuits(corner.netlist.read_text()):
-        raise MeasureError("the netlist holds no ampdet, which the top level instantiates, so the whole circuit cannot run")
+    defined = blockruns.defined_subcircuits(corner.netlist.read_text())
+    for block in ("ampdet", "restore"):
+        if block not in defined:
+            raise MeasureError(f"the netlist holds no {block}, which the top level instantiates, so the whole circuit cannot run")
     deck = blockruns.compose("benches/model_chirp.spice", corner, "model_chirp")
     blockruns.run_ngspice(deck, minutes=20)
     data = blockruns.read_run_data(corner.directory / "model_chirp.dat", blockruns.CHIRP_COLUMNS)
