@@ -102,6 +102,10 @@ all      bypass of unchanged devices             ready_cycles at ff 51 against 5
 model    chirp run ceiling 0.2 to 0.4 ns         tci_exponent at tt 0.4944 against   383 against 378 CPU-s, so
          (not kept)                              0.4745, 4%                          its cost is in the edges,
                                                                                      not the ceiling
+xo       step error tolerance 3 (xtrtol), with   at tt im_chirp 15.090 against       21% cheaper at tt (1056 s
+         the restore block (not kept)            15.158 uA and growth 1.2115         against 1339 s) and at ff,
+                                                 against 1.2121, but at ff           but not converged at ff
+                                                 im_chirp 26.946 against 22.933 uA
 all      extracted core with its fingers         rn 452.95 against 453.06 ohm        with the unmerged netlist xo
          merged into nf                          at tt, 27 C                         at tt had not finished after
                                                                                      26 CPU-minutes

@@ -395,3 +395,19 @@ short still gave QUAL after the second rise of CLK_RAW and a count of 52,
 with the detector's storage capacitor at 50 fF (ss_1v62_m40, -38 C) and at
 32 fF (ff_1v98_85, 77 and 83 C). It went to 10 fF, so that one full swing
 after release trips QUAL.
+
+36. The lost pulse of the gated clock was not seen again
+--------------------------------------------------------
+
+After the restore block (note 35) the clock bench, still running 5.5 us
+after done, kept every pulse of CLK from READY to its end at tt,
+ss_1v62_m40, and ff_1v98_85 at 83 to 87 C in 1 C steps, with the duty of
+each cycle between 50.4 and 52.7% (schematic runs of 22 December 2026,
+made before the block's three 2 fF wire loads were added).
+The pulse of notes 32 and 34 was lost while the core's bias was still
+recovering from release, which the restore block now ends within about
+50 ns, but that this was the cause is not shown. The clock bench now runs
+3.6 us after done and counts every period of CLK from READY outside half
+to one and a half crystal periods (rows clock_cycles and
+clock_cycles_mismatch), so a lost pulse fails a row instead of moving the
+duty.

@@ -10,7 +10,9 @@ The drivers take two phases of the divided ring a sixth of a period apart
 and put a three-level wave across the crystal, which has no third harmonic,
 so the injected current does not depend on where the chirp's harmonics
 cross 24 MHz. The drivers then release the crystal to an NMOS Pierce core
-biased by a beta multiplier, and an AC-coupled slicer makes the clock. A
+biased by a beta multiplier, a switch that opens slowly after release
+brings the pins back to the core's bias point, and an AC-coupled slicer
+makes the clock. A
 clock-ready qualifier counts 48 cycles that an amplitude detector on XOUT
 qualifies, and then raises READY and opens a glitch-free gate on CLK.
 
@@ -30,6 +32,9 @@ EN   NSEL[3:0]
  |   +----------+         +-------------+---------------------+--------+
  |         |  |                     XIN |                     | XOUT
  |         |  |                   [ 24 MHz crystal, off chip ]|
+ |         |  |         +--------------------+  XIN, XOUT     |
+ |         |  | DRV_EN  | restore            |<---------------+
+ |         |  |         +--------------------+                |
  |         |  |   QUAL  +--------------------+                |
  +---------|--+---------| ampdet             |<---------------+
  |         |            +--------------------+                |
@@ -49,9 +54,9 @@ signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit ead5e07
 on 22 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
 the benches rn, pull, bias, xo, clock, ready, ampdet, powerup and model the
 Pierce core with its drivers is the extracted layout, with its parallel
-fingers merged. The ring (chirp, lag), the bias block, the slicer and the
-amplitude detector are simulated from their schematics with estimated wire
-loads. The driver bench simulates the drivers' schematic. The rows
+fingers merged. The ring (chirp, lag), the bias block, the slicer, the
+amplitude detector and the restore switch are simulated from their
+schematics with estimated wire loads. The driver bench simulates the drivers' schematic. The rows
 startup, model_im and model_sqrt come from the Python model with its block
 runs at the same corner, seq_bench and seq_reset from the RTL, and the
 three flow rows from the gate netlist. The table was printed from the run's
