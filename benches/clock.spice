@@ -30,9 +30,9 @@ Xcrystal xin xout crystal_charged im0=1.0m
 Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
 Cclk     clk 0 20f
 
-* The default solver is kept here: with KLU at this ceiling the kit clock
-* gate dropped one pulse of CLK at ff_1v98_85 while READY stayed high, and
-* duty read 46.98% instead of 51.49%. At 0.25 ns with KLU it read 51.48%.
+* The default solver is kept here: with KLU at a 0.5 ns ceiling the kit
+* clock gate dropped one pulse of CLK at ff_1v98_85 while READY stayed
+* high, and duty read 46.98% instead of 51.49%.
 .options method=trap
 .save v(clk) v(ready) v(xdut.done) i(vsupply) l.xcrystal.l#branch
 
@@ -44,14 +44,17 @@ set num_threads=1
 * of the run 3.6 us after done. The restore block settles the core's bias
 * within a few cycles of release, and on 22 December 2026 this window gave
 * the same duty and power, within 0.1 points and 0.2 uW at each corner, as
-* a window from 4.5 to 5.5 us after done. A step ceiling of 1 ns moved
-* duty by only 0.08 points at tt but from 51.49 to 46.79% at ff_1v98_85,
-* so the ceiling stays at 0.5 ns.
+* a window from 4.5 to 5.5 us after done. The step ceiling is 0.25 ns.
+* At 0.5 ns the trapezoidal rule rang on the latch node of the kit clock
+* gate at an edge of CLK_RAW in the mismatch sample 3 at tt, the latch
+* flipped with READY high and one pulse of CLK was lost. At 0.25 ns the
+* same deck kept every pulse for 12% more time, and a ceiling of 1 ns had
+* already moved duty from 51.49 to 46.79% at ff_1v98_85.
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 0.5u
-tran 0.5n 60u 0 0.5n
+tran 0.25n 60u 0 0.25n
 let t_hold = time[length(time)-1] + 3.6u
 delete all
 stop when time > $&t_hold

@@ -106,6 +106,14 @@ xo       step error tolerance 3 (xtrtol), with   at tt im_chirp 15.090 against  
          the restore block (not kept)            15.158 uA and growth 1.2115         against 1339 s) and at ff,
                                                  against 1.2121, but at ff           but not converged at ff
                                                  im_chirp 26.946 against 22.933 uA
+clock    run to 3.6 us after done instead of     duty and power within 0.1 points    about a fifth less simulated
+         5.5 us, duty and power from READY       and 0.2 uW of a window 4.5 to       time after done
+         (note 35 of Design failures)            5.5 us after done, at tt, ss and
+                                                 ff
+clock    ceiling 0.5 to 0.25 ns (note 38 of      duty 51.759 against 51.697 % at     12% dearer on the deck of
+         Design failures)                        tt, 52.237 against 52.098 % at ss,  sample 3 at tt (158 against
+                                                 51.584 against 51.487 % at ff,      141 s)
+                                                 power within 0.1%
 all      extracted core with its fingers         rn 452.95 against 453.06 ohm        with the unmerged netlist xo
          merged into nf                          at tt, 27 C                         at tt had not finished after
                                                                                      26 CPU-minutes

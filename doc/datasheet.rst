@@ -137,7 +137,8 @@ synchronises done and the detector's output QUAL with two flops each, and
 counts 48 cycles that the detector qualifies after done. Any cycle that the
 detector does not qualify clears the count. The detector's storage node is
 discharged while DRV_EN is high, because the chirp drives XOUT rail to
-rail. When the count ends, READY rises and the clock gate passes the next
+rail. When the count ends, READY rises at the next fall of the slicer
+output, while the clock gate's latch is open, and the gate passes the next
 whole pulse of the slicer output to CLK. READY stays high until EN or
 BIAS_OK falls, which clears it at once.
 

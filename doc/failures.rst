@@ -411,3 +411,37 @@ recovering from release, which the restore block now ends within about
 to one and a half crystal periods (rows clock_cycles and
 clock_cycles_mismatch), so a lost pulse fails a row instead of moving the
 duty.
+
+37. READY raced the clock gate's latch
+--------------------------------------
+
+In the CI run of commit 0718423 the new row clock_cycles_mismatch read 1 at
+tt, sample 1: CLK gave a 1.6 V spike 19 ns after READY, at the fall of the
+pulse on which READY rose, so the first gated period was 20.4 ns. In
+sample 19 the first gated pulse began before READY had crossed mid-supply.
+Cause: READY was launched on the rise of CLK_RAW, the same edge on which
+the kit clock gate's latch closes, so it arrived within that latch's hold
+window, and the outcome turned on device mismatch. The earlier runs had
+not looked at single periods, and the duty row averages them. Fix: the
+qualifier launches READY from a flop on the fall of CLK_RAW, while the
+latch is open and CLK_RAW is low, so the first gated pulse is the next
+whole one, as before, and READY rises half a cycle later.
+
+38. The lost pulse was ringing of the trapezoidal rule
+------------------------------------------------------
+
+After the fix of note 37 a run of the clock bench at tt lost one pulse of
+CLK 3.4 us after done in mismatch sample 3, with READY steady high and
+every pulse of CLK_RAW present. A rerun of that sample's deck with the
+latch node of the kit clock gate saved showed the node falling at the rise
+of CLK_RAW and coming back at its fall, and the node and CLK ringing with
+a period of two time steps afterwards. Cause: at the 0.5 ns step ceiling
+the trapezoidal rule rang on the gate's small internal nodes at an edge,
+and the ringing flipped its latch. The reruns of that deck lost the same
+pulse every time, with or without more nodes saved, when ngspice started
+with the same start-up file as ``signoff``. Plain reruns without that file
+(another compatibility mode) kept the pulse, so a rerun outside
+``signoff`` is no check of this failure. A damping factor of 0.45 on the
+trapezoidal rule (xmu) kept READY from ever rising, because it also damped
+the crystal. Fix: the clock bench runs at a 0.25 ns ceiling, where the same
+deck kept every pulse for 12% more time.

@@ -43,7 +43,9 @@ set_false_path -hold -from $async_inputs
 set_max_delay 5.0 -ignore_clock_latency -to $chirp_outputs
 set_false_path -hold -to $chirp_outputs
 
-# READY drives the enable of the kit clock gate on the slicer clock.
+# READY drives the enable of the kit clock gate on the slicer clock. It is
+# launched on the fall and must settle before the rise, where the gate's
+# latch closes.
 set_output_delay -max 2.0 -clock slicer [get_ports ready]
 set_output_delay -min 0.0 -clock slicer [get_ports ready]
 

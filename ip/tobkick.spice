@@ -17,8 +17,8 @@ Xrestore VDD VSS DRV_EN XIN XOUT                            restore
 * ---------------------------------------------------------------------------
 * Clock gate
 * ---------------------------------------------------------------------------
-* READY changes just after a rise of CLK_RAW, while the gate's latch is
-* closed, so the first gated pulse is a whole one.
+* READY changes just after a fall of CLK_RAW, while the gate's latch is
+* open and CLK_RAW is low, so the first gated pulse is a whole one.
 Xgate   CLK_RAW READY VSS VSS VDD VDD CLK                   sky130_fd_sc_hd__dlclkp_2
 
 * ---------------------------------------------------------------------------

@@ -18,6 +18,7 @@ module tobkick_qual #(
   logic [1:0] done_sync;
   logic [1:0] qual_sync;
   logic [5:0] count;
+  logic       counted;
 
   // reset release
   // EN low stops xclk, so the reset is applied at once and only its
@@ -39,14 +40,14 @@ module tobkick_qual #(
       done_sync <= 2'b00;
       qual_sync <= 2'b00;
       count     <= 6'd0;
-      ready     <= 1'b0;
+      counted   <= 1'b0;
     end else begin
       done_sync <= {done_sync[0], done};
       qual_sync <= {qual_sync[0], qual};
-      if (!ready) begin
+      if (!counted) begin
         if (done_sync[1] && qual_sync[1]) begin
           if (count == 6'(COUNT - 1))
-            ready <= 1'b1;
+            counted <= 1'b1;
           else
             count <= count + 6'd1;
         end else begin
@@ -54,6 +55,18 @@ module tobkick_qual #(
         end
       end
     end
+  end
+
+  // READY launch
+  // READY drives the enable of the kit clock gate, whose latch closes on
+  // the rise of xclk. Launched from the rise, it raced that closing and
+  // could cut the first gated pulse, so it moves on the fall, while the
+  // latch is open and xclk is low.
+  always_ff @(negedge xclk or negedge xrst_n) begin
+    if (!xrst_n)
+      ready <= 1'b0;
+    else
+      ready <= counted;
   end
 
 endmodule

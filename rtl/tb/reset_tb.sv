@@ -66,6 +66,7 @@ module reset_tb;
     dut.qualifier.done_sync  = unknown ? 'x : 2'(draw());
     dut.qualifier.qual_sync  = unknown ? 'x : 2'(draw());
     dut.qualifier.count      = unknown ? 'x : 6'(draw());
+    dut.qualifier.counted    = unknown ? 'x : 1'(draw());
     dut.qualifier.ready      = unknown ? 'x : 1'(draw());
   endtask
 

@@ -93,13 +93,15 @@ module seq_tb;
   // The sequencer is held as the count of CHIRP rises since release: the
   // code is 63 - rises / N and done is set from 64 N rises on. The
   // qualifier samples done and qual from the third slicer rise after
-  // release and sets ready two rises after a run of COUNT qualified samples.
+  // release, counts a run of COUNT qualified samples two rises before it
+  // completes, and passes the completed count to ready at the next fall.
   bit          model_valid = 1'b0;
   int unsigned model_length = 6;
   int unsigned chirp_rises;
   int unsigned slicer_rises;
   int unsigned qualified_run;
   bit [1:0]    run_complete;
+  bit          model_counted;
   logic        model_ready;
 
   function automatic bit model_reset();
@@ -129,6 +131,7 @@ module seq_tb;
       slicer_rises  = 0;
       qualified_run = 0;
       run_complete  = 2'b00;
+      model_counted = 1'b0;
       model_ready   = 1'b0;
     end
   endtask
@@ -142,7 +145,7 @@ module seq_tb;
     if (!model_reset()) begin
       slicer_rises = slicer_rises + 1;
       if (run_complete[1])
-        model_ready = 1'b1;
+        model_counted = 1'b1;
       run_complete[1] = run_complete[0];
       run_complete[0] = 1'b0;
       if (slicer_rises > SYNC_STAGES) begin
@@ -150,6 +153,11 @@ module seq_tb;
         run_complete[0] = qualified_run >= COUNT;
       end
     end
+  endtask
+
+  task automatic model_slicer_fall();
+    if (!model_reset())
+      model_ready = model_counted;
   endtask
 
   // -------------------------------------------------------------------------
@@ -245,12 +253,17 @@ module seq_tb;
     model_slicer_rise();
   endtask
 
+  task automatic slicer_fall();
+    xclk = 1'b0;
+    model_slicer_fall();
+  endtask
+
   initial begin
     forever begin
       if (!en || slicer_mode == SLICER_OFF) begin
         if (xclk) begin
           wait_slot(1, SLICER_SLOT);
-          xclk = 1'b0;
+          slicer_fall();
         end else
           @(en or slicer_mode);
       end else if (slicer_mode == SLICER_CHIRP) begin
@@ -258,20 +271,20 @@ module seq_tb;
         if (en)
           slicer_rise();
         wait_slot(pick(7000, 100000), SLICER_SLOT);
-        xclk = 1'b0;
+        slicer_fall();
       end else if (runts_left > 0) begin
         runts_left = runts_left - 1;
         wait_slot(pick(20000, 120000), SLICER_SLOT);
         if (en)
           slicer_rise();
         wait_slot(pick(1, 400), SLICER_SLOT);
-        xclk = 1'b0;
+        slicer_fall();
       end else begin
         wait_slot(XTAL_PERIOD / 2 + pick(-2000, 2000), SLICER_SLOT);
         if (en)
           slicer_rise();
         wait_slot(XTAL_PERIOD / 2 + pick(-2000, 2000), SLICER_SLOT);
-        xclk = 1'b0;
+        slicer_fall();
       end
     end
   end
@@ -439,20 +452,21 @@ module seq_tb;
     settle(pick(0, 1000000));
   endtask
 
-  // Detector high from the chirp on: READY rises at exactly the 50th rise
+  // Detector high from the chirp on: READY rises at exactly the fall after
+  // the 50th rise
   task automatic case_fifty();
     start_chirp(1'b1);
     set_qual(1'b1);
     @(posedge done);
     start_crystal(0);
-    wait_slicer_rises(49);
+    wait_slicer_rises(50);
     #1;
     if (ready !== 1'b0)
-      fail("READY rose before the 50th slicer rise after done");
-    wait_slicer_rises(1);
+      fail("READY rose before the fall after the 50th slicer rise after done");
+    @(negedge xclk);
     #1;
     if (ready !== 1'b1)
-      fail("READY did not rise at the 50th slicer rise after done");
+      fail("READY did not rise at the fall after the 50th slicer rise after done");
     cases_fifty = cases_fifty + 1;
     settle(pick(100000, 1000000));
   endtask
@@ -521,7 +535,7 @@ module seq_tb;
       if (cases_ready == cases_done)
         fail("READY rose in every case that reached done");
     end
-    $display("seq_tb: seed %0d, %0d cases, %0d comparisons, done in %0d, ready in %0d, aborted %0d, brown-outs %0d, held 40 cycles %0d, ready at rise 50 %0d",
+    $display("seq_tb: seed %0d, %0d cases, %0d comparisons, done in %0d, ready in %0d, aborted %0d, brown-outs %0d, held 40 cycles %0d, ready at fall 50 %0d",
              seed, cases, comparisons, cases_done, cases_ready, cases_aborted, cases_brownout,
              cases_forty, cases_fifty);
     $display("failures = %0d", failures);
