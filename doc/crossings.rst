@@ -323,7 +323,11 @@ ff_1v98_85    77 to 85        50 to 51      26 to 61 ns
 
 Every step met the row with at least one cycle to spare. Case 1 (20 uA)
 gave no rise of READY within 68 rises of CLK_RAW at tt (27 and 30 C),
-ss_1v62_m40 (-40 and -36 C) and ff_1v98_85 (85 and 80 C).
+ss_1v62_m40 (-40 and -36 C) and ff_1v98_85 (85 and 80 C). These runs were
+made while READY was still launched on the rise of CLK_RAW. After it moved
+to the fall (Design failures, note 37), case 2 gave 51, 50 and 51 at tt and
+27 C, ss_1v62_m40 and -40 C and ff_1v98_85 and 85 C, and case 1 gave no
+rise at the same three points.
 
 Before the restore block, the CI run of commit ead5e07 gave 52 at tt, 53 at
 ss_1v62_m40 and 56 at ff_1v98_85, with QUAL rising 152 to 264 ns after
