@@ -30,10 +30,13 @@ Xcrystal xin xout crystal_charged im0=1.0m
 Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
 Cclk     clk 0 20f
 
-* The default solver is kept here: with KLU at a 0.5 ns ceiling the kit
-* clock gate dropped one pulse of CLK at ff_1v98_85 while READY stayed
-* high, and duty read 46.98% instead of 51.49%.
-.options method=trap
+* KLU sparse solver. At a 0.5 ns ceiling it once lost a pulse of CLK at
+* ff_1v98_85, by the same ringing of the clock gate's latch that the
+* 0.25 ns ceiling below removes. At 0.25 ns on 23 December 2026 it gave
+* duty within 0.03 points and power within 0.02 uW of the default solver
+* at tt, ss_1v62_m40 and ff_1v98_85, no bad cycle in the 20 mismatch
+* samples, and took 23% less time (Simulation cost, section 2).
+.options method=trap klu
 .save v(clk) v(ready) v(xdut.done) i(vsupply) l.xcrystal.l#branch
 
 .control

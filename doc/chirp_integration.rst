@@ -168,11 +168,79 @@ One unit less on every ring stage        0.458 to 0.553   0.443 to 0.564   0.456
 1.5 units less, with the dither          0.451 to 0.515   0.413 to 0.550   0.476 to 0.568
                                          [0.445, 0.562]   [0.427, 0.584]   [0.421, 0.567]
 As above, drivers in four legs enabled   0.475 to 0.504   0.444 to 0.546   0.493 to 0.539
-one more a code from code 63             [0.444, 0.557]   [0.451, 0.559]   [0.461, 0.538]
+one more a code from code 63 (see        [0.444, 0.557]   [0.451, 0.559]   [0.461, 0.538]
+section 6: not a real taper)
 =======================================  ===============  ===============  ===============
 
 The ring candidates take each corner's period as linear in the stage load.
-Only the last holds the window with about 0.04 to spare over both ranges,
-and it changes the drawn drivers, the ring and the sequencer. The third
-holds it by 0.013, which that linear model of the ring does not resolve.
-None is built, and the row stays open.
+The third holds the window by 0.013, which that linear model of the ring
+does not resolve. The last row scaled the drive voltage with the number of
+legs enabled, which is not what fewer legs do (section 6). None is built.
+
+6. Tapers and the fixed capacitance, on the run of commit bb666ff
+-----------------------------------------------------------------
+
+On 23 December 2026 the integration was driven with the 64 periods, lag and
+driver resistance that the model bench measured in the CI run of commit
+bb666ff (schematic, exponent 0.493 at tt, 0.617 at ss_1v62_m40 and 0.475 at
+ff_1v98_85). As in section 5, the exploratory scripts are not kept in the
+project, and no candidate was simulated on transistors. Ranges are over
+steps of -10 to 10, and over -60 to 60 in steps of 4 in brackets.
+
+Fewer legs do not taper the drive. In the integration the drivers'
+resistance is in series with the motional arm, whose reactance away from
+24 MHz is many kilohms, so four times R_on on the first three codes moved
+the exponent by under 0.001 at every corner. On the circuit each pin is
+still pulled rail to rail through its 12 pF within a few nanoseconds. The
+four-leg row of section 5 is therefore not a candidate.
+
+The harmonics are not the cause either. Driven by the fundamental of the
+three-level wave alone, the staircase at ss gave 0.522 to 0.638 (steps of 2
+from -10 to 10), against 0.521 to 0.664 with the whole wave.
+
+What sets the spread is where 24 MHz falls in the chirp. The nearest code
+is 20 at tt, 5 at ss and 43 at ff, and the chirp passes 24 MHz over about
+sqrt(24 MHz/(N df)) codes, where df is the step between codes there (0.66,
+1.34 and 0.38 MHz): 3.0 codes at ss and 5.6 at ff for N = 2. At ss the
+chirp ends five codes after the crossing, and at ff it starts 20 codes
+before it, so the term of the abrupt end (ss) or start (ff) is 10 to 15% of
+the crossing term at N = 2 and half that at N = 8, which tilts the fit.
+
+A real taper changes the lag of CHIRP_LATE, which the ring could take from
+another stage edge in steps of 1/24 of a period. Its fundamental is
+cos(pi lag), but the third harmonic is no longer cancelled.
+
+=========================================  ===============  ===============  ===============
+Candidate                                  tt               ss_1v62_m40      ff_1v98_85
+=========================================  ===============  ===============  ===============
+As built                                   0.455 to 0.557   0.521 to 0.664   0.436 to 0.527
+                                           [0.419, 0.550]   [0.403, 0.641]   [0.426, 0.557]
+End taper: codes 2, 1, 0 at lags 6, 8 and  0.458 to 0.541   0.447 to 0.579   0.429 to 0.537
+10 twenty-fourths                          [0.414, 0.553]   [0.397, 0.624]   [0.434, 0.555]
+Start taper: codes 63, 62, 61 at lags 10,  0.464 to 0.560   0.456 to 0.734   0.449 to 0.497
+8 and 6 twenty-fourths                     [0.398, 0.580]   [0.328, 0.715]   [0.449, 0.555]
+Both tapers                                0.451 to 0.546   0.384 to 0.668   0.446 to 0.491
+                                           [0.403, 0.596]   [0.336, 0.624]   [0.446, 0.545]
+No fixed capacitor on the ring stages      0.474 to 0.521   0.472 to 0.569   0.425 to 0.546
+(1.78 units less, linear model)            [0.421, 0.565]   [0.343, 0.575]   [0.418, 0.564]
+=========================================  ===============  ===============  ===============
+
+Longer end tapers at ss (five to fourteen codes, lags 4 to 11
+twenty-fourths) gave 0.385 to 0.811, worse than the three-code one, because
+at ss they reach back to the crossing itself. At ss the start taper brings
+back the third harmonic while the chirp runs near 5.6 MHz, 7 MHz below
+24 MHz in its third harmonic. Removing 1.78, 3, 4, 5, 6 or
+8 units of fixed capacitance (beyond the 1.78 of the fixed capacitor, the
+stages themselves would have to shrink), with or without the start taper,
+left the range at ss 0.09 to 0.2 wide. Of these twelve cases only 5 units
+without the taper stayed inside the window over both ranges at all three
+corners, by 0.002 at ss and 0.004 at ff over -60 to 60, while 4 and 6 units
+left it (0.342 and 0.375 at ss). That is a pass by where the phase falls,
+not a margin.
+
+With an untrimmed ring whose frequency moves 3.0 to 3.7 times from ss to ff,
+24 MHz falls near one end of the chirp at ss and at ff, and the exponent
+over N = 2, 4 and 8 spans about 0.1 over a turn of phase even at tt, where
+the crossing is in the middle. No change of the ring's capacitance or of
+the drive's edges found here holds the window of 0.4 to 0.6 over a turn of
+phase at all three corners, and the row stays open as out of reach.

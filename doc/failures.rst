@@ -346,8 +346,11 @@ high, so duty read 46.98% instead of 51.49%. The kit clock gate cannot drop
 a pulse with its enable held high, and the same run at 0.25 ns with KLU,
 or at 0.5 ns with the default solver, gave 51.48 and 51.49% with every
 pulse present, so this is an error of the integration and not of the
-circuit. The clock bench keeps the default solver; the benches that use
-KLU were compared with the default solver on their own figures.
+circuit. The clock bench kept the default solver; the benches that use
+KLU were compared with the default solver on their own figures. Once the
+ceiling was 0.25 ns (note 38), the clock bench moved to KLU as well: on 23
+December 2026 its three corners and 20 mismatch samples kept every pulse,
+and duty moved by 0.03 points at most against the default solver.
 
 33. The lag fix moved two phase-dependent rows out of their limits
 ------------------------------------------------------------------
