@@ -13,13 +13,15 @@ CI runs ``.ci/run`` on a clean clone, which builds the sequencer and the
 layout, runs the tests and then ``signoff run`` on both configurations.
 ``signoff`` runs eight simulations at a time on an 8-core machine, and the
 planted faults last, two at a time. The figures below come from the whole
-run of 22 December 2026 on a clean clone of commit ead5e07. It took 38
-minutes of wall time, and ``.ci/run`` printed 215.3 CPU-minutes at its end,
+run of 23 December 2026 on a clean clone of commit ca51141. It took 39
+minutes of wall time, and ``.ci/run`` printed 215.0 CPU-minutes at its end,
 against a budget of 160 CPU-minutes for the whole run with the model and
-the flow and of 30 minutes of wall time. The run of commit 8855485 on the
-same machine and day, before the KLU solver, took 264.1 CPU-minutes and 42
-minutes; the landing run of that commit on an earlier machine had taken
-235.1, so a machine's speed alone moves these figures by about a tenth.
+the flow and of 30 minutes of wall time. The run of commit bb666ff on the
+same machine and day, with the clock bench on the default solver, took 238.3
+CPU-minutes and 45 minutes; the run of commit ead5e07 the day before took
+215.3 and 38, and that of commit 8855485, before the KLU solver, 264.1 and
+42. The landing run of that commit on an earlier machine had taken 235.1,
+so a machine's speed alone moves these figures by about a tenth.
 
 The table below was printed by ``tools/cost_table.py`` from the run folders
 of the benches that print ngspice's statistics (``rusage all``), the model's
@@ -33,22 +35,22 @@ iterations are means a run.
     =======================  ====  ==============  ===========  ========  ========  ============
     Bench                    Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
     =======================  ====  ==============  ===========  ========  ========  ============
-    xo                          3          1160.8         58.0    417467     53916       1751075
-    clock                      26           123.6         53.6     28076      6093        159039
-    powerup                     9           238.2         35.7     72799     14786        349943
-    fault bank_bits_swapped     3           395.7         19.8    267460     15725        959032
-    model                       3           375.4         18.8    267521     15652        958244
-    ready                       6           108.3         10.8     26239      5256        142836
-    chirp                       9            38.5          5.8     10006      2346         53761
-    lag                        20            10.6          3.5      8098       830         32431
-    ampdet                      3            65.2          3.3     70850       864        219522
-    all                        82                        209.3
+    xo                          3          1198.6         59.9    417652     54016       1753783
+    clock                      26           116.4         50.4     37851      4532        167535
+    powerup                     9           240.6         36.1     73394     15176        357159
+    fault bank_bits_swapped     3           395.4         19.8    267530     15866        959016
+    model                       3           376.3         18.8    267517     15712        956954
+    ready                       6           104.9         10.5     26151      5217        142721
+    chirp                       9            45.8          6.9     10006      2346         53761
+    lag                        20            10.3          3.4      8098       830         32431
+    ampdet                      3            59.7          3.0     70857       900        219734
+    all                        82                        208.8
     =======================  ====  ==============  ===========  ========  ========  ============
     Benches that print no analysis time: bias, driver, fault bias_resistor_slip, pull, rn
 
-The xo runs took 1081 s at tt, 1297 s at ss and 1104 s at ff, so the xo
+The xo runs took 1109 s at tt, 1341 s at ss and 1146 s at ff, so the xo
 bench at ss misses its budget of 15 CPU-minutes by about 7 minutes. The
-model bench printed 350, 427 and 356 CPU-seconds of block runs at tt, ss
+model bench printed 361, 430 and 346 CPU-seconds of block runs at tt, ss
 and ff, within its budget of 10 CPU-minutes a corner. The benches that
 print no statistics are short: 3 to 10 s a run for rn, pull and driver and
 about 5 s for bias, about 5 CPU-minutes in all with the drawn core's own
@@ -118,7 +120,10 @@ clock    KLU at the 0.25 ns ceiling, 23         duty 51.764 against 51.759 % at 
          December 2026                           tt, 52.249 against 52.237 % at ss,  152 s a run at tt, 2.45 against
                                                  51.557 against 51.584 % at ff,      3.17 CPU-minutes a run on
                                                  power within 0.02 uW, no bad        average); kept
-                                                 cycle in 20 mismatch samples
+                                                 cycle in 20 mismatch samples; at
+                                                 0.125 ns with KLU duty 51.770,
+                                                 52.223 and 51.562 %, power within
+                                                 0.1%
 all      extracted core with its fingers         rn 452.95 against 453.06 ohm        with the unmerged netlist xo
          merged into nf                          at tt, 27 C                         at tt had not finished after
                                                                                      26 CPU-minutes

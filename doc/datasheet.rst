@@ -112,8 +112,8 @@ drivers (DRV_EN low) and stops the ring. The crystal then holds the energy
 of the chirp, and the core grows it at (abs(R_N) - R_m)/2L_m, slowing as
 the amplifier compresses. Start-up ends at the later of 90% of the final
 amplitude and the rise of READY. In the model of the CI run of commit
-ead5e07 (22 December 2026) READY rises first at every corner, at 0.52 ms at
-tt, 0.99 ms at ss_1v62_m40 and 0.34 ms at ff_1v98_85 with N = 6, so the
+ca51141 (23 December 2026) READY rises first at every corner, at 0.53 ms at
+tt, 1.02 ms at ss_1v62_m40 and 0.35 ms at ff_1v98_85 with N = 6, so the
 start-up is the growth to 90% amplitude.
 
 The drivers stop at any phase of the motional current, which then charges
@@ -220,9 +220,9 @@ C_S (pF)   abs(R_N) at -40 C   abs(R_N) at 85 C
 A longer chirp injects more motional current, roughly as the square root
 of t_CI, but the growth that follows takes most of the start-up, so the
 start-up falls only slowly with N. In the table below (model, CI run of
-commit ead5e07, 22 December 2026) N = 1 (NSEL = 0) misses the 3 ms limit at
-ss_1v62_m40 with 3.05 ms, and every N from 2 to 16 meets it. The default
-NSEL = 5 (N = 6) gives 2.78 ms at ss_1v62_m40; N = 16 saves under 0.05 ms
+commit ca51141, 23 December 2026) N = 1 (NSEL = 0) misses the 3 ms limit at
+ss_1v62_m40 with 3.04 ms, and every N from 2 to 16 meets it. The default
+NSEL = 5 (N = 6) gives 2.79 ms at ss_1v62_m40; N = 16 saves under 0.05 ms
 more and lengthens the chirp, during which the drivers draw current from
 VDD, to 106 us at that corner.
 

@@ -241,3 +241,14 @@ run exists in the project yet.
        before it was committed.
      - fault bank_bits_swapped (row model_sqrt)
      - yes
+
+2. Findings whose covering run still fails
+------------------------------------------
+
+H6 and Q6 have their runs, but the row model_sqrt reads 0.617 at
+ss_1v62_m40 against its window of 0.4 to 0.6 in the CI run of commit
+ca51141 (23 December 2026), and the planted fault bank_bits_swapped cannot
+be judged while that row fails without it. The exponent moves with where
+24 MHz falls in the chirp, which an untrimmed ring puts five codes before
+its end at ss; the candidates evaluated against it are in the note Chirp
+integration, sections 5 and 6. Both items are on the pending list.

@@ -301,3 +301,28 @@ def test_sweep_rows_keep_failures(tmp_path, monkeypatch):
     assert all(row[5] is None and row[6] == "the detector is missing" for row in missing)
     assert sweep.verdict(None, 3.5e-3) == "not found, 90% over 3 ms"
     assert sweep.corner_cases("ss_1v62_m40")[0][6] == "the bench was not run"
+
+
+def test_sweep_exit_follows_records_not_missed_rows(tmp_path, monkeypatch):
+    from tobkick import sweep
+
+    monkeypatch.setattr(sweep, "RECORDS", tmp_path)
+    monkeypatch.setattr(sweep, "TABLE", tmp_path / "startup_sweep.rst")
+    monkeypatch.setattr(sweep, "PLOT", tmp_path / "startup_sweep.png")
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    record = json.loads((CASES / "model_record.json").read_text())
+    periods = record["periods_s"]
+    record.update({
+        "t_ci_s": [n * sum(periods) for n in model.NS],
+        "im_a": [10e-6] * len(model.NS),
+        "startup_90_s": [2.5e-3] * len(model.NS),
+    })
+    for corner in sweep.CORNERS:
+        (tmp_path / f"{corner}.json").write_text(json.dumps(record))
+    # every corner has a whole record: the sweep passes whatever rows missed
+    assert sweep.main(["--no-run"]) == 0
+    assert "ss_1v62_m40" in (tmp_path / "startup_sweep.rst").read_text()
+    # one corner without a record fails the sweep, and its rows stay listed
+    (tmp_path / "ss_1v62_m40.json").unlink()
+    assert sweep.main(["--no-run"]) == 1
+    assert "the bench was not run" in (tmp_path / "startup_sweep.rst").read_text()

@@ -5,7 +5,9 @@
 N = 1 to 16 in doc/startup_sweep.rst, with a plot in doc/startup_sweep.png.
 
 A corner whose bench fails, or an N whose start-up cannot be found, stays in
-the table with the reason.
+the table with the reason, and the command then exits with 1. A corner is
+judged by the record that its model bench wrote, not by the exit status of
+signoff sim, which is also non-zero when one of the bench's rows is missed.
 """
 
 import argparse
@@ -133,6 +135,7 @@ def write_table(rows, stamp, note=""):
             "final amplitude. The periods of every code come from the bench's transistor run with N = 2, "
             "so every other N is the model's alone. " + note,
             76,
+            break_on_hyphens=False,
         ),
         "",
         "1. Start-up against N",
@@ -206,19 +209,18 @@ def main(argv=None):
     command.add_argument("--note", default="", help="a sentence on the runs, for the page")
     arguments = command.parse_args(argv)
     RECORDS.mkdir(parents=True, exist_ok=True)
-    failed = []
     if not arguments.no_run:
         for corner in CORNERS:
+            # signoff sim exits non-zero when a row of the bench is missed as
+            # well as when the bench fails, so a corner is judged by its record
             status, log = run_corner(corner, arguments.config, arguments.bench)
-            print(f"{corner}: model bench exited with {status} ({log})")
-            if status:
-                failed.append(corner)
+            print(f"{corner}: signoff sim exited with {status} ({log})")
     rows = [row for corner in CORNERS for row in corner_cases(corner)]
     write_table(rows, stamp(arguments.config, arguments.bench), arguments.note)
     write_plot(rows)
     print(f"wrote {TABLE.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
     missing = [row for row in rows if row[5] is None]
-    if failed or missing:
+    if missing:
         print(f"{len(missing)} of {len(rows)} cases have no start-up")
         return 1
     return 0

@@ -50,53 +50,58 @@ EN   NSEL[3:0]
 ## 1. Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit ead5e07
-on 22 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
+signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit ca51141
+on 23 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
 the benches rn, pull, bias, xo, clock, ready, ampdet, powerup and model the
 Pierce core with its drivers is the extracted layout, with its parallel
 fingers merged. The ring (chirp, lag), the bias block, the slicer, the
 amplitude detector and the restore switch are simulated from their
-schematics with estimated wire loads. The driver bench simulates the drivers' schematic. The rows
-startup, model_im and model_sqrt come from the Python model with its block
-runs at the same corner, seq_bench and seq_reset from the RTL, and the
-three flow rows from the gate netlist. The table was printed from the run's
-report by `tools/results_table.py`. Each row gives the worst figure over its
-corners, temperatures, supplies and mismatch samples.
+schematics with estimated wire loads. The driver bench simulates the
+drivers' schematic. The rows startup, model_im and model_sqrt come from the
+Python model with its block runs at the same corner, seq_bench and
+seq_reset from the RTL, and the three flow rows from the gate netlist. The
+table was printed from the run's report by `tools/results_table.py`. Each
+row gives the worst figure over its corners, temperatures, supplies and
+mismatch samples.
 
-That run ended `SIGNOFF FAIL` because the rows model_sqrt and ready_cycles
-failed, and with them the planted fault bank_bits_swapped, which model_sqrt
-must catch, could not be judged; all three, and the missed row chirp_floor,
-are now listed in `signoff/pending` with their reasons. Both figures depend
-on phases of the chirp: a change of 0.001 of a period in the lag of the
-ring's second phase, made to meet chirp_lag at the crossed corners, moved
-model_sqrt at ss_1v62_m40 from 0.534 (CI run of commit c04e96c) to 0.630
-and ready_cycles at ff_1v98_85 from 51 (a run of the earlier ring with the
-same solver and step) to 56. The stretch rows startup_fast (1.83 to
-2.78 ms against 1.5 ms) and phase_noise (an estimate of -122.8 to
--122.0 dBc/Hz against -130 dBc/Hz) gate nothing and are listed there too.
+That run ended `SIGNOFF OPEN`: every row is met except model_sqrt and the
+project's own chirp_floor, and the planted fault bank_bits_swapped, which
+model_sqrt must catch, cannot be judged while that row fails without it.
+All three are listed in `signoff/pending` with their analysis and
+attempts. The exponent of model_sqrt depends on where 24 MHz falls in the
+chirp: with an untrimmed ring it falls five codes before the end of the
+chirp at ss_1v62_m40, and in the crystal integration on that run's periods
+the exponent there spans 0.521 to 0.664 over small steps of ring delay. No change of the ring's capacitance or taper of the
+drive that was evaluated holds the window of 0.4 to 0.6 over a whole turn
+of phase at every corner (Chirp integration, sections 5 and 6). The
+stretch rows startup_fast (1.83 to 2.79 ms against 1.5 ms) and phase_noise
+(an estimate of -122.8 to -122.0 dBc/Hz against -130 dBc/Hz) gate nothing
+and are listed there too. The run took 215.0 CPU-minutes and 39 minutes of
+wall time on 8 cores, against a budget of 160 CPU-minutes, which is listed
+as ci_time.
 
 | Row | Result | Worst figure and where |
 |---|---|---|
 | rn | met | 345.7182 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 345.72 to 590.04 |
 | chirp_low | met | 21.0809 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.6418 to 21.081 |
 | chirp_high | met | 34.0304 MHz (at least 25.2) at ss_1v62_m40 temp=-40; 9 values from 34.03 to 82.033 |
-| im_chirp | met | 9.41231 uA (at least 5) at ss_1v62_m40; 3 values from 9.4123 to 22.863 |
+| im_chirp | met | 9.40208 uA (at least 5) at ss_1v62_m40; 3 values from 9.4021 to 22.933 |
 | pull | met | -1.113636 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.1136 to 1.0849 |
-| duty | met | 52.1822 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 49.318 to 52.182 |
-| duty_mismatch | met | 52.2086 % (at least 45, at most 55) at tt sample 16; 20 values from 51.285 to 52.209 |
-| power | met | 468.172 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.31 to 468.17 |
-| function_tt | met | 1.2033 (at least 1.02) at tt |
-| function | met | 1.14912 (at least 1.02) at ss_1v62_m40; 3 values from 1.1491 to 1.2841 |
+| duty | met | 52.2494 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.557 to 52.249 |
+| duty_mismatch | met | 52.1548 % (at least 45, at most 55) at tt sample 16; 20 values from 51.247 to 52.155 |
+| power | met | 467.897 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.19 to 467.9 |
+| function_tt | met | 1.21208 (at least 1.02) at tt |
+| function | met | 1.15607 (at least 1.02) at ss_1v62_m40; 3 values from 1.1561 to 1.2861 |
 | bias_start | met | 1.649056 us (at most 5) at ss_1v62_m40; 6 values from 0.42841 to 1.6491 |
 | bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49582 to 0.51441 |
-| startup | met | 2.78442 ms (at most 3) at ss_1v62_m40; 3 values from 1.8251 to 2.7844 |
-| model_im | met | 4.11838 % (at most 30) at ff_1v98_85; 3 values from 0.26914 to 4.1184 |
-| model_sqrt | missed | 0.629726 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47503 to 0.62973, 1 outside |
+| startup | met | 2.78571 ms (at most 3) at ss_1v62_m40; 3 values from 1.8253 to 2.7857 |
+| model_im | met | 3.9596 % (at most 30) at ff_1v98_85; 3 values from 0.53776 to 3.9596 |
+| model_sqrt | missed | 0.617372 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47476 to 0.61737, 1 outside |
 | seq_bench | met | 0 (at most 0) at tt |
 | seq_reset | met | 0 (at most 0) at tt |
 | seq_route | met | 0 (at most 0) at tt |
-| seq_setup | met | 1.7421 ns (at least 0) at tt |
-| seq_hold | met | 0.1024 ns (at least 0) at tt |
+| seq_setup | met | 1.5723 ns (at least 0) at tt |
+| seq_hold | met | 0.0988 ns (at least 0) at tt |
 | powerup_code | met | 63 (at least 63, at most 63) at tt supply_case=1; 9 values from 63 to 63 |
 | powerup_done | met | 1 (at least 1, at most 1) at tt supply_case=1; 9 values from 1 to 1 |
 | chirp_floor | missed | 5.64183 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.6418 to 21.081, 3 outside |
@@ -107,10 +112,12 @@ same solver and step) to 56. The stretch rows startup_fast (1.83 to
 | bias_ok_late | met | 0.008727 us (at least 0) at ff_1v98_85; 6 values from 0.008727 to 0.56065 |
 | bias_ok_mismatch | met | 0.102782 us (at least 0) at tt sample 20; 40 values from 0.10278 to 0.25287 |
 | drive_ron | met | 133.259 ohm (at most 150) at ss_1v62_m40; 3 values from 106.09 to 133.26 |
-| ampdet_threshold | met | 163.746 uA (at least 60, at most 600) at tt; 3 values from 163.75 to 289.15 |
+| ampdet_threshold | met | 168.971 uA (at least 60, at most 600) at ff_1v98_85; 3 values from 168.97 to 303.45 |
 | ready_quiet | met | 0 (at most 0) at tt ready_case=1; 3 values from 0 to 0 |
-| ready_cycles | missed | 56 (at most 52) at ff_1v98_85 ready_case=2; 3 values from 52 to 56, 2 outside |
-| ready_off | met | 2.74839e-05 % (at least -5, at most 10) at ss_1v62_m40 ready_case=2; 6 values from 2.7484e-05 to 5.4625e-05 |
+| ready_cycles | met | 51 (at most 52) at tt ready_case=2; 3 values from 50 to 51 |
+| ready_off | met | 2.74878e-05 % (at least -5, at most 10) at ss_1v62_m40 ready_case=2; 6 values from 2.7488e-05 to 5.4624e-05 |
+| clock_cycles | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
+| clock_cycles_mismatch | met | 0 (at most 0) at tt sample 1; 20 values from 0 to 0 |
 | ready_xo | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 
 The drawn core's own configuration, `signoff run signoff/xo_core.toml` in
@@ -122,8 +129,8 @@ The chirp's injected current no longer depends on where its third harmonic
 crosses 24 MHz. At ss the xo bench gave 9.08, 9.16 and 9.36 uA at -40, -38
 and -36 C (schematic core, outside CI), where the square-wave drive had
 given 20.6, 16.4 and 6.9 uA. The crystal integration over ring-delay steps
-is in `doc/chirp_integration.rst`, the crossed corners in
-`doc/crossings.rst` and the simulation cost in `doc/cost.rst`.
+is in the note Chirp integration, the crossed corners in Crossed corners
+and the simulation cost in Simulation cost, all in `doc/`.
 
 ## 2. Use
 
