@@ -127,7 +127,10 @@ With the crystal pre-charged to 90% of the smallest final amplitude, the
 READY bench counted 50 to 51 rises of CLK_RAW from release to READY, against
 the count of 48 and 4 more, in schematic runs at 1 C steps over nine
 temperatures at each corner on 22 December 2026 (Crossed corners, section
-3). The detector qualified 23 to 61 ns after release in those runs.
+3). The detector qualified 23 to 61 ns after release in those runs. They
+were made while READY was still launched on the rise of the slicer output;
+after it moved to the fall (section 3.4), the CI run of commit ca51141 on
+23 December 2026 (extracted core) counted 50 to 51 at the three corners.
 
 3.4 READY
 ~~~~~~~~~
