@@ -228,19 +228,21 @@ No fixed capacitor on the ring stages      0.474 to 0.521   0.472 to 0.569   0.4
 Longer end tapers at ss (five to fourteen codes, lags 4 to 11
 twenty-fourths) gave 0.385 to 0.811, worse than the three-code one, because
 at ss they reach back to the crossing itself. At ss the start taper brings
-back the third harmonic while the chirp runs near 5.6 MHz, 7 MHz below
-24 MHz in its third harmonic. Removing 1.78, 3, 4, 5, 6 or
-8 units of fixed capacitance (beyond the 1.78 of the fixed capacitor, the
-stages themselves would have to shrink), with or without the start taper,
-left the range at ss 0.09 to 0.2 wide. Of these twelve cases only 5 units
-without the taper stayed inside the window over both ranges at all three
-corners, by 0.002 at ss and 0.004 at ff over -60 to 60, while 4 and 6 units
-left it (0.342 and 0.375 at ss). That is a pass by where the phase falls,
-not a margin.
+back the third harmonic while the chirp runs near 5.6 MHz, 7 MHz below 24
+MHz in its third harmonic. Removing 1.78, 3, 4, 5, 6 or 8 units of fixed
+capacitance (beyond the 1.78 of the fixed capacitor, the stages themselves
+would have to shrink), with or without the start taper, left the range at ss
+0.08 to 0.21 wide over -10 to 10. Of these twelve cases only 5 units without
+the taper stayed inside the window over both ranges at all three corners, by
+0.002 at ss and 0.004 at ff over -60 to 60, while 4 and 6 units left it
+(0.342 and 0.375 at ss). That is a pass by where the phase falls, not a
+margin.
 
 With an untrimmed ring whose frequency moves 3.0 to 3.7 times from ss to ff,
 24 MHz falls near one end of the chirp at ss and at ff, and the exponent
 over N = 2, 4 and 8 spans about 0.1 over a turn of phase even at tt, where
 the crossing is in the middle. No change of the ring's capacitance or of
-the drive's edges found here holds the window of 0.4 to 0.6 over a turn of
-phase at all three corners, and the row stays open as out of reach.
+the drive's edges found here holds the window of 0.4 to 0.6 with a margin
+over a turn of phase at all three corners: the one case that stayed inside
+did so by 0.002, while its neighbours fell out. The row stays open as out
+of reach.

@@ -72,8 +72,9 @@ attempts. The exponent of model_sqrt depends on where 24 MHz falls in the
 chirp: with an untrimmed ring it falls five codes before the end of the
 chirp at ss_1v62_m40, and in the crystal integration on that run's periods
 the exponent there spans 0.521 to 0.664 over small steps of ring delay. No change of the ring's capacitance or taper of the
-drive that was evaluated holds the window of 0.4 to 0.6 over a whole turn
-of phase at every corner (Chirp integration, sections 5 and 6). The
+drive that was evaluated holds the window of 0.4 to 0.6 with a margin over
+a whole turn of phase at every corner (Chirp integration, sections 5 and
+6). The
 stretch rows startup_fast (1.83 to 2.79 ms against 1.5 ms) and phase_noise
 (an estimate of -122.8 to -122.0 dBc/Hz against -130 dBc/Hz) gate nothing
 and are listed there too. The run took 215.0 CPU-minutes and 39 minutes of
