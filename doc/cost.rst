@@ -16,7 +16,9 @@ planted faults last, two at a time. The figures below come from the whole
 run of 23 December 2026 on a clean clone of commit ca51141. It took 39
 minutes of wall time, and ``.ci/run`` printed 215.0 CPU-minutes at its end,
 against a budget of 160 CPU-minutes for the whole run with the model and
-the flow and of 30 minutes of wall time. The run of commit bb666ff on the
+the flow and of 30 minutes of wall time. The run of commit 8f2ab99 later
+that day, with the same benches, time points and iterations, took 233.7
+CPU-minutes and 44 minutes. The run of commit bb666ff on the
 same machine and day, with the clock bench on the default solver, took 238.3
 CPU-minutes and 45 minutes; the run of commit ead5e07 the day before took
 215.3 and 38, and that of commit 8855485, before the KLU solver, 264.1 and
