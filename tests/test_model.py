@@ -279,17 +279,23 @@ def test_chirp_envelope_ends_at_the_injected_current():
 # ---------------------------------------------------------------------------
 # Sweep table
 # ---------------------------------------------------------------------------
-def test_sweep_rows_keep_failures(tmp_path, monkeypatch):
-    from tobkick import sweep
-
-    monkeypatch.setattr(sweep, "RECORDS", tmp_path)
+def sweep_record(time_90_s):
+    """The model record of the test case with every N filled in."""
     record = json.loads((CASES / "model_record.json").read_text())
     periods = record["periods_s"]
     record.update({
         "t_ci_s": [n * sum(periods) for n in model.NS],
         "im_a": [10e-6] * len(model.NS),
-        "startup_90_s": [3.5e-3] * len(model.NS),
+        "startup_90_s": [time_90_s] * len(model.NS),
     })
+    return record
+
+
+def test_sweep_rows_keep_failures(tmp_path, monkeypatch):
+    from tobkick import sweep
+
+    monkeypatch.setattr(sweep, "RECORDS", tmp_path)
+    record = sweep_record(3.5e-3)
     (tmp_path / "tt.json").write_text(json.dumps(record))
     found = sweep.corner_cases("tt")
     assert len(found) == len(model.NS)
@@ -310,13 +316,7 @@ def test_sweep_exit_follows_records_not_missed_rows(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "TABLE", tmp_path / "startup_sweep.rst")
     monkeypatch.setattr(sweep, "PLOT", tmp_path / "startup_sweep.png")
     monkeypatch.setattr(sweep, "ROOT", tmp_path)
-    record = json.loads((CASES / "model_record.json").read_text())
-    periods = record["periods_s"]
-    record.update({
-        "t_ci_s": [n * sum(periods) for n in model.NS],
-        "im_a": [10e-6] * len(model.NS),
-        "startup_90_s": [2.5e-3] * len(model.NS),
-    })
+    record = sweep_record(2.5e-3)
     for corner in sweep.CORNERS:
         (tmp_path / f"{corner}.json").write_text(json.dumps(record))
     # every corner has a whole record: the sweep passes whatever rows missed
