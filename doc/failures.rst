@@ -448,3 +448,30 @@ with the same start-up file as ``signoff``. Plain reruns without that file
 trapezoidal rule (xmu) kept READY from ever rising, because it also damped
 the crystal. Fix: the clock bench runs at a 0.25 ns ceiling, where the same
 deck kept every pulse for 12% more time.
+
+39. The start-up sweep failed on a missed row
+---------------------------------------------
+
+On 23 December 2026 ``make startup-sweep`` on commit ca51141 stopped with
+an error after it had written its table and plot with a start-up for all
+48 cases. Cause: the sweep took the exit status of ``signoff sim`` as the
+model bench's own. That status is also non-zero when a row of the bench is
+missed, and model_sqrt is missed at ss_1v62_m40. Fix: a corner is judged
+by the record that its model bench wrote, and the sweep fails only where a
+case has no start-up. A test runs the sweep on whole records and on a
+missing one.
+
+40. A driver taper that did not taper the drive
+-----------------------------------------------
+
+An exponent candidate evaluated on 22 December 2026 split each driver into
+four legs and enabled one more a code from code 63. In the crystal
+integration it held model_sqrt by about 0.04 and was listed as the one way
+out. Cause: that evaluation scaled the drive voltage with the number of
+legs. Fewer legs raise only R_on, which is in series with an arm whose
+reactance away from 24 MHz is many kilohms, and on the circuit each pin is
+still pulled rail to rail through its 12 pF. With R_on four times larger on
+the first three codes, the integration moved the exponent by under 0.001.
+Fix: the candidate is withdrawn from the pending list and the chirp
+integration note (section 6), and tapers by the lag of CHIRP_LATE were
+evaluated in its place. None holds the row.
