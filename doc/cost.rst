@@ -118,12 +118,12 @@ clock    ceiling 0.5 to 0.25 ns (note 38 of      duty 51.759 against 51.697 % at
          Design failures)                        tt, 52.237 against 52.098 % at ss,  sample 3 at tt (158 against
                                                  51.584 against 51.487 % at ff,      141 s)
                                                  power within 0.1%
-clock    KLU at the 0.25 ns ceiling, 23         duty 51.764 against 51.759 % at     23% cheaper (117 against
-         December 2026                           tt, 52.249 against 52.237 % at ss,  152 s a run at tt, 2.45 against
-                                                 51.557 against 51.584 % at ff,      3.17 CPU-minutes a run on
-                                                 power within 0.02 uW, no bad        average); kept
-                                                 cycle in 20 mismatch samples; at
-                                                 0.125 ns with KLU duty 51.770,
+clock    KLU at the 0.25 ns ceiling, 23          duty 51.764 against 51.759 % at     23% cheaper (117 against
+         December 2026                           tt, 52.249 against 52.237 % at ss,  152 s a run at tt, 1.94 against
+                                                 51.557 against 51.584 % at ff,      2.53 CPU-minutes a run on
+                                                 power within 0.02 uW, no bad        average in the CI runs of
+                                                 cycle in 20 mismatch samples; at    commits ca51141 and
+                                                 0.125 ns with KLU duty 51.770,      bb666ff); kept
                                                  52.223 and 51.562 %, power within
                                                  0.1%
 all      extracted core with its fingers         rn 452.95 against 453.06 ohm        with the unmerged netlist xo
