@@ -327,7 +327,11 @@ ss_1v62_m40 (-40 and -36 C) and ff_1v98_85 (85 and 80 C). These runs were
 made while READY was still launched on the rise of CLK_RAW. After it moved
 to the fall (Design failures, note 37), case 2 gave 51, 50 and 51 at tt and
 27 C, ss_1v62_m40 and -40 C and ff_1v98_85 and 85 C, and case 1 gave no
-rise at the same three points.
+rise at the same three points. On 23 December 2026, on commit 1c3912d,
+case 2 was run again through ``signoff sim`` with the core as CI simulates
+it, at 2 C steps: 51, 51, 51, 51 and 50 at tt and 23 to 31 C, 50, 50, 50,
+51 and 50 at ss_1v62_m40 and -40 to -32 C, and 51 at each of 77 to 85 C at
+ff_1v98_85.
 
 Before the restore block, the CI run of commit ead5e07 gave 52 at tt, 53 at
 ss_1v62_m40 and 56 at ff_1v98_85, with QUAL rising 152 to 264 ns after

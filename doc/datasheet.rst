@@ -130,7 +130,9 @@ temperatures at each corner on 22 December 2026 (Crossed corners, section
 3). The detector qualified 23 to 61 ns after release in those runs. They
 were made while READY was still launched on the rise of the slicer output;
 after it moved to the fall (section 3.4), the CI run of commit ca51141 on
-23 December 2026 (extracted core) counted 50 to 51 at the three corners.
+23 December 2026 (extracted core) counted 50 to 51 at the three corners,
+and so did runs at 2 C steps over five temperatures at each corner on the
+same day (Crossed corners, section 3).
 
 3.4 READY
 ~~~~~~~~~
