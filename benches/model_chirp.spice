@@ -29,9 +29,11 @@ Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 
-* KLU sparse solver: the same equations; runs at tt on 22 December 2026
-* took 14 to 28% less time than with the default solver (Simulation cost).
-.options method=trap klu
+* KLU and device bypass, as in the xo bench. On 23 December 2026 bypass
+* moved the motional current at release by 0.1% and the exponent that the
+* model finds from this run's periods by 0.5% at tt and 0.3% at ff_1v98_85,
+* and saved a fifth of the run.
+.options method=trap klu bypass=1
 .save v(en) v(xdut.drv_en) v(xdut.done) v(xdut.chirp) v(xdut.chirp_late)
 +     v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 +     v(xin) v(xout) v(xcrystal.m2) l.xcrystal.l#branch

@@ -46,12 +46,15 @@ Cclk     clk 0 50f
 +     v(xdut.code3) v(xdut.code4) v(xdut.code5)
 
 * The crystal is not measured here, so Gear integration is used. The step
-* is held to 1 ns, the time resolution of the sequencer, because a rejected
-* step that backs up further than that leaves Icarus ahead of ngspice.
-* KLU sparse solver: the same equations; runs at tt on 22 December 2026
-* took 14 to 28% less time than with the default solver (Simulation cost).
-.options method=gear klu
-.tran 1n {t_stop}
+* ceiling is 10 ns, where nothing switches for most of the slow ramp. A
+* 1 ns ceiling, the sequencer's time resolution, was held first so that a
+* rejected step could never back up behind Icarus, but at 10 ns the nine
+* runs of 23 December 2026 printed no time reversal from the Icarus shim
+* and gave the same first code and count of done, for a third of the time
+* points of the slow ramp. Device bypass takes a further two fifths off
+* each iteration, with the same first code and count of done.
+.options method=gear klu bypass=1
+.tran 1n {t_stop} 0 10n
 
 .control
 set num_threads=1

@@ -6,6 +6,8 @@
 .include ../ip/xo_core.spice
 .include ../ip/inj_driver.spice
 .include ../ip/slicer.spice
+.include ../ip/ampdet.spice
+.include ../ip/restore.spice
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -28,6 +30,8 @@ Xbchp 0     0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
 Xbias VDD   0     EN    VBP   BIAS_OK  bias
 Xcore VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc  VDD   0     EN    XOUT  CLK   slicer
+Xdet  VDD   0     EN    VBP   DRV_EN   XOUT   QUAL  ampdet
+Xrst  VDD   0     DRV_EN   XIN   XOUT  restore
 C0    XIN   XOUT  2p
 
 * test current into XIN, out of XOUT

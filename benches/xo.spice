@@ -29,9 +29,11 @@ Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 
-* KLU sparse solver: the same equations; runs at tt on 22 December 2026
-* took 14 to 28% less time than with the default solver (Simulation cost).
-.options method=trap klu
+* KLU, and bypass of devices whose terminals have not moved, which skips
+* the idle ring and logic during the growth. On 23 December 2026 bypass
+* moved im_chirp by 0.2 to 0.3% and growth by under 0.2% at tt,
+* ss_1v62_m40 and ff_1v98_85, and saved 17% of the run.
+.options method=trap klu bypass=1
 .save v(xdut.drv_en) v(xdut.ring_en) v(xdut.done) v(ready) l.xcrystal.l#branch
 
 .control

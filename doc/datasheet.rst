@@ -78,6 +78,11 @@ CLK        output     24 MHz clock, held low until READY
 READY      output     high once the clock is usable, low from the fall of EN
 =========  =========  =========================================================
 
+NSEL is sampled when EN and the internal BIAS_OK are both high, at the
+release of the reset (section 3.1), and must be steady at that moment. It
+can change at any other time without effect on the running chirp, and a
+new value takes effect at the next enable.
+
 3. Operation
 ------------
 
@@ -90,7 +95,9 @@ low. When EN rises the bias starts and the core is enabled at once. The
 bias block raises BIAS_OK when its reference current has passed 95% of its
 final value. The sequencer, the divider and the qualifier are reset
 asynchronously while EN and BIAS_OK are not both high, so a supply ramp
-with EN tied high, or a brown-out, restarts the chirp from code 63.
+with EN tied high, or a brown-out, restarts the chirp from code 63. NSEL
+passes a latch that is open during the reset and closes at its release, so
+a chirp runs with the N present at its release, also after a brown-out.
 
 3.2 Chirp
 ~~~~~~~~~

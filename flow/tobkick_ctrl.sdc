@@ -32,11 +32,19 @@ set chirp_outputs [get_ports {code[*] ring_en drive_en done}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
-# EN and BIAS_OK reset every register and gate RING_EN, NSEL only changes
-# while EN is low, and QUAL enters a two-flop synchroniser. None has a clock,
-# so each is bounded to half a CHIRP period and has no hold check.
+# EN and BIAS_OK reset every register and gate RING_EN, NSEL passes a latch
+# that is open only while the reset is asserted, and QUAL enters a two-flop
+# synchroniser. None has a clock, so each is bounded to half a CHIRP period
+# and has no hold check.
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
+
+# The NSEL latches are gated by the reset and have no clock, so their output
+# to the counter is bounded to half a CHIRP period from the release. The
+# first CHIRP rise comes later than that.
+set nsel_latches [get_cells nsel_held*]
+set_max_delay 5.0 -ignore_clock_latency -from $nsel_latches
+set_false_path -hold -from $nsel_latches
 
 # The bank code, the enables and done drive the ring and the core with no
 # clock of their own, so they are bounded to half a CHIRP period.

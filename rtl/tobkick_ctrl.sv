@@ -18,19 +18,31 @@ module tobkick_ctrl (
 );
 
   logic       rst_n;
+  logic [3:0] nsel_held;
   logic [3:0] count;
 
   // held in reset until the bias reports a settled reference
   assign rst_n = en & bias_ok;
 
-  // N = nsel + 1 chirp cycles per code
+  // NSEL capture
+  // NSEL is held in a latch because no clock runs at the release. The latch
+  // is open while the reset is asserted and its gate is the reset net
+  // itself, so it closes on the edge that releases the counters, at least
+  // half a CHIRP period before the first rise reads it. The assignment is
+  // blocking because Verilator rejects a nonblocking one in a latch.
+  always_latch begin
+    if (!rst_n)
+      nsel_held = nsel;
+  end
+
+  // N = nsel_held + 1 chirp cycles per code
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code  <= 6'd63;
       count <= 4'd0;
       done  <= 1'b0;
     end else if (!done) begin
-      if (count >= nsel) begin
+      if (count >= nsel_held) begin
         count <= 4'd0;
         if (code == 6'd0)
           done <= 1'b1;

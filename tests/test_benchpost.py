@@ -105,7 +105,6 @@ def clock_columns(duty, current, ready_at=3.5e-6):
         "time": time,
         "v(clk)": np.where((phase < duty) & (ready > 0), VDD, 0.0),
         "v(ready)": ready,
-        "v(xdut.done)": step(time, 3e-6),
         "i(vsupply)": np.where(time < 9e-6, -current, -2 * current),
     }
 
@@ -117,7 +116,7 @@ def test_clock_known_answer(run, duty):
     assert figures["duty_pct"] == pytest.approx(100 * duty, abs=0.3)
     # READY to the end: 5.5 us at 250 uA, then 3 us at 500 uA
     assert figures["power_uw"] == pytest.approx(1.8 * (5.5 * 250 + 3 * 500) / 8.5, rel=0.01)
-    assert figures["ready_us"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["ready_us"] == pytest.approx(3.5, rel=1e-3)
     assert figures["bad_cycles"] == 0
 
 
@@ -140,13 +139,20 @@ def test_clock_window_starts_at_late_ready(run):
     write(run, "clock.dat", clock_columns(0.5, 250e-6, ready_at=9e-6))
     figures = benchpost.clock(run)
     assert figures["power_uw"] == pytest.approx(1.8 * 500, rel=0.01)
-    assert figures["ready_us"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["ready_us"] == pytest.approx(9.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("flat", ["v(ready)", "v(xdut.done)"])
-def test_clock_without_ready_or_done_fails(run, flat):
+def test_clock_without_ready_fails(run):
     columns = clock_columns(0.5, 250e-6)
-    columns[flat] = np.zeros(columns["time"].shape)
+    columns["v(ready)"] = np.zeros(columns["time"].shape)
+    write(run, "clock.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.clock(run)
+
+
+def test_clock_without_supply_current_fails(run):
+    columns = clock_columns(0.5, 250e-6)
+    del columns["i(vsupply)"]
     write(run, "clock.dat", columns)
     with pytest.raises(MeasureError):
         benchpost.clock(run)
@@ -188,7 +194,19 @@ def test_ready_cycles_known_answer(run, rise):
     figures = benchpost.ready(run)
     assert figures["ready_cycles"] == rise
     assert figures["off_level_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["bad_cycles"] == 0
     assert "ready_early" not in figures
+
+
+def test_ready_lost_gated_pulse_is_counted(run):
+    columns = ready_columns(2, ready_rise=50)
+    lost = RELEASE + 60 * PERIOD
+    gap = (columns["time"] > lost) & (columns["time"] < lost + PERIOD)
+    columns["v(clk)"][gap] = 0.0
+    write(run, "ready.dat", columns)
+    figures = benchpost.ready(run)
+    assert figures["bad_cycles"] == 1
+    assert figures["ready_cycles"] == 50
 
 
 def test_ready_cycles_catches_swapped_edge(run):

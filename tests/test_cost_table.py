@@ -68,17 +68,17 @@ def test_model_logs_add_up_and_faults_are_their_own_benches(tmp_path):
     (model / "model_chirp.log").write_text("Total analysis time (seconds) = 300\n")
     (model / "model_ron.log").write_text("no statistics printed\n")
     (model / "command.log").write_text("Total analysis time (seconds) = 1000\n")
-    fault = tmp_path / "faults" / "bank_bits_swapped" / "run" / "spec" / "model" / "ss"
+    fault = tmp_path / "faults" / "bias_resistor_double" / "run" / "spec" / "model" / "ss"
     fault.mkdir(parents=True)
     (fault / "model_chirp.log").write_text("Total analysis time (seconds) = 420\n")
     quiet_run = tmp_path / "spec" / "bias" / "tt"
     quiet_run.mkdir(parents=True)
     (quiet_run / "run.log").write_text("bias figures only\n")
     costs, quiet = cost_table.bench_costs(tmp_path)
-    assert costs == {"model": [390.0], "fault bank_bits_swapped": [420.0]}
+    assert costs == {"model": [390.0], "fault bias_resistor_double": [420.0]}
     assert quiet == ["bias"]
     lines = cost_table.table(costs, None, quiet)
-    assert lines[3].split()[:4] == ["fault", "bank_bits_swapped", "1", "420.0"]
+    assert lines[3].split()[:4] == ["fault", "bias_resistor_double", "1", "420.0"]
     assert lines[-1] == "Benches that print no analysis time: bias"
 
 

@@ -81,26 +81,32 @@ def xo(folder):
 # ---------------------------------------------------------------------------
 # clock: duty and power over whole cycles of the gated clock
 # ---------------------------------------------------------------------------
+def gated_cycles(time, clk, ready_at, level):
+    """First and last rises of CLK after READY, and the bad periods between
+    them; a first pulse later than one and a half periods counts too."""
+    first, last = measure.whole_cycle_window(time, clk, level, ready_at, time[-1])
+    bad = measure.bad_cycles(time, clk, level, first, last, PERIOD)
+    bad += int(first - ready_at > 1.5 * PERIOD)
+    return first, last, bad
+
+
 def clock(folder):
-    time, clk, done, ready, supply_current = waves(
-        folder, "clock.dat", "time", "v(clk)", "v(xdut.done)", "v(ready)", "i(vsupply)"
+    time, clk, ready, supply_current = waves(
+        folder, "clock.dat", "time", "v(clk)", "v(ready)", "i(vsupply)"
     )
     vdd = supply()
     level = vdd / 2
 
-    released = measure.first_crossing(time, done, level, "rise")
-    ready_at = measure.first_crossing(time, ready, level, "rise", after=released)
-    first, last = measure.whole_cycle_window(time, clk, level, ready_at, time[-1])
+    ready_at = measure.first_crossing(time, ready, level, "rise")
+    first, last, bad = gated_cycles(time, clk, ready_at, level)
     duty = measure.duty_cycle(time, clk, level, start=first)
-    bad = measure.bad_cycles(time, clk, level, first, last, PERIOD)
-    bad += int(first - ready_at > 1.5 * PERIOD)
     # ngspice gives the source current flowing into its positive node
     power = -vdd * measure.mean_over(time, supply_current, first, last)
     return {
         "duty_pct": duty,
         "bad_cycles": bad,
         "power_uw": 1e6 * power,
-        "ready_us": 1e6 * (ready_at - released),
+        "ready_us": 1e6 * ready_at,
         "cpu_s": cpu_seconds(folder),
     }
 
@@ -143,6 +149,7 @@ def ready(folder):
         if after.size == 0:
             raise MeasureError("READY never rises after release")
         figures["ready_cycles"] = int(np.count_nonzero(rises <= after[0]))
+        figures["bad_cycles"] = gated_cycles(time, clk, float(after[0]), level)[2]
     else:
         raise MeasureError(f"unknown ready case {case[0]!r}")
     figures["cpu_s"] = cpu_seconds(folder)

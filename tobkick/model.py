@@ -258,7 +258,7 @@ def detector_threshold(corner, netlist=DETECTOR_NETLIST):
             "and READY cannot be found"
         )
     deck = blockruns.compose(DETECTOR_BENCH, corner, "model_ampdet")
-    text = blockruns.run_ngspice(deck, minutes=5)
+    text = blockruns.run_ngspice(deck, minutes=6)
     return 1e-6 * chirp.check_positive(blockruns.printed_figure(text, "threshold_ua", "ampdet"), "threshold")
 
 
@@ -272,7 +272,7 @@ def rn_small_signal(corner):
 
 def core_curve(corner):
     deck = blockruns.compose("benches/model_rn.spice", corner, "model_rn")
-    blockruns.run_ngspice(deck, minutes=8)
+    blockruns.run_ngspice(deck, minutes=10)
     data = blockruns.read_run_data(corner.directory / "model_rn.dat", ["v(xin)", "v(xout)", "v(level)"], stop=STAIRCASE_STOP)
     return blockruns.core_levels(data, enough_below=R_M)
 

@@ -60,6 +60,7 @@ module reset_tb;
   // Each register keeps what the bench writes until the logic writes it.
   task automatic scramble(bit unknown);
     dut.code                 = unknown ? 'x : 6'(draw());
+    dut.nsel_held            = unknown ? 'x : 4'(draw());
     dut.count                = unknown ? 'x : 4'(draw());
     dut.done                 = unknown ? 'x : 1'(draw());
     dut.qualifier.reset_sync = unknown ? 'x : 2'(draw());
@@ -76,17 +77,19 @@ module reset_tb;
   int unknown_outputs = 0;
   int checks          = 0;
 
+  // The held NSEL is counted with the outputs because Icarus takes the else
+  // branch of an unknown comparison, so an unknown N never shows on CODE.
   task automatic check(string step, int trial);
     checks = checks + 1;
     if ($isunknown(code) || $isunknown(ring_en) || $isunknown(drive_en)
-        || $isunknown(done) || $isunknown(ready)) begin
+        || $isunknown(done) || $isunknown(ready) || $isunknown(dut.nsel_held)) begin
       unknown_outputs = unknown_outputs
                       + int'($isunknown(code)) + int'($isunknown(ring_en))
                       + int'($isunknown(drive_en)) + int'($isunknown(done))
-                      + int'($isunknown(ready));
+                      + int'($isunknown(ready)) + int'($isunknown(dut.nsel_held));
       if (unknown_outputs <= SHOWN)
-        $display("reset_tb: trial %0d, %s: code %b ring_en %b drive_en %b done %b ready %b",
-                 trial, step, code, ring_en, drive_en, done, ready);
+        $display("reset_tb: trial %0d, %s: code %b ring_en %b drive_en %b done %b ready %b held NSEL %b",
+                 trial, step, code, ring_en, drive_en, done, ready, dut.nsel_held);
     end
   endtask
 
@@ -123,6 +126,8 @@ module reset_tb;
   // reset is asserted by that fall because a simulator applies an
   // asynchronous reset only on its edge: a reset held low from time zero
   // leaves the registers at their start values in Icarus and Verilator.
+  // NSEL is unknown from the release on, so a chirp that read the pin
+  // instead of the held value would give an unknown code.
   initial begin
     for (int trial = 0; trial < TRIALS; trial++) begin
       if (trial == 0 || pick(0, 1) == 0) begin
@@ -154,6 +159,7 @@ module reset_tb;
       #(pick(1, 200));
       bias_ok = 1'b1;
       #1;
+      nsel = 'x;
       check("at release", trial);
       run_clocks("after release", trial);
     end

@@ -11,16 +11,19 @@ module seq_tb;
   // Every CHIRP edge, slicer edge and input change falls on its own slot of
   // an 8 ps grid, and every check lands 1 ps after an event. No two of them
   // share a time step, so the outcome never depends on scheduling order.
+  // Random NSEL changes have a slot apart from EN and BIAS_OK, because one
+  // in the time step of the release would race the closing of the latch.
   localparam longint GRID          = 8;
   localparam longint RING_SLOT     = 0;
   localparam longint SLICER_SLOT   = 2;
   localparam longint STIMULUS_SLOT = 4;
+  localparam longint NSEL_SLOT     = 6;
 
   localparam int     COUNT         = 48;
   localparam int     SYNC_STAGES   = 2;
   localparam longint XTAL_PERIOD   = 41667;
   localparam longint CASE_LIMIT    = 2_000_000_000;
-  localparam int     KINDS         = 10;
+  localparam int     KINDS         = 11;
   localparam int     SHOWN         = 20;
 
   // slicer modes
@@ -91,10 +94,12 @@ module seq_tb;
   // Reference model
   // -------------------------------------------------------------------------
   // The sequencer is held as the count of CHIRP rises since release: the
-  // code is 63 - rises / N and done is set from 64 N rises on. The
-  // qualifier samples done and qual from the third slicer rise after
-  // release, counts a run of COUNT qualified samples two rises before it
-  // completes, and passes the completed count to ready at the next fall.
+  // code is 63 - rises / N and done is set from 64 N rises on. N follows
+  // NSEL while the reset is asserted and keeps its value from the release
+  // until the next reset. The qualifier samples done and qual from the
+  // third slicer rise after release, counts a run of COUNT qualified
+  // samples two rises before it completes, and passes the completed count
+  // to ready at the next fall.
   bit          model_valid = 1'b0;
   int unsigned model_length = 6;
   int unsigned chirp_rises;
@@ -127,6 +132,7 @@ module seq_tb;
   task automatic model_inputs();
     if (model_reset()) begin
       model_valid   = 1'b1;
+      model_length  = int'(nsel) + 1;
       chirp_rises   = 0;
       slicer_rises  = 0;
       qualified_run = 0;
@@ -204,6 +210,16 @@ module seq_tb;
 
   task automatic set_qual(logic value);
     qual = value;
+  endtask
+
+  int nsel_changes = 0;
+
+  task automatic set_nsel(logic [3:0] value);
+    nsel = value;
+    if (model_reset())
+      model_length = int'(nsel) + 1;
+    else if (model_enable())
+      nsel_changes = nsel_changes + 1;
   endtask
 
   task automatic after(longint delay);
@@ -307,6 +323,23 @@ module seq_tb;
   end
 
   // -------------------------------------------------------------------------
+  // NSEL changing at random
+  // -------------------------------------------------------------------------
+  bit nsel_random = 1'b0;
+
+  initial begin
+    forever begin
+      if (!nsel_random)
+        @(nsel_random);
+      else begin
+        wait_slot(pick(10000, 1000000), NSEL_SLOT);
+        if (nsel_random)
+          set_nsel(4'(pick(0, 15)));
+      end
+    end
+  end
+
+  // -------------------------------------------------------------------------
   // Case steps
   // -------------------------------------------------------------------------
   int cases_done     = 0;
@@ -315,6 +348,7 @@ module seq_tb;
   int cases_brownout = 0;
   int cases_forty    = 0;
   int cases_fifty    = 0;
+  int cases_nsel     = 0;
 
   task automatic wait_done(longint limit);
     longint deadline;
@@ -340,8 +374,7 @@ module seq_tb;
     set_bias(1'b0);
     slicer_mode = SLICER_OFF;
 
-    nsel         = 4'(pick(0, 15));
-    model_length = int'(nsel) + 1;
+    set_nsel(4'(pick(0, 15)));
     fast_period = pick(13334, 33333);
     slow_period = pick(55556, 200000);
     after(pick(10000, 500000));
@@ -365,13 +398,15 @@ module seq_tb;
     if (model_ready)
       cases_ready = cases_ready + 1;
     qual_random = 1'b0;
+    nsel_random = 1'b0;
   endtask
 
   // The chirp lasts at most 64 x 16 periods of code 63, 205 us.
   localparam longint CHIRP_LIMIT = 300_000_000;
 
-  // ordinary start, detector at random
+  // ordinary start, detector and NSEL at random
   task automatic case_start();
+    nsel_random = pick(0, 2) == 0;
     start_chirp(pick(0, 1) != 0);
     wait_done(CHIRP_LIMIT);
     after(pick(100000, 3000000));
@@ -482,6 +517,29 @@ module seq_tb;
     settle(pick(10000, 500000));
   endtask
 
+  // NSEL changing from before the enable to the end of the case, with a
+  // BIAS_OK drop in some chirps. Only the NSEL present at each release may
+  // set the chirp.
+  task automatic case_nsel_change();
+    int changes;
+    nsel_random = 1'b1;
+    changes     = nsel_changes;
+    start_chirp(pick(0, 1) != 0);
+    if (pick(0, 1) != 0) begin
+      after(pick(100000, 5000000));
+      set_bias(1'b0);
+      after(pick(8, 2000000));
+      set_bias(1'b1);
+    end
+    wait_done(CHIRP_LIMIT);
+    if (nsel_changes - changes >= 2)
+      cases_nsel = cases_nsel + 1;
+    after(pick(100000, 2000000));
+    start_crystal(int'(pick(0, 4)));
+    set_qual(1'b1);
+    settle(pick(2500000, 6000000));
+  endtask
+
   task automatic run_case(int index);
     case (index % KINDS)
       4:       case_short_enable();
@@ -490,6 +548,7 @@ module seq_tb;
       7:       case_forty();
       8:       case_fifty();
       9:       case_enable_in_count();
+      10:      case_nsel_change();
       default: case_start();
     endcase
   endtask
@@ -530,14 +589,15 @@ module seq_tb;
 
     if (cases >= KINDS) begin
       if (cases_done == 0 || cases_ready == 0 || cases_aborted == 0
-          || cases_brownout == 0 || cases_forty == 0 || cases_fifty == 0)
+          || cases_brownout == 0 || cases_forty == 0 || cases_fifty == 0
+          || cases_nsel == 0)
         fail("a kind of case was never reached");
       if (cases_ready == cases_done)
         fail("READY rose in every case that reached done");
     end
-    $display("seq_tb: seed %0d, %0d cases, %0d comparisons, done in %0d, ready in %0d, aborted %0d, brown-outs %0d, held 40 cycles %0d, ready at fall 50 %0d",
+    $display("seq_tb: seed %0d, %0d cases, %0d comparisons, done in %0d, ready in %0d, aborted %0d, brown-outs %0d, held 40 cycles %0d, ready at fall 50 %0d, NSEL changed in chirp %0d (%0d changes)",
              seed, cases, comparisons, cases_done, cases_ready, cases_aborted, cases_brownout,
-             cases_forty, cases_fifty);
+             cases_forty, cases_fifty, cases_nsel, nsel_changes);
     $display("failures = %0d", failures);
     $finish;
   end
