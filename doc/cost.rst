@@ -11,62 +11,83 @@ Simulation cost
 
 CI runs ``.ci/run`` on a clean clone, which builds the sequencer and the
 layout, runs the tests and then ``signoff run`` on both configurations.
-``signoff`` runs eight simulations at a time on an 8-core machine, and the
-planted faults last, two at a time. The figures below come from the whole
-run of 23 December 2026 on a clean clone of commit ca51141. It took 39
-minutes of wall time, and ``.ci/run`` printed 215.0 CPU-minutes at its end,
-against a budget of 160 CPU-minutes for the whole run with the model and
-the flow and of 30 minutes of wall time. The run of commit 8f2ab99 later
-that day, with the same benches, time points and iterations, took 233.7
-CPU-minutes and 44 minutes. The run of commit bb666ff on the
-same machine and day, with the clock bench on the default solver, took 238.3
-CPU-minutes and 45 minutes; the run of commit ead5e07 the day before took
-215.3 and 38, and that of commit 8855485, before the KLU solver, 264.1 and
-42. The landing run of that commit on an earlier machine had taken 235.1,
-so a machine's speed alone moves these figures by about a tenth.
+``signoff`` runs as many simulations at a time as the machine has cores,
+and the planted faults last. The budgets are 120 CPU-minutes for the whole
+run, 20 CPU-minutes for any one ngspice run and 10 CPU-minutes for the
+planted faults' reruns together, so that a machine four times slower under
+load still finishes within CI's 120 minutes on 8 cores. Each bench's time
+limit (``minutes``) is at least four times its longest run below.
 
-The table below was printed by ``tools/cost_table.py`` from the run folders
-of the benches that print ngspice's statistics (``rusage all``), the model's
-block runs and the planted faults' reruns included. Analysis time is
-ngspice's wall-clock time, which equals CPU time when no more runs than
-cores are under way, as here. Accepted and rejected time points and Newton
-iterations are means a run.
+The figures below come from the whole run of 23 December 2026 on a clean
+clone of commit 6b76d04 with an empty HOME, on 8 cores. It took 24 minutes
+of wall time (the specification part 17.6 minutes, the planted faults 5.9),
+and ``.ci/run`` printed 128.3 CPU-minutes at its end, 8.3 over the budget.
+Its longest ngspice run, xo at ss_1v62_m40, took 1028 s, and the faults'
+reruns about 6 CPU-minutes, both within their budgets. The run of commit
+ca51141 on the same machine and day had taken 215.0 CPU-minutes and 39
+minutes, with xo at 1341 s and the model fault's reruns at 19.8
+CPU-minutes. A 2-core machine of this speed needs at least 128.3 / 2,
+about 64 minutes, and one two times slower about 128 minutes, over CI's
+limit; both are listed under ci_time.
+
+The table below was printed by ``tools/cost_table.py`` from the run
+folders of the benches that print ngspice's statistics (``rusage all``),
+the model's block runs and the planted faults' reruns included. Analysis
+time is ngspice's wall-clock time, which equals CPU time when no more runs
+than cores are under way, as here. Accepted and rejected time points and
+Newton iterations are means a run.
 
 ::
 
-    =======================  ====  ==============  ===========  ========  ========  ============
-    Bench                    Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
-    =======================  ====  ==============  ===========  ========  ========  ============
-    xo                          3          1198.6         59.9    417652     54016       1753783
-    clock                      26           116.4         50.4     37851      4532        167535
-    powerup                     9           240.6         36.1     73394     15176        357159
-    fault bank_bits_swapped     3           395.4         19.8    267530     15866        959016
-    model                       3           376.3         18.8    267517     15712        956954
-    ready                       6           104.9         10.5     26151      5217        142721
-    chirp                       9            45.8          6.9     10006      2346         53761
-    lag                        20            10.3          3.4      8098       830         32431
-    ampdet                      3            59.7          3.0     70857       900        219734
-    all                        82                        208.8
-    =======================  ====  ==============  ===========  ========  ========  ============
+    ==========================  ====  ==============  ===========  ========  ========  ============
+    Bench                       Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
+    ==========================  ====  ==============  ===========  ========  ========  ============
+    xo                             3           908.8         45.4    417638     53971       1752463
+    model                          3           348.7         17.4    267617     15727        959249
+    powerup                        9           110.2         16.5     36235     16457        229120
+    clock                         26            37.0         16.0     14688       312         49967
+    ready                          6            94.3          9.4     26151      5217        142721
+    fault bias_resistor_double     1           343.7          5.7    260471     14792        929682
+    chirp                          9            36.7          5.5     10006      2346         53761
+    lag                           20             9.8          3.3      8098       830         32431
+    ampdet                         3            58.0          2.9     70857       900        219734
+    all                           80                        122.3
+    ==========================  ====  ==============  ===========  ========  ========  ============
     Benches that print no analysis time: bias, driver, fault bias_resistor_slip, pull, rn
 
-The xo runs took 1109 s at tt, 1341 s at ss and 1146 s at ff, so the xo
-bench at ss misses its budget of 15 CPU-minutes by about 7 minutes. The
-model bench printed 361, 430 and 346 CPU-seconds of block runs at tt, ss
-and ff, within its budget of 10 CPU-minutes a corner. The benches that
-print no statistics are short: 3 to 10 s a run for rn, pull and driver and
-about 5 s for bias, about 5 CPU-minutes in all with the drawn core's own
-configuration. The clock bench runs twice at tt, once for duty and once
-for the power row at 1.8 V and 27 C, and 20 times more for its mismatch
-row; those runs are set by the locked rows.
+The longest run of each bench, as the time from its command file to the
+last file that it wrote in that run, set its limit below. The benches that
+print no statistics (rn, pull, bias, driver) take 1 to 7 s a run, and the
+drawn core's own configuration 18 s in all.
+
+=======  ==============  =======  ======================================
+Bench    Longest (s)     Limit    Where
+=======  ==============  =======  ======================================
+xo       1028            80 min   ss_1v62_m40
+model    394             30 min   ss_1v62_m40 (fault rerun at tt: 349)
+powerup  164             16 min   ss_1v62_m40, supply case 3
+ready    109             10 min   ss_1v62_m40, case 1
+flow     84              6 min    one run
+chirp    67              5 min    ff_1v98_85, -40 C
+ampdet   59              4 min    ff_1v98_85
+clock    40              6 min    tt, sample 13 (80 s in a design run
+                                  with twelve runs on eight cores)
+seq      18              2 min    one run
+lag      11              1 min    tt, sample 13
+=======  ==============  =======  ======================================
 
 2. Levers
 ---------
 
-Each change below was tried on 22 December 2026 on the schematic core. The
-step ceilings of the first rows were checked against a run at half of them
-or less at tt and 27 C; after the 1 ns trial, a change is also checked at
-ff_1v98_85 before it is kept. Rows marked "not kept" were undone.
+Each change below was tried on 22 or 23 December 2026 with ``signoff sim``
+outside CI, on the schematic core until 22 December and on the extracted
+core after. The step ceilings of the first rows were checked against a run
+at half of them or less at tt and 27 C; after the 1 ns trial, a change is
+also checked at ff_1v98_85 before it is kept. Rows marked "not kept" were
+undone. Device bypass, not kept on 22 December because it moved
+ready_cycles at ff and left the model's staircase unsettled at tt, was
+tried again bench by bench on 23 December and kept only on the runs named
+below, never on ready or the staircase.
 
 =======  ======================================  ==================================  =============================
 Bench    Change                                  Convergence check                   Effect
@@ -129,6 +150,34 @@ clock    KLU at the 0.25 ns ceiling, 23          duty 51.764 against 51.759 % at
 all      extracted core with its fingers         rn 452.95 against 453.06 ohm        with the unmerged netlist xo
          merged into nf                          at tt, 27 C                         at tt had not finished after
                                                                                      26 CPU-minutes
+clock    steady deck, 23 December 2026: the      duty 51.635 / 52.311 / 51.433 % at  37 s a run against 116 s in
+         logic's outputs after the chirp         tt, ss and ff (51.764 / 52.249 /    the CI run of commit ca51141;
+         through kit buffers, READY from a kit   51.557 before), power at ff, 1.8    the bench 50.4 to 16.0
+         flop on the fall of CLK_RAW, EN high    V, 27 C 468.67 against 467.90 uW;   CPU-minutes
+         from the operating point, 3.6 us        at 0.125 ns duty 51.671 (tt) and
+                                                 51.354 % (ff), power within 0.03%;
+                                                 8 us runs: 2.2 to 3.6 us within
+                                                 0.1 points of 4.5 to 7.5 us
+powerup  ceiling 1 to 10 ns                      same first code and count of done   case 2 at tt 412 s against
+                                                 in all nine runs, no time reversal  132 s, 129,000 against 31,000
+                                                 from the Icarus shim (note 42 of    time points
+                                                 Design failures)
+powerup  device bypass, with the 10 ns ceiling   same first code and count of done;  case 3 at tt 139 s against
+                                                 iterations 296,109 against 300,374  231 s
+xo       device bypass                           im_chirp 15.194 against 15.158 uA   17% cheaper at tt and ff (1015
+                                                 at tt, 22.888 against 22.933 uA at  against 1231 s at tt)
+                                                 ff, 9.433 at ss against 9.402 uA
+                                                 in the CI run of commit ca51141;
+                                                 growth within 0.2%
+model    device bypass on the chirp run          im_transistor within 0.1%,          chirp run at tt 182 against
+                                                 tci_exponent 0.4955 against 0.4928  241 s, at ff 170 against
+                                                 at tt, 0.4736 against 0.4748 at ff  208 s
+fault    planted model fault on startup_tt, a    caught at tt with 3.67 ms against   one model rerun instead of
+         row at tt alone (note 43 of Design      3 ms                                three (19.8 to 5.7
+         failures)                                                                   CPU-minutes)
+clock    device bypass (not kept)                duty within 0.02 points and power   15% cheaper (33 against 39 s),
+                                                 within 0.1% at tt and ff            not run over the mismatch
+                                                                                     samples
 =======  ======================================  ==================================  =============================
 
 The xo bench keeps a ceiling of 0.2 ns, because the crystal needs it, and
@@ -136,5 +185,6 @@ an error tolerance of 1, because the chirp's motional current moved with
 any looser setting. It simulates about 40 us of chirp at ss and 41 us of
 growth after release, and its cost is set by the number of time points
 (417,000 accepted on average in the run above) and by about 270 MOSFETs, each of which costs
-a few microseconds an iteration in this ngspice. The budget of the whole
-run and of xo at ss is listed as open.
+a few microseconds an iteration in this ngspice. Device bypass skips the
+idle ring and logic, mostly during the growth. The budget of the whole run
+is listed as open.

@@ -119,7 +119,7 @@ drivers (DRV_EN low) and stops the ring. The crystal then holds the energy
 of the chirp, and the core grows it at (abs(R_N) - R_m)/2L_m, slowing as
 the amplifier compresses. Start-up ends at the later of 90% of the final
 amplitude and the rise of READY. In the model of the CI run of commit
-ca51141 (23 December 2026) READY rises first at every corner, at 0.53 ms at
+6b76d04 (23 December 2026) READY rises first at every corner, at 0.54 ms at
 tt, 1.02 ms at ss_1v62_m40 and 0.35 ms at ff_1v98_85 with N = 6, so the
 start-up is the growth to 90% amplitude.
 
@@ -136,8 +136,9 @@ the count of 48 and 4 more, in schematic runs at 1 C steps over nine
 temperatures at each corner on 22 December 2026 (Crossed corners, section
 3). The detector qualified 23 to 61 ns after release in those runs. They
 were made while READY was still launched on the rise of the slicer output;
-after it moved to the fall (section 3.4), the CI run of commit ca51141 on
-23 December 2026 (extracted core) counted 50 to 51 at the three corners,
+after it moved to the fall (section 3.4), the CI runs of commits ca51141
+and 6b76d04 on 23 December 2026 (extracted core) counted 50 to 51 at the
+three corners,
 and so did runs at 2 C steps over five temperatures at each corner on the
 same day (Crossed corners, section 3).
 
@@ -232,9 +233,9 @@ C_S (pF)   abs(R_N) at -40 C   abs(R_N) at 85 C
 A longer chirp injects more motional current, roughly as the square root
 of t_CI, but the growth that follows takes most of the start-up, so the
 start-up falls only slowly with N. In the table below (model, CI run of
-commit ca51141, 23 December 2026) N = 1 (NSEL = 0) misses the 3 ms limit at
-ss_1v62_m40 with 3.04 ms, and every N from 2 to 16 meets it. The default
-NSEL = 5 (N = 6) gives 2.79 ms at ss_1v62_m40; N = 16 saves under 0.05 ms
+commit 6b76d04, 23 December 2026) N = 1 (NSEL = 0) misses the 3 ms limit at
+ss_1v62_m40 with 3.06 ms, and every N from 2 to 16 meets it. The default
+NSEL = 5 (N = 6) gives 2.80 ms at ss_1v62_m40; N = 16 saves under 0.05 ms
 more and lengthens the chirp, during which the drivers draw current from
 VDD, to 106 us at that corner.
 

@@ -237,18 +237,21 @@ run exists in the project yet.
      - R_F ten times low and bank bits 5 and 4 swapped move no model figure
        past its limit, so neither can serve as the planted model fault.
      - moderate
-     - The planted fault swaps bank bits 0 and 5, checked with the model
-       before it was committed.
-     - fault bank_bits_swapped (row model_sqrt)
+     - The planted fault swapped bank bits 0 and 5. It could not be judged
+       while model_sqrt failed at ss_1v62_m40, and an exponent moves with
+       the ring delay, so it was replaced by a bias resistor drawn at twice
+       its length, which slows the growth at every phase (Design failures,
+       note 43).
+     - fault bias_resistor_double (row startup_tt, the start-up row at tt
+       alone, so that the fault reruns the model once)
      - yes
 
 2. Findings whose covering run still fails
 ------------------------------------------
 
-H6 and Q6 have their runs, but the row model_sqrt reads 0.617 at
-ss_1v62_m40 against its window of 0.4 to 0.6 in the CI run of commit
-ca51141 (23 December 2026), and the planted fault bank_bits_swapped cannot
-be judged while that row fails without it. The exponent moves with where
-24 MHz falls in the chirp, which an untrimmed ring puts five codes before
-its end at ss; the candidates evaluated against it are in the note Chirp
-integration, sections 5 and 6. Both items are on the pending list.
+H6 has its run, but the row model_sqrt reads 0.617 at ss_1v62_m40 against
+its window of 0.4 to 0.6 in the CI run of commit ca51141 (23 December
+2026). The exponent moves with where 24 MHz falls in the chirp, which an
+untrimmed ring puts five codes before its end at ss; the candidates
+evaluated against it are in the note Chirp integration, sections 5 and 6.
+The row is on the pending list.

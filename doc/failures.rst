@@ -475,3 +475,59 @@ the first three codes, the integration moved the exponent by under 0.001.
 Fix: the candidate is withdrawn from the pending list and the chirp
 integration note (section 6), and tapers by the lag of CHIRP_LATE were
 evaluated in its place. None holds the row.
+
+41. The model bench stopped at its time limit on a slower machine
+-----------------------------------------------------------------
+
+A whole run of commit 26e36c1 on another machine of the same kind stopped
+the model bench at its limit of 20 minutes at all three corners, at
+ss_1v62_m40 during the whole-circuit chirp run and at tt and ff_1v98_85
+during the detector's run, so the start-up rows could not be judged. That
+machine ran the same decks about two times slower alone and about four
+times slower with eight runs under way, and the limit had been set at
+about three times the model's run on the machine where it was measured.
+The xo runs took up to 72 minutes there. Fix: every bench's limit, and the
+time-out of each of the model's block runs, is now at least four times the
+longest run measured here, and the model bench costs less (device bypass
+on its chirp run). The planted model fault now reruns the model once, at
+tt, instead of three times (Simulation cost).
+
+42. The powerup bench held a 1 ns step over a quiet ramp
+--------------------------------------------------------
+
+In the 100 us supply ramp of the powerup bench nothing switches until the
+supply passes about 1.1 V after 60 us, yet the run took a time point every
+nanosecond, 129,000 in all at tt, because the step ceiling had been set to
+the sequencer's time resolution against a time reversal in the Icarus
+shim. Cause: the ceiling was taken from the tool's rule without a trial.
+Fix: at a 10 ns ceiling all nine runs gave the same first code and count
+of done and printed no time reversal, with 31,000 time points at tt. The
+chirp on the ramp ends about 1 us earlier than at 1 ns (13.1 against
+14.2 us at tt), which no row of this bench measures.
+
+43. A bank fault that the model caught only at some ring delays
+---------------------------------------------------------------
+
+A copy-paste slip of the bank, the switch of bit 2 gated by CODE1, was
+first chosen as the planted model fault for a row of the exponent at tt.
+The transistor run gave 0.190 at tt, outside 0.4 to 0.6, but the crystal
+integration on that run's own periods put the exponent back inside the
+window at 16 of 41 ring-delay steps from -1% to +1%. The integration on
+linear periods had put it outside at every step. Cause: like model_sqrt
+itself, an exponent moves with where the codes fall against 24 MHz, and
+the faulty chirp's measured periods differ from a linear model by up to
+4%. Fix: the planted model fault is a bias resistor drawn at twice its
+length, which slows the growth at every phase and which the start-up row
+at tt catches with 3.67 ms against 3 ms. The swap of bank bits 0 and 5
+before it could not be judged while model_sqrt fails at ss_1v62_m40.
+
+44. NSEL was read live during the chirp
+---------------------------------------
+
+The sequencer compared its count with the NSEL pins at every chirp cycle,
+so a change of NSEL in mid-chirp changed N for the rest of the chirp (a
+change from 5 to 1 at tt shortened the chirp to 9.7 us). Fix: NSEL passes
+a latch that is open while the reset is asserted and closes at its
+release, so a chirp runs with the N present at its start. The logic's
+self-checking bench changes NSEL at random during chirps, and gave 169,937
+failures on the old RTL.

@@ -50,59 +50,65 @@ EN   NSEL[3:0]
 ## 1. Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit ca51141
+signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 6b76d04
 on 23 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
 the benches rn, pull, bias, xo, clock, ready, ampdet, powerup and model the
 Pierce core with its drivers is the extracted layout, with its parallel
 fingers merged. The ring (chirp, lag), the bias block, the slicer, the
 amplitude detector and the restore switch are simulated from their
 schematics with estimated wire loads. The driver bench simulates the
-drivers' schematic. The rows startup, model_im and model_sqrt come from the
-Python model with its block runs at the same corner, seq_bench and
-seq_reset from the RTL, and the three flow rows from the gate netlist. The
-table was printed from the run's report by `tools/results_table.py`. Each
-row gives the worst figure over its corners, temperatures, supplies and
-mismatch samples.
+drivers' schematic. The rows startup, startup_tt, model_im and model_sqrt
+come from the Python model with its block runs at the same corner,
+seq_bench and seq_reset from the RTL, and the three flow rows from the gate
+netlist. The table was printed from the run's report by
+`tools/results_table.py`. Each row gives the worst figure over its
+corners, temperatures, supplies and mismatch samples.
+
+The xo, ready and powerup benches and the model's chirp run hold the
+sequencer as RTL in d_cosim. The clock bench, which gives duty, power and
+the count of bad clock periods, holds the logic's steady outputs after
+the chirp through kit buffers, with READY launched on a fall of the slicer
+clock by a kit flop (`benches/ctrl_steady.spice`). The row
+ready_clock_cycles counts the same bad periods behind READY from the RTL.
 
 That run ended `SIGNOFF OPEN`: every row is met except model_sqrt and the
-project's own chirp_floor, and the planted fault bank_bits_swapped, which
-model_sqrt must catch, cannot be judged while that row fails without it.
-All three are listed in `signoff/pending` with their analysis and
-attempts. The exponent of model_sqrt depends on where 24 MHz falls in the
-chirp: with an untrimmed ring it falls five codes before the end of the
-chirp at ss_1v62_m40, and in the crystal integration on that run's periods
-the exponent there spans 0.521 to 0.664 over small steps of ring delay. No change of the ring's capacitance or taper of the
-drive that was evaluated holds the window of 0.4 to 0.6 with a margin over
-a whole turn of phase at every corner (Chirp integration, sections 5 and
-6). The
-stretch rows startup_fast (1.83 to 2.79 ms against 1.5 ms) and phase_noise
-(an estimate of -122.8 to -122.0 dBc/Hz against -130 dBc/Hz) gate nothing
-and are listed there too. The run took 215.0 CPU-minutes and 39 minutes of
-wall time on 8 cores, against a budget of 160 CPU-minutes, which is listed
-as ci_time.
+project's own chirp_floor, and all three planted faults were caught. Both
+rows are listed in `signoff/pending` with their analysis and attempts. The
+exponent of model_sqrt depends on where 24 MHz falls in the chirp: with an
+untrimmed ring it falls five codes before the end of the chirp at
+ss_1v62_m40, and in the crystal integration on the periods of the CI run
+of commit ca51141 the exponent there spans 0.521 to 0.664 over small steps
+of ring delay. No change of the ring's capacitance or taper of the drive
+that was evaluated holds the window of 0.4 to 0.6 with a margin over a
+whole turn of phase at every corner (Chirp integration, sections 5 and 6).
+The stretch rows startup_fast (1.82 to 2.80 ms against 1.5 ms) and
+phase_noise (an estimate of -122.7 to -122.0 dBc/Hz against -130 dBc/Hz)
+gate nothing and are listed there too. The run took 128.3 CPU-minutes and
+24 minutes of wall time on 8 cores, against a budget of 120 CPU-minutes,
+which is listed as ci_time (Simulation cost).
 
 | Row | Result | Worst figure and where |
 |---|---|---|
-| rn | met | 345.7182 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 345.72 to 590.04 |
+| rn | met | 341.7945 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 341.79 to 582.94 |
 | chirp_low | met | 21.0809 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.6418 to 21.081 |
 | chirp_high | met | 34.0304 MHz (at least 25.2) at ss_1v62_m40 temp=-40; 9 values from 34.03 to 82.033 |
-| im_chirp | met | 9.40208 uA (at least 5) at ss_1v62_m40; 3 values from 9.4021 to 22.933 |
-| pull | met | -1.113636 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.1136 to 1.0849 |
-| duty | met | 52.2494 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.557 to 52.249 |
-| duty_mismatch | met | 52.1548 % (at least 45, at most 55) at tt sample 16; 20 values from 51.247 to 52.155 |
-| power | met | 467.897 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.19 to 467.9 |
-| function_tt | met | 1.21208 (at least 1.02) at tt |
-| function | met | 1.15607 (at least 1.02) at ss_1v62_m40; 3 values from 1.1561 to 1.2861 |
+| im_chirp | met | 9.43328 uA (at least 5) at ss_1v62_m40; 3 values from 9.4333 to 22.888 |
+| pull | met | -1.074057 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.0741 to 1.0557 |
+| duty | met | 52.3109 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.433 to 52.311 |
+| duty_mismatch | met | 52.0775 % (at least 45, at most 55) at tt sample 16; 20 values from 51.157 to 52.078 |
+| power | met | 468.667 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.96 to 468.67 |
+| function_tt | met | 1.21189 (at least 1.02) at tt |
+| function | met | 1.15465 (at least 1.02) at ss_1v62_m40; 3 values from 1.1546 to 1.2862 |
 | bias_start | met | 1.649056 us (at most 5) at ss_1v62_m40; 6 values from 0.42841 to 1.6491 |
 | bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49582 to 0.51441 |
-| startup | met | 2.78571 ms (at most 3) at ss_1v62_m40; 3 values from 1.8253 to 2.7857 |
-| model_im | met | 3.9596 % (at most 30) at ff_1v98_85; 3 values from 0.53776 to 3.9596 |
-| model_sqrt | missed | 0.617372 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47476 to 0.61737, 1 outside |
+| startup | met | 2.80386 ms (at most 3) at ss_1v62_m40; 3 values from 1.8175 to 2.8039 |
+| model_im | met | 3.8854 % (at most 30) at ff_1v98_85; 3 values from 0.45836 to 3.8854 |
+| model_sqrt | missed | 0.614836 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47359 to 0.61484, 1 outside |
 | seq_bench | met | 0 (at most 0) at tt |
 | seq_reset | met | 0 (at most 0) at tt |
 | seq_route | met | 0 (at most 0) at tt |
-| seq_setup | met | 1.5723 ns (at least 0) at tt |
-| seq_hold | met | 0.0988 ns (at least 0) at tt |
+| seq_setup | met | 1.0047 ns (at least 0) at tt |
+| seq_hold | met | 0.0973 ns (at least 0) at tt |
 | powerup_code | met | 63 (at least 63, at most 63) at tt supply_case=1; 9 values from 63 to 63 |
 | powerup_done | met | 1 (at least 1, at most 1) at tt supply_case=1; 9 values from 1 to 1 |
 | chirp_floor | missed | 5.64183 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.6418 to 21.081, 3 outside |
@@ -119,11 +125,13 @@ as ci_time.
 | ready_off | met | 2.74878e-05 % (at least -5, at most 10) at ss_1v62_m40 ready_case=2; 6 values from 2.7488e-05 to 5.4624e-05 |
 | clock_cycles | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | clock_cycles_mismatch | met | 0 (at most 0) at tt sample 1; 20 values from 0 to 0 |
+| ready_clock_cycles | met | 0 (at most 0) at tt ready_case=2; 3 values from 0 to 0 |
+| startup_tt | met | 2.10777 ms (at most 3) at tt |
 | ready_xo | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 
 The drawn core's own configuration, `signoff run signoff/xo_core.toml` in
 the same CI run, passed DRC, LVS and extraction, caught both of its planted
-faults, and gave rn from 344.4 to 592.9 ohm on the extracted core alone
+faults, and gave rn from 340.5 to 585.7 ohm on the extracted core alone
 over the three corners at -40, 27 and 85 C.
 
 The chirp's injected current no longer depends on where its third harmonic
@@ -180,7 +188,7 @@ The files are arranged as below.
 | `rtl/` | the sequencer and the clock-ready qualifier in SystemVerilog, and their testbenches in `rtl/tb/` |
 | `flow/` | settings and constraints of the stock OpenROAD flow for the logic |
 | `layout/` | the Magic script that draws the core |
-| `benches/` | ngspice benches, the crystal model and the d_cosim wrapper of the sequencer |
+| `benches/` | ngspice benches, the crystal model, the d_cosim wrapper of the sequencer and its steady stand-in |
 | `tobkick/` | Python measurements used by the benches, the chirp integration and the start-up model |
 | `tests/` | tests of the measurements and the chirp integration, test inputs and planted faults |
 | `signoff/` | sign-off configurations, the locked rows and the pending list |
