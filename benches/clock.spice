@@ -35,7 +35,7 @@ Cclk     clk 0 20f
 * READY is armed 2.2 us into the run, where the d_cosim run raised it
 * after the chirp. Duty and power are read from READY to the end at
 * 3.6 us. In runs of 8 us at tt, ss_1v62_m40 and ff_1v98_85 on 23 December
-* 2026, this window gave duty within 0.1 points and power within 0.1% of
+* 2026, this window gave duty within 0.12 points and power within 0.1% of
 * the window from 4.5 to 7.5 us.
 .param t_arm_us = 2.2
 

@@ -74,6 +74,8 @@ clock    40              6 min    tt, sample 13 (80 s in a design run
                                   with twelve runs on eight cores)
 seq      18              2 min    one run
 lag      11              1 min    tt, sample 13
+slicer   22              2 min    ff_1v98_85, a design bench that no row
+                                  uses, timed with ``signoff sim`` outside CI
 =======  ==============  =======  ======================================
 
 2. Levers
@@ -157,7 +159,7 @@ clock    steady deck, 23 December 2026: the      duty 51.635 / 52.311 / 51.433 %
          from the operating point, 3.6 us        at 0.125 ns duty 51.671 (tt) and
                                                  51.354 % (ff), power within 0.03%;
                                                  8 us runs: 2.2 to 3.6 us within
-                                                 0.1 points of 4.5 to 7.5 us
+                                                 0.12 points of 4.5 to 7.5 us
 powerup  ceiling 1 to 10 ns                      same first code and count of done   case 2 at tt 412 s against
                                                  in all nine runs, no time reversal  132 s, 129,000 against 31,000
                                                  from the Icarus shim (note 42 of    time points

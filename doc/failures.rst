@@ -515,8 +515,8 @@ integration on that run's own periods put the exponent back inside the
 window at 16 of 41 ring-delay steps from -1% to +1%. The integration on
 linear periods had put it outside at every step. Cause: like model_sqrt
 itself, an exponent moves with where the codes fall against 24 MHz, and
-the faulty chirp's measured periods differ from a linear model by up to
-4%. Fix: the planted model fault is a bias resistor drawn at twice its
+the faulty chirp's measured periods differ by up to 4% from the fault-free
+periods rearranged by the slip. Fix: the planted model fault is a bias resistor drawn at twice its
 length, which slows the growth at every phase and which the start-up row
 at tt catches with 3.67 ms against 3 ms. The swap of bank bits 0 and 5
 before it could not be judged while model_sqrt fails at ss_1v62_m40.
