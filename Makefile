@@ -13,11 +13,17 @@ all: rtl
 # ---------------------------------------------------------------------------
 # Sequencer for d_cosim
 # ---------------------------------------------------------------------------
-rtl: $(BUILD)/rtl/tobkick_ctrl.vvp
+rtl: $(BUILD)/rtl/tobkick_ctrl.vvp $(BUILD)/rtl/tobkick_qual_short.vvp
 
 $(BUILD)/rtl/tobkick_ctrl.vvp: rtl/tobkick_ctrl.sv rtl/tobkick_qual.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s tobkick_ctrl -o $@ $^
+
+# The handover bench counts 96 slicer cycles to the hand-over, not the
+# product's count, so a block deck of a few microseconds sees both edges.
+$(BUILD)/rtl/tobkick_qual_short.vvp: rtl/tobkick_qual.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s tobkick_qual -P tobkick_qual.HANDOVER=96 -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Layout of the Pierce core

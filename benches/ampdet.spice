@@ -7,6 +7,7 @@
 .include ip/inj_driver.spice
 .include ip/slicer.spice
 .include ip/ampdet.spice
+.include ip/boost.spice
 
 * ---------------------------------------------------------------------------
 * Supplies and control inputs
@@ -23,13 +24,20 @@ Xben   en_s   0     0     VDD   VDD   EN      sky130_fd_sc_hd__buf_2
 Xbdrv  0      0     0     VDD   VDD   DRV_EN  sky130_fd_sc_hd__buf_2
 Xbchp  0      0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
 
+* BOOST low for the row, high when the model reads the threshold in the
+* boost mode
+.param boost_on = 0
+Vbst   bst_in 0     {boost_on * vdd}
+Xbbst  bst_in 0     0     VDD   VDD   BOOST   sky130_fd_sc_hd__buf_2
+
 * ---------------------------------------------------------------------------
 * Core, slicer and detector, motional arm as a current
 * ---------------------------------------------------------------------------
-Xbias  VDD    0     EN    VBP   BIAS_OK  bias
+Xbias  VDD    0     EN    VBP   BIAS_OK  VBB  bias
 Xcore  VDD    0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc   VDD    0     EN    XOUT  CLK   slicer
 Xdet   VDDD   0     EN    VBP   DRV_EN   XOUT   QUAL  ampdet
+Xbst   VDD    0     VBB   BOOST    XIN   XOUT  boost
 Xclkl  CLK    0     0     VDD   VDD   clk_next   sky130_fd_sc_hd__buf_1
 Xqual  QUAL   0     0     VDD   VDD   qual_next  sky130_fd_sc_hd__buf_1
 Cclk   CLK    0     20f

@@ -14,7 +14,7 @@ Rsa   SUPA  VDDA  1
 Cda   VDDA  0     100n
 Ven   ENIN  0     pwl(0 0 2u 0 2.1u {vdd})
 Xena  ENIN  0     0     VDDA  VDDA  ENA   sky130_fd_sc_hd__buf_2
-Xba   VDDA  0     ENA   VBPA  OKA   bias
+Xba   VDDA  0     ENA   VBPA  OKA   VBBA  bias
 Xca   VDDA  0     ENA   VBPA  0     0     0    XINA  XOUTA  xo_core
 
 * ---------------------------------------------------------------------------
@@ -24,7 +24,7 @@ Vsb   SUPB  0     pwl(0 0 1u {vdd})
 Rsb   SUPB  VDDB  1
 Cdb   VDDB  0     100n
 Xenb  VDDB  0     0     VDDB  VDDB  ENB   sky130_fd_sc_hd__buf_2
-Xbb   VDDB  0     ENB   VBPB  OKB   bias
+Xbb   VDDB  0     ENB   VBPB  OKB   VBBB  bias
 Xcb   VDDB  0     ENB   VBPB  0     0     0    XINB  XOUTB  xo_core
 
 * ---------------------------------------------------------------------------
@@ -36,7 +36,7 @@ Vsc   SUPC  0     {vdd}
 Rsc   SUPC  VDDC  1
 Cdc   VDDC  0     100n
 Xenc  VDDC  0     0     VDDC  VDDC  ENC   sky130_fd_sc_hd__buf_2
-Xbc   VDDC  0     ENC   VBPC  VPGC  OKC   bias_split
+Xbc   VDDC  0     ENC   VBPC  VPGC  OKC   VBBC  bias_split
 Xcc   VDDC  0     ENC   VBPC  0     0     0    XINC  XOUTC  xo_core
 Lbrk  VBPC  VPGC  1meg
 Cinj  VPGC  INJ   1

@@ -1,14 +1,14 @@
 * ---------------------------------------------------------------------------
 * ctrl_steady.spice : logic outputs held as after the chirp
 * ---------------------------------------------------------------------------
-* Stands in for the sequencer once the chirp has ended: the ring and the
-* drivers are off, done is high and the code is 0, each pin redriven by a
-* kit buffer as in the d_cosim run. READY is launched on a fall of the
+* Stands in for the sequencer once the chirp has ended: the ring, the
+* drivers and the boost are off, done is high and the code is 0, each pin
+* redriven by a kit buffer as in the d_cosim run. READY is launched on a fall of the
 * slicer clock by a kit negative-edge flop, as the qualifier launches it,
 * once the arming input rises at t_arm.
 
-.subckt tobkick_ctrl VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 XCLK QUAL
-+ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE READY
+.subckt tobkick_ctrl VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN XCLK QUAL
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE READY BOOST
 + t_arm={t_arm_us*1u}
 
 * ---------------------------------------------------------------------------
@@ -29,6 +29,7 @@ Xout_c0   VSS     VSS VSS VDD VDD CODE0   sky130_fd_sc_hd__buf_1
 Xout_ring VSS     VSS VSS VDD VDD RING_EN sky130_fd_sc_hd__buf_1
 Xout_drv  VSS     VSS VSS VDD VDD DRV_EN  sky130_fd_sc_hd__buf_1
 Xout_done VDD     VSS VSS VDD VDD DONE    sky130_fd_sc_hd__buf_1
+Xout_bst  VSS     VSS VSS VDD VDD BOOST   sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------------------
 * READY launch

@@ -25,7 +25,8 @@ Rn0      nsel0 vdd   1k
 * ---------------------------------------------------------------------------
 * Oscillator and crystal
 * ---------------------------------------------------------------------------
-Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
+* BOOST_EN high, the default dual-mode start. The run stops before BOOST rises.
+Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 vdd xin xout clk ready tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 
@@ -36,7 +37,7 @@ Cclk     clk 0 50f
 .options method=trap klu bypass=1
 .save v(en) v(xdut.drv_en) v(xdut.done) v(xdut.chirp) v(xdut.chirp_late)
 +     v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-+     v(xin) v(xout) v(xcrystal.m2) l.xcrystal.l#branch
++     v(xin) v(xout) v(xcrystal.m2) l.xcrystal.l#branch i(vsupply)
 
 * ---------------------------------------------------------------------------
 * Run to the release and 3 us beyond it
@@ -51,7 +52,7 @@ let t_hold = time[length(time)-1] + 3u
 delete all
 stop when time > $&t_hold
 resume
-wrdata model_chirp.dat v(en) v(xdut.drv_en) v(xdut.chirp) v(xdut.chirp_late) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xin) v(xout) v(xcrystal.m2) l.xcrystal.l#branch
+wrdata model_chirp.dat v(en) v(xdut.drv_en) v(xdut.chirp) v(xdut.chirp_late) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xin) v(xout) v(xcrystal.m2) l.xcrystal.l#branch i(vsupply)
 rusage all
 .endc
 .end

@@ -27,7 +27,7 @@ Xbchp    0     0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Oscillator without the motional arm
 * ---------------------------------------------------------------------------
-Xbias    VDD   0     EN    VBP   BIAS_OK  bias
+Xbias    VDD   0     EN    VBP   BIAS_OK  VBB  bias
 Xcore    VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc     VDD   0     EN    XOUT  CLK   slicer
 Xdet     VDD   0     EN    VBP   DRV_EN   XOUT   QUAL  ampdet

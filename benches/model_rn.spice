@@ -8,6 +8,7 @@
 .include ../ip/slicer.spice
 .include ../ip/ampdet.spice
 .include ../ip/restore.spice
+.include ../ip/boost.spice
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -24,14 +25,20 @@ Xben     VDD   0     0     VDD   VDD   EN      sky130_fd_sc_hd__buf_2
 Xbdrv    0     0     0     VDD   VDD   DRV_EN  sky130_fd_sc_hd__buf_2
 Xbchp    0     0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
 
+* BOOST low for the core alone, high for the boost mode
+.param boost_on = 0
+Vbst     bst_in 0    {boost_on * vdd}
+Xbbst    bst_in 0    0     VDD   VDD   BOOST   sky130_fd_sc_hd__buf_2
+
 * ---------------------------------------------------------------------------
 * Oscillator with a 24 MHz current in place of the motional arm
 * ---------------------------------------------------------------------------
-Xbias    VDD   0     EN    VBP   BIAS_OK  bias
+Xbias    VDD   0     EN    VBP   BIAS_OK  VBB  bias
 Xcore    VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc     VDD   0     EN    XOUT  CLK   slicer
 Xdet     VDD   0     EN    VBP   DRV_EN   XOUT   QUAL  ampdet
 Xrst     VDD   0     DRV_EN   XIN   XOUT  restore
+Xbst     VDD   0     VBB   BOOST    XIN   XOUT  boost
 CS       XIN   XOUT  2p
 
 * Amplitude staircase, in volts for amperes. Each level is reached in six
@@ -46,7 +53,9 @@ Vlevel   level 0 pwl(
 +        25.5u 910u   28u 910u   28.25u 1.05m   30.75u 1.05m
 +        31u 1.2m   33.5u 1.2m   33.75u 1.38m   36.25u 1.38m
 +        36.5u 1.58m   39u 1.58m   39.25u 1.82m   41.75u 1.82m
-+        42u 2.1m   44.5u 2.1m)
++        42u 2.1m   44.5u 2.1m   44.75u 2.45m   47.25u 2.45m
++        47.5u 2.85m   50u 2.85m   50.25u 3.3m   52.75u 3.3m
++        53u 3.8m   55.5u 3.8m)
 
 * drive into XIN, out of XOUT, as the rn bench's test current
 Bdrive   XOUT  XIN   I = v(level) * sin(2 * pi * 24e6 * time)
@@ -59,10 +68,10 @@ Bdrive   XOUT  XIN   I = v(level) * sin(2 * pi * 24e6 * time)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xin) v(xout) v(level)
+save v(xin) v(xout) v(level) vsup#branch
 * No crystal here, so the step is 1/100 of a period rather than 1/200.
-tran 0.4n 44.5u 0 0.4n
-wrdata model_rn.dat v(xin) v(xout) v(level)
+tran 0.4n 55.5u 0 0.4n
+wrdata model_rn.dat v(xin) v(xout) v(level) i(vsup)
 rusage all
 .endc
 .end

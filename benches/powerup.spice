@@ -35,10 +35,15 @@ Rn2      nsel2 0     1k
 Rn1      nsel1 0     1k
 Rn0      nsel0 0     1k
 
+* BOOST_EN low. The rows count chirps after supply ramps, and the boost
+* would only add devices to the run after each release. Its own block
+* decks and the xo bench run it.
+Rboost   boost_en 0    1k
+
 * ---------------------------------------------------------------------------
 * Oscillator and crystal
 * ---------------------------------------------------------------------------
-Xdut     vdd 0 vdd nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
+Xdut     vdd 0 vdd nsel3 nsel2 nsel1 nsel0 boost_en xin xout clk ready tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 

@@ -32,10 +32,14 @@ Rn2      nsel2 0     1k
 Rn1      nsel1 0     1k
 Rn0      nsel0 0     1k
 
+* BOOST_EN low, so the hand-over counts as done at release and READY
+* follows the qualifier's count
+Xboost   0     0 0 vdd vdd boost_en sky130_fd_sc_hd__buf_2
+
 * ---------------------------------------------------------------------------
 * Oscillator, crystal pre-charged
 * ---------------------------------------------------------------------------
-Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
+Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 boost_en xin xout clk ready tobkick
 Xcrystal xin xout crystal_charged im0={im_ready}
 Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
 Cclk     clk 0 20f

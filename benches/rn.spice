@@ -8,6 +8,7 @@
 .include ../ip/slicer.spice
 .include ../ip/ampdet.spice
 .include ../ip/restore.spice
+.include ../ip/boost.spice
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -23,15 +24,17 @@ Rdec  DECR  0     0.05
 Xben  VDD   0     0     VDD   VDD   EN      sky130_fd_sc_hd__buf_2
 Xbdrv 0     0     0     VDD   VDD   DRV_EN  sky130_fd_sc_hd__buf_2
 Xbchp 0     0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
+Xbbst 0     0     0     VDD   VDD   BOOST   sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
 * Oscillator without the motional arm
 * ---------------------------------------------------------------------------
-Xbias VDD   0     EN    VBP   BIAS_OK  bias
+Xbias VDD   0     EN    VBP   BIAS_OK  VBB  bias
 Xcore VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc  VDD   0     EN    XOUT  CLK   slicer
 Xdet  VDD   0     EN    VBP   DRV_EN   XOUT   QUAL  ampdet
 Xrst  VDD   0     DRV_EN   XIN   XOUT  restore
+Xboost VDD  0     VBB   BOOST XIN   XOUT  boost
 CS    XIN   XOUT  {cs_pf*1p}
 
 .param cs_pf = 2

@@ -22,10 +22,13 @@ Rn2      nsel2 vdd   1k
 Rn1      nsel1 0     1k
 Rn0      nsel0 vdd   1k
 
+* BOOST_EN high, the dual-mode start
+Rboost   boost_en vdd  1k
+
 * ---------------------------------------------------------------------------
 * Oscillator and crystal
 * ---------------------------------------------------------------------------
-Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 xin xout clk ready tobkick
+Xdut     vdd 0 en nsel3 nsel2 nsel1 nsel0 boost_en xin xout clk ready tobkick
 Xcrystal xin xout crystal
 Cclk     clk 0 50f
 

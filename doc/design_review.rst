@@ -14,7 +14,9 @@ any circuit was drawn. A second reading added R2 and R3, and a review of
 the chirp's harmonics with a crystal integration added H1 to H6, which
 takes in the earlier case of the third harmonic at the slow corner. A
 review of the clock-ready qualifier and the start-up model, with a Pierce
-impedance calculation and the crystal integration, added Q1 to Q6.
+impedance calculation and the crystal integration, added Q1 to Q6. A review
+of the dual-mode start, with a linear solve of the Pierce network, the
+core's abs(R_N(A)) and the growth integral, added D1 to D7.
 Each finding below gives the failing case, its severity, the fix taken into
 the design, and the run that covers it. The last column states whether that
 run exists in the project yet.
@@ -244,6 +246,72 @@ run exists in the project yet.
        note 43).
      - fault bias_resistor_double (row startup_tt, the start-up row at tt
        alone, so that the fault reruns the model once)
+     - yes
+   * - D1
+     - A second threshold on the XOUT swing does not measure the motional
+       current while the boost drives C2, so BOOST could fall far below 90%
+       amplitude or never fall.
+     - serious
+     - BOOST falls a count of slicer cycles (HANDOVER, 9600) after the
+       first qualified cycle, sized with the model at the slowest corner of
+       the boost mode. The model reads the detector threshold with BOOST
+       high from the detector's own bench run.
+     - ``model`` prints im_handover_pct at every corner (row
+       handover_current); ``seq`` case with QUAL high from release
+     - yes
+   * - D2
+     - Boost current mirrored from VBP would move VBP by 0.1 to 0.45 V at
+       each edge of BOOST, drop BIAS_OK and restart the chirp.
+     - serious
+     - The boost takes its own node VBB, fed by a copy of M4, with its own
+       diode and decoupling. VBP must stay within 10 mV at both edges.
+     - ``handover`` rows handover_vbp and handover_bias_ok at every corner;
+       ``bias`` was not rerun with the boost attached
+     - yes
+   * - D3
+     - With BOOST_EN high, READY comes after the hand-over, far after the
+       end of the ``clock`` and ``ready`` runs.
+     - serious
+     - ``clock`` and ``ready`` tie BOOST_EN low, where the hand-over counts
+       as done at release.
+     - ``clock`` and ``ready`` at every corner, rows unchanged
+     - yes
+   * - D4
+     - The boost in the whole-circuit benches and a whole-circuit hand-over
+       would cost 65 to 85 CPU-minutes more.
+     - serious
+     - ``handover`` and ``boost`` are block decks. The hand-over deck's
+       qualifier is built with a count of 96, so both edges fall within
+       8 us. ``powerup`` ties BOOST_EN low.
+     - the cost table of the first whole run with the boost
+     - yes
+   * - D5
+     - READY rises at least 50 cycles after a hand-over past 90% amplitude,
+       so the model's READY from the first threshold would be early.
+     - moderate
+     - The model takes READY as the hand-over plus the qualifier's count.
+     - ``model`` prints handover_ms, ready_ms and the start-up for both
+       starts
+     - yes
+   * - D6
+     - 300 ohm at 90% amplitude at ss needs about 1 mA of fundamental from
+       the boost, more than a current-fed stage gives at 0.8 mA.
+     - moderate
+     - Target 150 ohm or more at 90% amplitude at the worst corner. Stage 3
+       is an AC-coupled push-pull pair, whose large-signal current exceeds
+       its quiescent current.
+     - ``model`` row boost_rn_large; ``boost`` row boost_current; ``model``
+       prints energy_uj
+     - yes
+   * - D7
+     - A small-signal comparison of the model with transistors says nothing
+       about the growth above 300 uA, where most of the boost mode's time is
+       spent.
+     - moderate
+     - Block runs pre-charged near 50% and 80% of the final amplitude with
+       BOOST high, whose growth over 10 us must agree with the staircase
+       within 15%.
+     - ``model`` row growth_agreement at every corner
      - yes
 
 2. Findings whose covering run still fails

@@ -531,3 +531,88 @@ a latch that is open while the reset is asserted and closes at its
 release, so a chirp runs with the N present at its start. The logic's
 self-checking bench changes NSEL at random during chirps, and gave 169,937
 failures on the old RTL.
+
+45. The boost's bias loop relaxed through R_F in large signal
+------------------------------------------------------------
+
+A first cut of the boost had its two coupling corners, into stage 2 and
+into stage 3, close together. At 300 to 600 uA of drive at ss_1v62_m40 the
+slow loop through R_F and both corners relaxed, XOUT was pulled to VSS and
+abs(R_N) of the boost mode fell to 50 ohm. Fix: the corners are set far
+apart, about 4 MHz into stage 2 and 0.2 MHz into stage 3. The
+large-signal curve is then monotonic, 599 ohm at 1.21 mA at ss_1v62_m40.
+
+46. The qualifier of the handover deck started unknown
+------------------------------------------------------
+
+The handover deck first held EN high from the operating point, so the
+reset of the qualifier RTL in d_cosim never fell. Its registers stayed
+unknown, and neither BOOST nor READY rose in 8 us while CLK_RAW ran.
+Cause: the logic is only defined after one assertion of its reset, which
+a real start gives at EN low. Fix: the qualifier's reset is the AND of
+BIAS_OK and its own copy of EN, which rises at 0.1 us, while the blocks
+still start from their operating point.
+
+47. The VBP excursion read the carrier's ripple
+-----------------------------------------------
+
+The handover bench first took the largest departure of VBP from its value
+20 ns before each BOOST edge. With 1.0 mA in the crystal, XOUT couples
+about 20 mV of 24 MHz ripple into VBP through the core PMOS at any time,
+so the figure read 62 mV whatever the edge did. Fix: the figure is the
+departure of the one-period mean of VBP from its mean over the period
+before the edge. It then read 27.0 mV at the rise of BOOST and 15.0 mV at
+its fall at tt, a blip of about 100 ns.
+
+48. The boost staircase drifted below the settling test
+-------------------------------------------------------
+
+The model's R_N staircase with BOOST high stopped at its first level,
+whose three windows at tt gave -4159.3, -4162.1 and -4167.5 ohm, changes
+that grow and so do not extrapolate, where the test takes a change of 1e-4
+as settled. Cause: the mean of the second inner node follows the envelope
+and reaches the stage 3 gates through their coupling, so from 50 to 300 uA
+the windows of one level differ by 5 to 21%, while from 690 uA up they
+agree within about 1%. Fix: in the boost mode the last window is taken
+where the windows differ by under 30%. The growth runs pre-charged near
+50% and 80% of the final amplitude check the curve against transistors
+where most of the boost mode's time is spent. A stage 2 whose mean output
+does not move (a differential or push-pull stage) would remove the drift
+and was not tried.
+
+49. The boost collapsed the bias at 500 uA at ss_1v62_m40
+---------------------------------------------------------
+
+With stage 1's gate on XIN, the staircase at ss_1v62_m40 lost the negative
+resistance at 520 and 600 uA (-139 ohm, XIN mean 0.38 V). Cause: a
+positive loop through R_F. The XIN mean falls and starves stage 1, stage 2
+rectifies less and the mean of N2 rises, that step passes to both stage 3
+gates, the NMOS pulls harder and the PMOS lets go, and XOUT and through R_F
+XIN fall further. Fix: stage 1 is AC-coupled at 50 kHz and biased from the
+diode gate, and the stage 3 corner moved from 0.2 to 0.1 MHz. The
+staircase then read 1479 to 1457 ohm at 520 uA.
+
+50. The boost kicks VBP by 27 mV at its rise
+--------------------------------------------
+
+VBB sits at VDD while the boost is off, so stage 2 and the stage 3
+reference overshoot at turn-on, and the step of N2 passes through the
+stage 3 coupling while stage 3 turns on. XOUT jumps to about 1.7 V and
+couples into VBP through the core PMOS: 27.0 mV at the rise of BOOST and
+15.0 mV at its fall at tt on the handover deck, before the fix of note 49,
+against 10 mV. Attempts: ramped source switches alone gave 16 mV on a
+BOOST step deck at tt; a sequenced turn-on (the diode gate on a node of
+its own held at VSS while off, stage 3 ramped on at its sources after
+stages 1 and 2 by two RC delays, and ramped off first) gave 6.5 mV at tt
+with the fix of note 49, but then the staircase at ss_1v62_m40 lost its
+negative resistance again at 450 and 520 uA (-132 ohm, XIN mean 0.36 V),
+so it was not kept. The row handover_vbp is on the pending list.
+
+51. The logic bench waited a fixed margin for READY
+---------------------------------------------------
+
+With the hand-over count raised from 4800 to 9600, the self-checking bench
+reported READY missing in 4 cases. Cause: it waited the hand-over count
+plus 58 crystal periods for READY, while its slicer periods drift by a
+random 2 ns a half period, which over 9600 cycles exceeds the margin.
+Fix: the wait grows with the count, by a thirty-second of it.

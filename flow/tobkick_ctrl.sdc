@@ -26,25 +26,26 @@ set_timing_derate -late  1.05
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
-set async_inputs [get_ports {en bias_ok nsel[*] qual}]
+set async_inputs [get_ports {en bias_ok nsel[*] boost_en qual}]
 set chirp_outputs [get_ports {code[*] ring_en drive_en done}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
-# EN and BIAS_OK reset every register and gate RING_EN, NSEL passes a latch
-# that is open only while the reset is asserted, and QUAL enters a two-flop
-# synchroniser. None has a clock, so each is bounded to half a CHIRP period
-# and has no hold check.
+# EN and BIAS_OK reset every register and gate RING_EN, NSEL and BOOST_EN
+# pass latches that are open only while the reset is asserted, and QUAL
+# enters a two-flop synchroniser. None has a clock, so each is bounded to
+# half a CHIRP period and has no hold check.
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# The NSEL latches are gated by the reset and have no clock, so their output
-# to the counter is bounded to half a CHIRP period from the release. The
-# first CHIRP rise comes later than that.
-set nsel_latches [get_cells nsel_held*]
-set_max_delay 5.0 -ignore_clock_latency -from $nsel_latches
-set_false_path -hold -from $nsel_latches
+# The NSEL and BOOST_EN latches are gated by the reset and have no clock,
+# so their outputs are bounded to half a CHIRP period from the release. The
+# first CHIRP rise and the first slicer rise that acts on BOOST_EN come
+# later than that.
+set config_latches [get_cells {nsel_held* boost_en_held*}]
+set_max_delay 5.0 -ignore_clock_latency -from $config_latches
+set_false_path -hold -from $config_latches
 
 # The bank code, the enables and done drive the ring and the core with no
 # clock of their own, so they are bounded to half a CHIRP period.
@@ -56,6 +57,11 @@ set_false_path -hold -to $chirp_outputs
 # latch closes.
 set_output_delay -max 2.0 -clock slicer [get_ports ready]
 set_output_delay -min 0.0 -clock slicer [get_ports ready]
+
+# BOOST switches the boost amplifier, which has no clock, so it is bounded
+# like the chirp outputs.
+set_max_delay 5.0 -ignore_clock_latency -to [get_ports boost]
+set_false_path -hold -to [get_ports boost]
 
 # done enters the slicer domain through two flops.
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks chirp] -to [get_clocks slicer]

@@ -8,7 +8,7 @@
 * ---------------------------------------------------------------------------
 * VPG is the gate of M3, the PMOS that feeds the diode M1. The block below
 * ties it to VBP, and the loop-gain testbench breaks the loop there instead.
-.subckt bias_split VDD VSS EN VBP VPG BIAS_OK
+.subckt bias_split VDD VSS EN VBP VPG BIAS_OK VBB
 
 * enable inverter
 XMebp  ENB     EN    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15      ad=0.24 as=0.24 pd=2.26 ps=2.26  $ logic only
@@ -19,6 +19,7 @@ XMpsa  PSA     ENB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15      ad=0.2
 XMpsb  PSB     ENB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15      ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/40 of the core switch
 XMpup  VBP     EN    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, no current to carry
 XMpdn  VBN     ENB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, no current to carry
+XMpsv  PSV     ENB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15      ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMpsa, so M3 and M4 keep their sources
 
 * beta multiplier, K = 4
 XM3    VBN     VPG   PSA  VDD  sky130_fd_pr__pfet_01v8 w=4    l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of the core source
@@ -26,6 +27,12 @@ XM4    VBP     VBP   PSB  VDD  sky130_fd_pr__pfet_01v8 w=4    l=1         ad=1.1
 XM1    VBN     VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of the core NMOS, gm/Id 15
 XM2    VBP     VBN   NR   VSS  sky130_fd_pr__nfet_01v8 w=8    l=0.5  nf=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ K = 4 units
 XR     NR      VSS   VSS       sky130_fd_pr__res_high_po w=1  l=36                                        $ 12 kohm, 5.2 uA at tt
+
+* reference for the boost
+* A copy of M4 feeds VBB, the diode of the boost's own bias node, so the
+* boost never loads VBP. With BOOST low the boost opens that diode, the
+* drain rises to PSV and the copy carries no current.
+XMbb   VBB     VBP   PSV  VDD  sky130_fd_pr__pfet_01v8 w=4    l=1         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of M4, 5.2 uA at tt
 
 * start-up leg
 * SU is high while M1 carries no current, and XMst then pulls VBP to VSS.
@@ -78,6 +85,6 @@ Cw6    BIAS_OK VSS   5f
 * ---------------------------------------------------------------------------
 * Bias block
 * ---------------------------------------------------------------------------
-.subckt bias VDD VSS EN VBP BIAS_OK
-Xsplit VDD     VSS   EN   VBP  VBP  BIAS_OK  bias_split
+.subckt bias VDD VSS EN VBP BIAS_OK VBB
+Xsplit VDD     VSS   EN   VBP  VBP  BIAS_OK  VBB  bias_split
 .ends bias

@@ -1,38 +1,49 @@
 // ---------------------------------------------------------------------------
-// tobkick_ctrl.sv : chirp sequencer and clock-ready qualifier
+// tobkick_ctrl.sv : chirp sequencer, boost and clock-ready qualifier
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ns
 
-module tobkick_ctrl (
+module tobkick_ctrl #(
+  parameter int HANDOVER = 9600
+) (
   input  logic       en,
   input  logic       bias_ok,
   input  logic       clk,
   input  logic [3:0] nsel,
+  input  logic       boost_en,
   input  logic       xclk,
   input  logic       qual,
   output logic [5:0] code,
   output logic       ring_en,
   output logic       drive_en,
   output logic       done,
-  output logic       ready
+  output logic       ready,
+  output logic       boost
 );
 
   logic       rst_n;
   logic [3:0] nsel_held;
+  logic       boost_en_held;
   logic [3:0] count;
 
   // held in reset until the bias reports a settled reference
   assign rst_n = en & bias_ok;
 
-  // NSEL capture
-  // NSEL is held in a latch because no clock runs at the release. The latch
-  // is open while the reset is asserted and its gate is the reset net
-  // itself, so it closes on the edge that releases the counters, at least
-  // half a CHIRP period before the first rise reads it. The assignment is
+  // NSEL and BOOST_EN capture
+  // Both pins are held in latches because no clock runs at the release.
+  // Each latch is open while the reset is asserted and its gate is the
+  // reset net itself, so it closes on the edge that releases the counters,
+  // at least half a CHIRP period before the first rise reads NSEL and two
+  // slicer rises before the qualifier reads BOOST_EN. The assignments are
   // blocking because Verilator rejects a nonblocking one in a latch.
   always_latch begin
     if (!rst_n)
       nsel_held = nsel;
+  end
+
+  always_latch begin
+    if (!rst_n)
+      boost_en_held = boost_en;
   end
 
   // N = nsel_held + 1 chirp cycles per code
@@ -57,13 +68,17 @@ module tobkick_ctrl (
   assign ring_en  = rst_n & ~done;
   assign drive_en = rst_n & ~done;
 
-  // clock-ready qualifier
-  tobkick_qual qualifier (
-    .rst_n (rst_n),
-    .xclk  (xclk),
-    .done  (done),
-    .qual  (qual),
-    .ready (ready)
+  // boost hand-over and clock-ready qualifier
+  tobkick_qual #(
+    .HANDOVER (HANDOVER)
+  ) qualifier (
+    .rst_n    (rst_n),
+    .xclk     (xclk),
+    .done     (done),
+    .qual     (qual),
+    .boost_en (boost_en_held),
+    .ready    (ready),
+    .boost    (boost)
   );
 
 endmodule

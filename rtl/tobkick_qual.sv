@@ -1,24 +1,36 @@
 // ---------------------------------------------------------------------------
-// tobkick_qual.sv : clock-ready qualifier in the slicer clock domain
+// tobkick_qual.sv : boost hand-over and clock-ready qualifier
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ns
 
 module tobkick_qual #(
-  parameter int COUNT = 48
+  parameter int COUNT       = 48,
+  parameter int BOOST_DELAY = 24,
+  parameter int HANDOVER    = 9600
 ) (
   input  logic rst_n,
   input  logic xclk,
   input  logic done,
   input  logic qual,
-  output logic ready
+  input  logic boost_en,
+  output logic ready,
+  output logic boost
 );
 
-  logic [1:0] reset_sync;
-  logic       xrst_n;
-  logic [1:0] done_sync;
-  logic [1:0] qual_sync;
-  logic [5:0] count;
-  logic       counted;
+  localparam int WAIT_BITS = $clog2(BOOST_DELAY + 1);
+
+  logic [1:0]  reset_sync;
+  logic        xrst_n;
+  logic [1:0]  done_sync;
+  logic [1:0]  qual_sync;
+  logic [5:0]  count;
+  logic        counted;
+  logic        count_open;
+  logic        handover_run;
+  logic [13:0] handover_count;
+  logic        handover_end;
+  logic        handed_over;
+  logic [WAIT_BITS-1:0] boost_wait;
 
   // reset release
   // EN low stops xclk, so the reset is applied at once and only its
@@ -32,7 +44,7 @@ module tobkick_qual #(
 
   assign xrst_n = reset_sync[1];
 
-  // qualified cycles after done
+  // qualified cycles after the hand-over
   // COUNT must exceed the 40 cycles for which a detector that kept the
   // chirp's charge could still qualify after release.
   always_ff @(posedge xclk or negedge xrst_n) begin
@@ -44,7 +56,7 @@ module tobkick_qual #(
     end else begin
       done_sync <= {done_sync[0], done};
       qual_sync <= {qual_sync[0], qual};
-      if (!counted) begin
+      if (!counted && count_open) begin
         if (done_sync[1] && qual_sync[1]) begin
           if (count == 6'(COUNT - 1))
             counted <= 1'b1;
@@ -54,6 +66,47 @@ module tobkick_qual #(
           count <= 6'd0;
         end
       end
+    end
+  end
+
+  // hand-over time-out
+  // The time-out runs from the first qualified cycle to its end whatever
+  // the detector does meanwhile, because the XOUT swing does not measure
+  // the motional current while the boost drives C2. With boost_en low the
+  // hand-over counts as done from the release.
+  always_ff @(posedge xclk or negedge xrst_n) begin
+    if (!xrst_n) begin
+      handover_run   <= 1'b0;
+      handover_count <= 14'd0;
+      handed_over    <= 1'b0;
+    end else if (handover_end) begin
+      handover_run <= 1'b0;
+      handed_over  <= 1'b1;
+    end else if (handover_run) begin
+      handover_count <= handover_count + 14'd1;
+    end else if (boost_en && !handed_over && done_sync[1] && qual_sync[1]) begin
+      handover_run <= 1'b1;
+    end
+  end
+
+  assign handover_end = handover_run && handover_count == 14'(HANDOVER - 1);
+  assign count_open   = handed_over || !boost_en;
+
+  // BOOST
+  // BOOST waits BOOST_DELAY rises after the synchronised done, for the
+  // restore switch to open. A time-out that ends first, or on the same
+  // rise, keeps it low for the rest of the start.
+  always_ff @(posedge xclk or negedge xrst_n) begin
+    if (!xrst_n) begin
+      boost_wait <= '0;
+      boost      <= 1'b0;
+    end else begin
+      if (done_sync[1] && boost_wait != WAIT_BITS'(BOOST_DELAY))
+        boost_wait <= boost_wait + 1'b1;
+      if (handover_end || handed_over || !boost_en)
+        boost <= 1'b0;
+      else if (done_sync[1] && boost_wait == WAIT_BITS'(BOOST_DELAY - 1))
+        boost <= 1'b1;
     end
   end
 

@@ -297,3 +297,96 @@ def test_powerup_without_ring_fails(run):
     write(run, "powerup.dat", columns)
     with pytest.raises(MeasureError):
         benchpost.powerup(run)
+
+
+# ---------------------------------------------------------------------------
+# handover
+# ---------------------------------------------------------------------------
+def handover_columns(release=0.5e-6, rise_cycles=26, fall_cycles=100, ready_after=2.2e-6,
+                     rise_step=0.004, fall_step=-0.007, ok_dip=False, qual_cycle=3):
+    time = np.arange(0, 8e-6, PERIOD / 40)
+    first_clock = release + PERIOD / 4
+    qualified = first_clock + (qual_cycle - 1.5) * PERIOD
+    rise = first_clock + (rise_cycles - 1) * PERIOD + 1e-9
+    fall = first_clock + (fall_cycles - 1) * PERIOD + 1e-9
+    vbp = 0.9 + 0.02 * np.sin(2 * math.pi * 24e6 * time)
+    vbp = vbp + np.where(time >= rise, rise_step * np.exp(-(time - rise) / 0.2e-6), 0.0)
+    vbp = vbp + np.where(time >= fall, fall_step * np.exp(-(time - fall) / 0.2e-6), 0.0)
+    bias_ok = np.full(time.shape, VDD)
+    if ok_dip:
+        bias_ok[(time > fall + 0.1e-6) & (time < fall + 0.2e-6)] = 0.0
+    phase = (time - first_clock) / PERIOD
+    clock = np.where(np.mod(phase, 1.0) < 0.5, VDD, 0.0)
+    return {
+        "time": time,
+        "v(done)": step(time, release),
+        "v(boost)": step(time, rise) * (time < fall),
+        "v(vbp)": vbp,
+        "v(bias_ok)": bias_ok,
+        "v(clk_raw)": clock,
+        "v(qual)": step(time, qualified),
+        "v(ready)": step(time, fall + ready_after),
+    }
+
+
+def period_mean(step_mv, settle=0.2e-6):
+    """One-period mean just after a step that decays with settle: the
+    largest departure that the bench reads, without the 20 mV ripple."""
+    x = PERIOD / settle
+    return step_mv * (1 - math.exp(-x)) / x
+
+
+def test_handover_known_answer(run):
+    write(run, "handover.dat", handover_columns())
+    figures = benchpost.handover(run)
+    assert figures["boost_delay_cycles"] == 26
+    assert figures["handover_cycles"] == 97
+    assert figures["boost_rises"] == 1
+    assert figures["vbp_step_mv"] == pytest.approx(period_mean(7.0), rel=0.01)
+    assert figures["bias_ok_falls"] == 0
+    assert figures["ready_lag_us"] == pytest.approx(2.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise_step, fall_step", [(0.012, -0.003), (-0.003, 0.012)])
+def test_handover_takes_the_larger_vbp_step_at_either_edge(run, rise_step, fall_step):
+    write(run, "handover.dat", handover_columns(rise_step=rise_step, fall_step=fall_step))
+    assert benchpost.handover(run)["vbp_step_mv"] == pytest.approx(period_mean(12.0), rel=0.01)
+
+
+def test_handover_counts_a_fall_of_bias_ok(run):
+    write(run, "handover.dat", handover_columns(ok_dip=True))
+    assert benchpost.handover(run)["bias_ok_falls"] == 1
+
+
+def test_handover_ready_before_the_fall_of_boost_reads_negative(run):
+    write(run, "handover.dat", handover_columns(ready_after=-1e-6))
+    assert benchpost.handover(run)["ready_lag_us"] == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_handover_without_a_fall_of_boost_fails(run):
+    columns = handover_columns()
+    columns["v(boost)"] = step(columns["time"], 2e-6)
+    write(run, "handover.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.handover(run)
+
+
+def test_handover_missing_column_fails(run):
+    columns = handover_columns()
+    del columns["v(vbp)"]
+    write(run, "handover.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.handover(run)
+
+
+def test_handover_counts_from_the_first_clock_that_finds_qual_high(run):
+    write(run, "handover.dat", handover_columns(qual_cycle=10))
+    assert benchpost.handover(run)["handover_cycles"] == 90
+
+
+def test_handover_without_qual_fails(run):
+    columns = handover_columns()
+    columns["v(qual)"] = np.zeros(columns["time"].shape)
+    write(run, "handover.dat", columns)
+    with pytest.raises(MeasureError, match="QUAL"):
+        benchpost.handover(run)

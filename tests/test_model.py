@@ -120,6 +120,122 @@ def test_threshold_at_or_above_final_amplitude_fails():
         model.startup(falling_curve(), 10e-6, 1e-6, 20e-6, 2e-6, threshold=8e-3)
 
 
+# ---------------------------------------------------------------------------
+# Dual-mode start
+# ---------------------------------------------------------------------------
+def flat_boost(ohm=2060.0):
+    return model.RnCurve([1e-6, 20e-3], [ohm, ohm])
+
+
+def test_advance_matches_exponential_growth_and_charge():
+    curve = model.RnCurve([1e-6, 1e-2], [300.0, 300.0])
+    rate = (300 - chirp.R_M) / TWO_L
+    amplitude, charge = model.advance(curve, 10e-6, 100e-6, supply=lambda a: 2e-3)
+    assert amplitude == pytest.approx(10e-6 * math.exp(rate * 100e-6), rel=1e-9)
+    assert charge == pytest.approx(2e-3 * 100e-6, rel=1e-9)
+    assert model.advance(curve, 10e-6, 0.0) == (10e-6, 0.0)
+
+
+def test_advance_settles_at_the_final_amplitude():
+    curve = falling_curve()
+    amplitude, _ = model.advance(curve, 7e-3, 20e-3)
+    assert amplitude == pytest.approx(curve.final_amplitude(), rel=1e-3)
+
+
+def dual_by_hand(handover, boost_delay, thresholds):
+    """Known answer on falling_curve with flat_boost, hand-over below 1 mA."""
+    alone, boosted = thresholds
+    released = 23e-6
+    at_release = 10e-6 * math.exp(-chirp.R_M * 2e-6 / TWO_L)
+    boost_on = released + (2 + boost_delay) * CYCLE
+    at_boost = at_release * math.exp(400 * (boost_on - released) / TWO_L)
+    qualified = boost_on + TWO_L / 2000 * math.log(boosted / at_boost)
+    handover_time = qualified + (2 + handover) * CYCLE
+    at_handover = at_boost * math.exp(2000 * (handover_time - boost_on) / TWO_L)
+    amplitude_90 = handover_time + growth_by_hand(at_handover, 0.9 * 460 / 60 * 1e-3)
+    return boost_on, qualified, handover_time, at_handover, amplitude_90
+
+
+def test_dual_startup_by_hand():
+    result = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6),
+                                boost_delay=24, handover=1000)
+    boost_on, qualified, handover_time, at_handover, amplitude_90 = dual_by_hand(1000, 24, (100e-6, 50e-6))
+    assert result.boost_on == pytest.approx(boost_on, rel=1e-9)
+    assert result.qualified == pytest.approx(qualified, rel=1e-6)
+    assert result.handover == pytest.approx(handover_time, rel=1e-6)
+    assert at_handover < 1e-3
+    assert result.at_handover == pytest.approx(at_handover, rel=1e-6)
+    assert result.amplitude_90 == pytest.approx(amplitude_90, rel=1e-4)
+    assert result.ready == pytest.approx(handover_time + 50 * CYCLE, rel=1e-9)
+    assert result.time == result.amplitude_90
+
+
+def test_dual_startup_reads_the_boost_threshold_not_the_core_one():
+    first = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 1000)
+    swapped = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (50e-6, 100e-6), 24, 1000)
+    assert swapped.qualified - first.qualified == pytest.approx(TWO_L / 2000 * math.log(2), rel=1e-6)
+
+
+def test_dual_startup_reaches_90_percent_in_the_boost_mode():
+    result = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 5000)
+    target = 0.9 * 460 / 60 * 1e-3
+    assert result.at_handover > target
+    expected = result.boost_on + TWO_L / 2000 * math.log(target / (result.at_release * math.exp(400 * 26 * CYCLE / TWO_L)))
+    assert result.amplitude_90 == pytest.approx(expected, rel=1e-6)
+    assert result.time == result.ready
+
+
+def test_boost_that_stalls_below_the_threshold_fails():
+    stalled = model.RnCurve([1e-6, 20e-6, 40e-6], [500.0, 60.0, 30.0])
+    with pytest.raises(MeasureError, match="BOOST never falls"):
+        model.dual_startup(falling_curve(), stalled, 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 1000)
+
+
+def test_start_energy_by_hand():
+    core, boost = falling_curve(), flat_boost()
+    supplies = {"core": model.SupplyCurve([1e-6, 1e-2], [0.3e-3, 0.3e-3]),
+                "boost": model.SupplyCurve([1e-6, 1e-2], [1.2e-3, 1.2e-3])}
+    phases = ((0.1e-3, 1e-6), (2e-3, 20e-6))
+    result = model.dual_startup(core, boost, 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 1000)
+    expected = 1.8 * (0.1e-3 * 1e-6 + 2e-3 * 20e-6 + 0.3e-3 * (result.boost_on - 21e-6)
+                      + 1.2e-3 * (result.handover - result.boost_on) + 0.3e-3 * (result.time - result.handover))
+    assert model.start_energy(1.8, phases, core, boost, supplies, result) == pytest.approx(expected, rel=1e-6)
+    one = model.startup(core, 10e-6, 1e-6, 20e-6, 2e-6, threshold=100e-6)
+    expected_one = 1.8 * (0.1e-3 * 1e-6 + 2e-3 * 20e-6 + 0.3e-3 * (one.time - 21e-6))
+    assert model.start_energy(1.8, phases, core, boost, supplies, one) == pytest.approx(expected_one, rel=1e-6)
+
+
+def test_garbled_supply_curve_fails():
+    with pytest.raises(MeasureError):
+        model.SupplyCurve([1e-3, 1e-4], [1e-3, 1e-3])
+    with pytest.raises(MeasureError):
+        model.SupplyCurve([1e-4, 1e-3], [float("nan"), 1e-3])
+
+
+def test_growth_error_known_answer_in_both_directions():
+    curve = model.RnCurve([1e-6, 1e-2], [360.0, 360.0])
+    growth = 300 * 10e-6 / TWO_L
+    assert model.growth_error(curve, 1e-3, 1e-3 * math.exp(1.1 * growth), 10e-6) == pytest.approx(10, rel=1e-6)
+    assert model.growth_error(curve, 1e-3, 1e-3 * math.exp(0.8 * growth), 10e-6) == pytest.approx(20, rel=1e-6)
+    assert model.growth_error(curve, 1e-3, 1e-3 * math.exp(-growth), 10e-6) == pytest.approx(200, rel=1e-6)
+
+
+def test_rtl_parameter(tmp_path):
+    source = tmp_path / "qual.sv"
+    source.write_text("module q #(\n  parameter int HANDOVER = 4800,\n  parameter int COUNT = 48\n);\nendmodule\n")
+    assert model.rtl_parameter("HANDOVER", source) == 4800
+    assert model.rtl_parameter("COUNT", source) == 48
+    with pytest.raises(MeasureError, match="BOOST_DELAY"):
+        model.rtl_parameter("BOOST_DELAY", source)
+    with pytest.raises(MeasureError, match="cannot read"):
+        model.rtl_parameter("HANDOVER", tmp_path / "missing.sv")
+
+
+def test_compose_replace_needs_its_line(tmp_path):
+    with pytest.raises(MeasureError, match="no line"):
+        blockruns.compose("benches/model_rn.spice", None, "x", replace={".param nothing = 1": ".param nothing = 2"})
+
+
 def test_record_without_threshold_fails():
     record = json.loads((CASES / "model_record.json").read_text())
     record["threshold_a"] = None
@@ -287,8 +403,18 @@ def sweep_record(time_90_s):
         "t_ci_s": [n * sum(periods) for n in model.NS],
         "im_a": [10e-6] * len(model.NS),
         "startup_90_s": [time_90_s] * len(model.NS),
+        "dual": dual_section(),
     })
     return record
+
+
+def dual_section():
+    return {
+        "rn": {"amplitude_a": [1e-6, 20e-3], "rn_ohm": [2060.0, 2060.0]},
+        "threshold_a": 30e-6,
+        "boost_delay_cycles": 24,
+        "handover_cycles": 4800,
+    }
 
 
 def test_sweep_rows_keep_failures(tmp_path, monkeypatch):
@@ -299,14 +425,31 @@ def test_sweep_rows_keep_failures(tmp_path, monkeypatch):
     (tmp_path / "tt.json").write_text(json.dumps(record))
     found = sweep.corner_cases("tt")
     assert len(found) == len(model.NS)
-    assert all(row[5] is not None and row[6] is None for row in found)
-    record["threshold_a"] = None
+    assert all(row[5] is not None and row[6] is not None and row[8] is None for row in found)
+    del record["dual"]
     (tmp_path / "tt.json").write_text(json.dumps(record))
-    (tmp_path / "tt.log").write_text("rn_ohm = 452\nmodel: the detector is missing\n")
+    (tmp_path / "tt.log").write_text("rn_ohm = 452\nmodel: the boost staircase is missing\n")
     missing = sweep.corner_cases("tt")
-    assert all(row[5] is None and row[6] == "the detector is missing" for row in missing)
-    assert sweep.verdict(None, 3.5e-3) == "not found, 90% over 3 ms"
-    assert sweep.corner_cases("ss_1v62_m40")[0][6] == "the bench was not run"
+    assert all(row[5] is not None and row[6] is None and row[8] == "the boost staircase is missing" for row in missing)
+    assert sweep.verdict(None, 3.0) == "not found"
+    assert sweep.verdict(0.8e-3, 0.9) == "met"
+    assert sweep.verdict(1.0e-3, 0.9) == "missed"
+    assert sweep.corner_cases("ss_1v62_m40")[0][8] == "the bench was not run"
+
+
+def test_record_dual_startup_matches_the_direct_call():
+    record = json.loads((CASES / "model_record.json").read_text())
+    record["dual"] = dual_section()
+    result = model.case_dual_startup(record, 4)
+    core = model.RnCurve(record["rn"]["amplitude_a"], record["rn"]["rn_ohm"])
+    boost = model.RnCurve([1e-6, 20e-3], [2060.0, 2060.0])
+    _, injected, t_ci = model.case_startup(record, 4)
+    direct = model.dual_startup(core, boost, injected, record["t_bias_s"], t_ci, record["t_release_s"],
+                                (record["threshold_a"], 30e-6), 24, 4800)
+    assert result == direct
+    record["dual"]["threshold_a"] = None
+    with pytest.raises(MeasureError, match="threshold_a"):
+        model.case_dual_startup(record, 4)
 
 
 def test_sweep_exit_follows_records_not_missed_rows(tmp_path, monkeypatch):
@@ -326,3 +469,16 @@ def test_sweep_exit_follows_records_not_missed_rows(tmp_path, monkeypatch):
     (tmp_path / "ss_1v62_m40.json").unlink()
     assert sweep.main(["--no-run"]) == 1
     assert "the bench was not run" in (tmp_path / "startup_sweep.rst").read_text()
+
+
+def test_settled_value_tolerance_takes_the_last_sample():
+    with pytest.raises(MeasureError, match="do not settle"):
+        blockruns.settled_value(-4159.3, -4162.1, -4167.5)
+    assert blockruns.settled_value(-4159.3, -4162.1, -4167.5, tolerance=5e-3) == -4167.5
+    with pytest.raises(MeasureError, match="do not settle"):
+        blockruns.settled_value(-4000.0, -4100.0, -4300.0, tolerance=5e-3)
+
+
+def test_lossy_level_is_not_taken_as_negative_resistance():
+    with pytest.raises(MeasureError, match="no negative resistance at 520 uA"):
+        model.RnCurve([450e-6, 520e-6, 600e-6], [1686.0, -139.0, 459.0])

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # benchpost.py : figures of the whole-circuit benches
 # ---------------------------------------------------------------------------
-"""Figures of the xo, clock, ready and powerup benches from what their decks wrote.
+"""Figures of the xo, clock, ready, powerup and handover benches from what their decks wrote.
 
 Run by signoff after each run, in the project root, with SIGNOFF_DIR set to
 the run folder.  Prints "name = value" lines and exits non-zero on any
@@ -178,7 +178,58 @@ def powerup(folder):
     }
 
 
-BENCHES = {"xo": xo, "clock": clock, "ready": ready, "powerup": powerup}
+# ---------------------------------------------------------------------------
+# handover: BOOST edges, VBP and READY
+# ---------------------------------------------------------------------------
+EDGE_BEFORE = 20e-9    # VBP reference, before each BOOST edge
+EDGE_AFTER = 1e-6      # window of the VBP excursion, after each edge
+
+
+def excursion(time, signal, edge):
+    """Largest departure of the one-period mean of signal from its mean over
+    the period that ends EDGE_BEFORE ahead of edge, over EDGE_AFTER from the
+    edge. The mean leaves out the ripple at the crystal frequency, which the
+    pins couple into a bias node at any amplitude."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    first = edge - EDGE_BEFORE - PERIOD
+    if first < time[0] or edge + EDGE_AFTER + PERIOD > time[-1]:
+        raise MeasureError(
+            f"the run does not hold a period and {EDGE_BEFORE * 1e9:.0f} ns before, and {EDGE_AFTER * 1e6:.0f} us "
+            f"and a period after, the edge at {edge:g} s"
+        )
+    reference = measure.mean_over(time, signal, first, first + PERIOD)
+    starts = edge + np.arange(0.0, EDGE_AFTER, PERIOD / 8)
+    return max(abs(measure.mean_over(time, signal, start, start + PERIOD) - reference) for start in starts)
+
+
+def handover(folder):
+    time, done, boost, vbp, bias_ok, clk, qual, ready = waves(
+        folder, "handover.dat", "time", "v(done)", "v(boost)", "v(vbp)", "v(bias_ok)", "v(clk_raw)", "v(qual)", "v(ready)"
+    )
+    level = supply() / 2
+
+    release = measure.first_crossing(time, done, level, "rise")
+    rise = measure.first_crossing(time, boost, level, "rise", after=release)
+    fall = measure.first_crossing(time, boost, level, "fall", after=rise)
+    ready_at = measure.first_crossing(time, ready, level, "rise", after=release)
+    clock = measure.crossings(time, clk, level, "rise")
+    clock = clock[clock > release]
+    sampled = clock[np.interp(clock, time, qual) > level]
+    if sampled.size == 0:
+        raise MeasureError("no rise of CLK_RAW after the release finds QUAL high")
+    return {
+        "boost_delay_cycles": int(np.count_nonzero(clock <= rise)),
+        "handover_cycles": int(np.count_nonzero((clock > sampled[0]) & (clock <= fall))),
+        "boost_rises": measure.count_edges(time, boost, level, "rise"),
+        "vbp_step_mv": 1e3 * max(excursion(time, vbp, rise), excursion(time, vbp, fall)),
+        "bias_ok_falls": measure.count_edges(time, bias_ok, level, "fall"),
+        "ready_lag_us": 1e6 * (ready_at - fall),
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
+BENCHES = {"xo": xo, "clock": clock, "ready": ready, "powerup": powerup, "handover": handover}
 
 
 def main(argv):

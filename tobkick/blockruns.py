@@ -112,15 +112,23 @@ def project_file_text(relative):
         raise MeasureError(f"cannot read {relative}: {error}") from error
 
 
-def compose(template, corner, name, extra=""):
+def compose(template, corner, name, extra="", replace=None):
     """Deck NAME.sp in the corner's folder from a deck in benches/.
 
     The leaf blocks come from signoff's netlist, so includes of ip/ files
     other than the top level are dropped. Other project files are inlined,
     because ctrl_cosim.spice names the compiled RTL through $ROOT. Kit
-    cells that the netlist lacks are copied from the kit's library.
+    cells that the netlist lacks are copied from the kit's library. Each
+    line of the template that equals a key of replace, stripped, is swapped
+    for its value, and a key that no line matches is an error.
     """
     lines = project_file_text(template).splitlines()
+    for old, new in (replace or {}).items():
+        hits = [index for index, line in enumerate(lines) if line.strip() == old]
+        if not hits:
+            raise MeasureError(f"{template} holds no line {old!r} to replace")
+        for index in hits:
+            lines[index] = new
     if not lines:
         raise MeasureError(f"{template} is empty")
     title, body = lines[0], []
@@ -236,7 +244,7 @@ SETTLED = 1e-4         # relative change that counts as settled already
 SETTLING_RATIO = 0.9   # largest ratio of successive changes that extrapolates
 
 
-def settled_value(first, second, third):
+def settled_value(first, second, third, tolerance=SETTLED):
     """Final value of a quantity that settles geometrically, from three
     samples at equal spacing (Aitken's extrapolation).
 
@@ -248,7 +256,7 @@ def settled_value(first, second, third):
         raise MeasureError(f"samples {values} are not finite")
     change_1 = values[1] - values[0]
     change_2 = values[2] - values[1]
-    if abs(change_2) <= SETTLED * max(abs(values[2]), 1.0):
+    if abs(change_2) <= tolerance * max(abs(values[2]), 1.0):
         return values[2]
     if change_1 == 0:
         raise MeasureError(f"samples {values} do not settle geometrically")
@@ -263,9 +271,11 @@ def settled_value(first, second, third):
 # ---------------------------------------------------------------------------
 @dataclass(frozen=True)
 class CoreLevel:
-    amplitude: float       # drive current amplitude, A
-    impedance: complex     # V1/I1 at the pins, settled, ohm
-    xin_bias: float        # mean of XIN over the last window, V
+    amplitude: float               # drive current amplitude, A
+    impedance: complex             # V1/I1 at the pins, settled, ohm
+    xin_bias: float                # mean of XIN over the last window, V
+    xout_swing: float = math.nan   # fundamental of XOUT over the drive, last window, V/A
+    supply: float = math.nan       # mean supply current over the last window, A
 
     @property
     def negative_resistance(self):
@@ -294,7 +304,10 @@ def plateaus(time, level, least):
     ]
 
 
-def core_levels(data, periods_held=60, enough_below=None):
+SUPPLY = "i(vsup)"      # supply current column of the staircase, into the source
+
+
+def core_levels(data, periods_held=60, enough_below=None, tolerance=SETTLED):
     """Settled impedance of the core at each drive level of the staircase.
 
     Each level is held for periods_held periods. Three windows of a fifth of
@@ -322,13 +335,16 @@ def core_levels(data, periods_held=60, enough_below=None):
             current = fundamental(time, level * np.sin(2 * np.pi * F_DRIVE * time), first, window)
             impedances.append(voltage / current)
         try:
-            resistance = settled_value(*(z.real for z in impedances))
-            reactance = settled_value(*(z.imag for z in impedances))
+            resistance = settled_value(*(z.real for z in impedances), tolerance=tolerance)
+            reactance = settled_value(*(z.imag for z in impedances), tolerance=tolerance)
         except MeasureError as error:
             raise MeasureError(f"R_N at {value * 1e6:.1f} uA: {error}") from error
         end = min(start + hold, time[-1])
-        bias = mean_over(time, data["v(xin)"], end - window * PERIOD, end)
-        levels.append(CoreLevel(value, complex(resistance, reactance), bias))
+        last = end - window * PERIOD
+        bias = mean_over(time, data["v(xin)"], last, end)
+        swing = abs(fundamental(time, data["v(xout)"], last, window)) / value
+        supply = -mean_over(time, data[SUPPLY], last, end) if SUPPLY in data else math.nan
+        levels.append(CoreLevel(value, complex(resistance, reactance), bias, swing, supply))
     amplitudes = [entry.amplitude for entry in levels]
     if any(b <= a for a, b in zip(amplitudes, amplitudes[1:])):
         raise MeasureError("the staircase levels do not rise")
@@ -437,7 +453,7 @@ def pin_noise(variables):
 CODE_BITS = ["v(xdut.code5)", "v(xdut.code4)", "v(xdut.code3)", "v(xdut.code2)", "v(xdut.code1)", "v(xdut.code0)"]
 CHIRP_COLUMNS = [
     "v(en)", "v(xdut.drv_en)", "v(xdut.chirp)", "v(xdut.chirp_late)", *CODE_BITS,
-    "v(xin)", "v(xout)", "v(xcrystal.m2)", "l.xcrystal.l#branch",
+    "v(xin)", "v(xout)", "v(xcrystal.m2)", "l.xcrystal.l#branch", "i(vsupply)",
 ]
 
 
@@ -449,6 +465,8 @@ class ChirpRun:
     drive_on: float        # DRV_EN rise, s
     release: float         # DRV_EN fall, s
     motional: float        # motional current amplitude at the release, A
+    bias_supply: float = math.nan    # mean supply current from EN to DRV_EN, A
+    chirp_supply: float = math.nan   # mean supply current while DRV_EN is high, A
 
 
 def code_at(data, times, vdd):
@@ -497,7 +515,12 @@ def chirp_run(data, vdd):
     current = np.interp(release, time, data["l.xcrystal.l#branch"])
     charge = chirp.C_M * np.interp(release, time, data["v(xcrystal.m2)"] - data["v(xout)"])
     motional = math.sqrt(current**2 + charge**2 / (chirp.L_M * chirp.C_M))
-    return ChirpRun(periods, float(np.mean(lags)), enable, drive_on, release, motional)
+
+    supplies = [math.nan, math.nan]
+    if "i(vsupply)" in data:
+        supplies = [-mean_over(time, data["i(vsupply)"], start, stop)
+                    for start, stop in ((enable, drive_on), (drive_on, release))]
+    return ChirpRun(periods, float(np.mean(lags)), enable, drive_on, release, motional, *supplies)
 
 
 def first_rise(time, signal, level, after, name):

@@ -37,6 +37,7 @@ put into Leeson's equation (see phase_noise_estimate).
 import argparse
 import json
 import math
+import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -60,8 +61,16 @@ NS = tuple(range(1, chirp.N_MAX + 1))
 COMPARE_N = 2                   # N of the whole-circuit run
 PN_OFFSET = 1e3                 # phase noise offset, Hz
 RECOVERY_TOLERANCE = 0.02       # XIN back within 20 mV of its bias
-STAIRCASE_STOP = 44.5e-6        # end of the R_N staircase run, s
+STAIRCASE_STOP = 55.5e-6        # end of the R_N staircase run, s
 DATA_FILE = "model.json"
+QUALIFIER_RTL = blockruns.ROOT / "rtl" / "tobkick_qual.sv"
+SYNC_CYCLES = 2                 # synchroniser of done and QUAL in the slicer domain
+STEP = 0.25e-6                  # time step of the envelope integration, s
+GROWTH_PRECHARGE = (0.5, 0.8)   # pre-charge of the growth runs, fraction of the final amplitude
+GROWTH_WINDOWS = (2e-6, 12e-6)  # starts of the two amplitude windows of a growth run, s
+GROWTH_PERIODS = 24             # whole periods in each window
+BOOST_ON = {".param boost_on = 0": ".param boost_on = 1"}
+BOOST_SETTLED = 0.3             # relative change that counts as settled in the boost mode
 DETECTOR_NETLIST = blockruns.ROOT / "ip" / "ampdet.spice"
 DETECTOR_BENCH = "benches/ampdet.spice"
 
@@ -80,13 +89,16 @@ class RnCurve:
 
     def __init__(self, amplitudes, resistances):
         amplitudes = np.asarray(amplitudes, dtype=float)
-        resistances = np.abs(np.asarray(resistances, dtype=float))
+        resistances = np.asarray(resistances, dtype=float)
         if amplitudes.ndim != 1 or amplitudes.shape != resistances.shape or amplitudes.size < 2:
             raise MeasureError("need two or more amplitudes, each with its R_N")
         if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(resistances))):
             raise MeasureError("R_N curve holds nan or inf")
-        if np.any(amplitudes <= 0) or np.any(resistances <= 0):
-            raise MeasureError("amplitudes and R_N must be above 0")
+        if np.any(amplitudes <= 0):
+            raise MeasureError("amplitudes must be above 0")
+        if np.any(resistances <= 0):
+            lossy = amplitudes[np.nonzero(resistances <= 0)[0][0]]
+            raise MeasureError(f"the pins show no negative resistance at {lossy * 1e6:.0f} uA")
         if np.any(np.diff(amplitudes) <= 0):
             raise MeasureError("amplitudes must rise")
         self.amplitudes = amplitudes
@@ -182,6 +194,205 @@ def startup(curve, injected, bias, t_ci, release, threshold, frequency=F_CRYSTAL
     return Startup(released, amplitude_90, ready, final, at_release)
 
 
+# ---------------------------------------------------------------------------
+# Dual-mode start
+# ---------------------------------------------------------------------------
+class SupplyCurve:
+    """Mean supply current against motional current amplitude, straight in
+    log A between the runs and constant outside them."""
+
+    def __init__(self, amplitudes, currents):
+        amplitudes = np.asarray(amplitudes, dtype=float)
+        currents = np.asarray(currents, dtype=float)
+        if amplitudes.ndim != 1 or amplitudes.shape != currents.shape or amplitudes.size < 1:
+            raise MeasureError("need one or more amplitudes, each with its supply current")
+        if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(currents))):
+            raise MeasureError("supply curve holds nan or inf")
+        if np.any(amplitudes <= 0) or np.any(currents < 0):
+            raise MeasureError("amplitudes must be above 0 and supply currents 0 or more")
+        if np.any(np.diff(amplitudes) <= 0):
+            raise MeasureError("amplitudes must rise")
+        self.amplitudes = amplitudes
+        self.currents = currents
+
+    def __call__(self, amplitude):
+        return float(np.interp(math.log(amplitude), np.log(self.amplitudes), self.currents))
+
+
+def own_final(curve):
+    """Amplitude where |R_N| of a curve falls to R_m, or inf when it stays
+    above R_m up to the largest run."""
+    if np.all(curve.resistances > R_M):
+        return math.inf
+    return curve.final_amplitude()
+
+
+def advance(curve, amplitude, duration, supply=None, step=STEP):
+    """Envelope after duration from amplitude, by Runge-Kutta in ln A, and
+    the supply charge over that time when supply (A to ampere) is given."""
+    amplitude = chirp.check_positive(amplitude, "amplitude")
+    if chirp.check_number(duration, "duration") <= 0:
+        return amplitude, 0.0
+    steps = max(1, math.ceil(duration / step))
+    h = duration / steps
+
+    def rate(u):
+        return (float(curve(math.exp(u))) - R_M) / (2 * L_M)
+
+    u = math.log(amplitude)
+    charge = 0.0
+    for _ in range(steps):
+        k1 = rate(u)
+        k2 = rate(u + h * k1 / 2)
+        k3 = rate(u + h * k2 / 2)
+        k4 = rate(u + h * k3)
+        after = u + h * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+        if supply is not None:
+            charge += h * (supply(math.exp(u)) + supply(math.exp(after))) / 2
+        u = after
+    return math.exp(u), charge
+
+
+@dataclass(frozen=True)
+class DualStartup:
+    released: float         # EN to the end of the release, s
+    boost_on: float         # EN to the rise of BOOST, s
+    qualified: float        # EN to the first qualified cycle, s
+    handover: float         # EN to the fall of BOOST, s
+    at_handover: float      # motional current at the hand-over, A
+    amplitude_90: float     # EN to 90% of the final amplitude, s
+    ready: float            # EN to the rise of READY, s
+    final: float            # final motional current amplitude of the core, A
+    at_release: float       # motional current after the release, A
+
+    @property
+    def time(self):
+        """Start-up: the later of 90% amplitude and READY."""
+        return max(self.amplitude_90, self.ready)
+
+
+def dual_startup(core, boost, injected, bias, t_ci, release, thresholds, boost_delay, handover,
+                 frequency=F_CRYSTAL):
+    """Start-up in the dual-mode start. The core grows the envelope from the
+    release until BOOST rises boost_delay slicer cycles later, core and
+    boost together until BOOST falls handover cycles after the first cycle
+    that the detector qualifies, and the core alone after that. thresholds
+    holds the detector threshold as a motional current with BOOST low and
+    with BOOST high, A."""
+    for value, name in ((bias, "bias start"), (t_ci, "t_CI"), (release, "release")):
+        if chirp.check_number(value, name) < 0:
+            raise MeasureError(f"{name} must be 0 or more, not {value:g} s")
+    injected = chirp.check_positive(injected, "injected current")
+    alone, boosted = (chirp.check_positive(value, "detector threshold") for value in thresholds)
+    final = core.final_amplitude()
+    target = FINAL_FRACTION * final
+    if alone >= final:
+        raise MeasureError(
+            f"detector threshold {alone * 1e6:.1f} uA is not below the final amplitude "
+            f"{final * 1e6:.1f} uA, so READY never rises"
+        )
+    released = bias + t_ci + release
+    at_release = ring_down(injected, release)
+    wait = (SYNC_CYCLES + boost_delay) / frequency
+    boost_on = released + wait
+    at_boost, _ = advance(core, at_release, wait)
+
+    if at_release >= alone:
+        qualified = released
+    elif at_boost >= alone:
+        qualified = released + growth_time(core, at_release, alone)
+    elif boosted < own_final(boost):
+        qualified = boost_on + growth_time(boost, at_boost, boosted)
+    else:
+        raise MeasureError(
+            f"the boost mode stops growing below the detector threshold of {boosted * 1e6:.1f} uA, "
+            "so BOOST never falls"
+        )
+    handover_time = qualified + (SYNC_CYCLES + handover) / frequency
+    if handover_time <= boost_on:
+        raise MeasureError("the hand-over count ends before BOOST rises")
+    at_handover, _ = advance(boost, at_boost, handover_time - boost_on)
+
+    if target < own_final(boost) and boost_on + growth_time(boost, at_boost, target) <= handover_time:
+        amplitude_90 = boost_on + growth_time(boost, at_boost, target)
+    elif at_handover >= target:
+        amplitude_90 = handover_time
+    else:
+        amplitude_90 = handover_time + growth_time(core, at_handover, target)
+    ready = handover_time + READY_CYCLES / frequency
+    return DualStartup(released, boost_on, qualified, handover_time, at_handover, amplitude_90, ready,
+                       final, at_release)
+
+
+def dual_envelope(core, boost, result, points=200):
+    """Times (s from EN) and amplitudes of the envelope of a dual-mode
+    start from the release to the end of the start-up."""
+    times = np.linspace(result.released, result.time, points)
+    amplitudes = []
+    for time in times:
+        boosted = min(max(time, result.boost_on), result.handover) - result.boost_on
+        amplitude, _ = advance(core, result.at_release, min(time, result.boost_on) - result.released)
+        amplitude, _ = advance(boost, amplitude, boosted)
+        amplitude, _ = advance(core, amplitude, max(time - result.handover, 0.0))
+        amplitudes.append(amplitude)
+    return times, np.array(amplitudes)
+
+
+def start_energy(vdd, phases, core, boost, supplies, result):
+    """Supply energy from EN to the end of the start-up, J.
+
+    phases holds the mean supply currents and lengths of the bias start and
+    the chirp, ((A, s), (A, s)). supplies maps "core" and "boost" to the
+    supply current against amplitude. The release and the growth take the
+    supply of the mode that runs, the release at its first amplitude.
+    """
+    charge = sum(chirp.check_number(current, "supply current") * chirp.check_number(length, "phase")
+                 for current, length in phases)
+    end = result.time
+    release = result.released - sum(length for _, length in phases)
+    charge += supplies["core"](result.at_release) * release
+    segments = [(core, result.released, end)]
+    if isinstance(result, DualStartup):
+        segments = [
+            (core, result.released, min(result.boost_on, end)),
+            (boost, result.boost_on, min(result.handover, end)),
+            (core, result.handover, end),
+        ]
+    amplitude = result.at_release
+    for curve, start, stop in segments:
+        if stop <= start:
+            continue
+        supply = supplies["boost"] if curve is boost else supplies["core"]
+        amplitude, segment = advance(curve, amplitude, stop - start, supply)
+        charge += segment
+    return vdd * charge
+
+
+def growth_error(curve, first, second, duration):
+    """Growth of a transistor run against the curve's, in percent of the
+    curve's: ln(second / first) over duration from first."""
+    first = chirp.check_positive(first, "first amplitude")
+    second = chirp.check_positive(second, "second amplitude")
+    predicted, _ = advance(curve, first, duration)
+    model_growth = math.log(predicted / first)
+    if abs(model_growth) < 1e-6:
+        raise MeasureError("the curve predicts no growth over the run, so the growth cannot be compared")
+    return 100 * abs(math.log(second / first) - model_growth) / abs(model_growth)
+
+
+def rtl_parameter(name, path=QUALIFIER_RTL):
+    """An integer parameter of the qualifier's RTL, so the model counts as
+    the logic does."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if len(found) != 1:
+        raise MeasureError(f"{Path(path).name} sets parameter {name} {len(found)} times, need once")
+    return int(found[0])
+
+
 def chirp_envelope(periods, n, vdd, r_on, lag=chirp.LAG):
     """Times (s from the first code) and motional current amplitudes at the
     end of every code of the chirp, code 63 first."""
@@ -249,15 +460,16 @@ def crystal_noise(temp_c):
 # ---------------------------------------------------------------------------
 # Detector threshold
 # ---------------------------------------------------------------------------
-def detector_threshold(corner, netlist=DETECTOR_NETLIST):
+def detector_threshold(corner, netlist=DETECTOR_NETLIST, boost=False):
     """Threshold of the amplitude detector as a motional current, A, from
-    the detector's own bench run at the corner."""
+    the detector's own bench run at the corner, with BOOST high or low."""
     if not Path(netlist).exists():
         raise MeasureError(
             f"{Path(netlist).relative_to(blockruns.ROOT)} does not exist yet, so the detector threshold "
             "and READY cannot be found"
         )
-    deck = blockruns.compose(DETECTOR_BENCH, corner, "model_ampdet")
+    name = "model_ampdet_boost" if boost else "model_ampdet"
+    deck = blockruns.compose(DETECTOR_BENCH, corner, name, replace=BOOST_ON if boost else None)
     text = blockruns.run_ngspice(deck, minutes=6)
     return 1e-6 * chirp.check_positive(blockruns.printed_figure(text, "threshold_ua", "ampdet"), "threshold")
 
@@ -270,11 +482,30 @@ def rn_small_signal(corner):
     return blockruns.printed_figure(blockruns.run_ngspice(deck, minutes=2), "rn_ohm", "rn")
 
 
-def core_curve(corner):
-    deck = blockruns.compose("benches/model_rn.spice", corner, "model_rn")
+def core_curve(corner, boost=False):
+    name = "model_rn_boost" if boost else "model_rn"
+    deck = blockruns.compose("benches/model_rn.spice", corner, name, replace=BOOST_ON if boost else None)
     blockruns.run_ngspice(deck, minutes=10)
-    data = blockruns.read_run_data(corner.directory / "model_rn.dat", ["v(xin)", "v(xout)", "v(level)"], stop=STAIRCASE_STOP)
-    return blockruns.core_levels(data, enough_below=R_M)
+    data = blockruns.read_run_data(corner.directory / "model_rn.dat", ["v(xin)", "v(xout)", "v(level)", blockruns.SUPPLY],
+                                   stop=STAIRCASE_STOP)
+    # In the boost mode the mean of N2 follows the envelope and reaches the
+    # stage 3 gates through their 0.1 MHz coupling, so the windows of a level
+    # from 50 to 300 uA differ by up to about 20% and the last one is taken.
+    # From 690 uA up they agree within about 1%.
+    return blockruns.core_levels(data, enough_below=R_M, tolerance=BOOST_SETTLED if boost else blockruns.SETTLED)
+
+
+def growth_run(corner, precharge):
+    """Motional current amplitude in the two windows of a run pre-charged
+    to precharge with BOOST high, A."""
+    name = f"model_growth_{round(precharge * 1e6)}ua"
+    deck = blockruns.compose("benches/model_growth.spice", corner, name,
+                             replace={".param im_pre = 0": f".param im_pre = {precharge:.6e}"})
+    blockruns.run_ngspice(deck, minutes=6)
+    data = blockruns.read_run_data(corner.directory / "model_growth.dat", ["l.xcrystal.l#branch"],
+                                   stop=GROWTH_WINDOWS[1] + GROWTH_PERIODS * blockruns.PERIOD)
+    current = data["l.xcrystal.l#branch"]
+    return tuple(abs(blockruns.fundamental(data["time"], current, start, GROWTH_PERIODS)) for start in GROWTH_WINDOWS)
 
 
 def drive_resistance(corner):
@@ -374,12 +605,12 @@ def bench():
     figure("pn_1khz_dbc", pn)
     print("model: pn_1khz_dbc is an estimate, from .noise at the operating point by Leeson's equation")
 
-    # start-up to 90% amplitude
+    # start-up to 90% amplitude, one-stage start
     startups_90 = {}
     for n in NS:
         at_release = ring_down(currents[n], release)
         startups_90[n] = bias + lengths[n] + release + growth_time(curve, at_release, FINAL_FRACTION * final)
-    figure("startup_90_ms", startups_90[chirp.TABLE_N] * 1e3)
+    figure("startup_90_one_ms", startups_90[chirp.TABLE_N] * 1e3)
 
     times, envelope_amplitudes = envelope(curve, ring_down(currents[chirp.TABLE_N], release), FINAL_FRACTION * final)
     chirp_times, chirp_amplitudes = chirp_envelope(run.periods, chirp.TABLE_N, corner.vdd, r_on, run.lag)
@@ -421,16 +652,97 @@ def bench():
     })
     write_record(corner, record)
 
-    # READY, from the detector
+    # READY, from the detector, one-stage start
     threshold = detector_threshold(corner)
     figure("threshold_ua", threshold * 1e6)
     results = {n: startup(curve, currents[n], bias, lengths[n], release, threshold) for n in NS}
-    figure("ready_ms", results[chirp.TABLE_N].ready * 1e3)
-    figure("startup_ms", results[chirp.TABLE_N].time * 1e3)
+    figure("ready_one_ms", results[chirp.TABLE_N].ready * 1e3)
+    figure("startup_one_ms", results[chirp.TABLE_N].time * 1e3)
     record["threshold_a"] = threshold
     record["startup_s"] = [results[n].time for n in NS]
     record["ready_s"] = [results[n].ready for n in NS]
     write_record(corner, record)
+
+    # dual-mode start: a failure here leaves its own rows unmeasured and
+    # the one-stage figures above in place
+    try:
+        dual_mode(corner, record, run, curve, levels, currents, lengths, bias, release, threshold, results)
+    except MeasureError as error:
+        print(f"model: dual-mode start not found: {error}")
+        record["dual_error"] = str(error)
+        write_record(corner, record)
+
+
+def dual_mode(corner, record, run, curve, levels, currents, lengths, bias, release, threshold, results):
+    """Boost staircase, dual-mode start, start-up energy and the growth runs."""
+    final = curve.final_amplitude()
+    amplitudes = [level.amplitude for level in levels]
+
+    # boost mode
+    boost_levels = core_curve(corner, boost=True)
+    boost = RnCurve([level.amplitude for level in boost_levels], [level.negative_resistance for level in boost_levels])
+    figure("rn_boost_small_ohm", boost.resistances[0])
+    figure("rn_boost_90_ohm", float(boost(FINAL_FRACTION * final)))
+    if math.isfinite(own_final(boost)):
+        figure("final_boost_ua", own_final(boost) * 1e6)
+    threshold_boost = detector_threshold(corner, boost=True)
+    figure("threshold_boost_ua", threshold_boost * 1e6)
+    boost_delay = rtl_parameter("BOOST_DELAY")
+    handover = rtl_parameter("HANDOVER")
+    record["dual"] = {
+        "rn": {"amplitude_a": boost.amplitudes.tolist(), "rn_ohm": boost.resistances.tolist()},
+        "threshold_a": threshold_boost,
+        "boost_delay_cycles": boost_delay,
+        "handover_cycles": handover,
+    }
+    write_record(corner, record)
+
+    # boost-mode growth against transistors
+    errors = []
+    for fraction in GROWTH_PRECHARGE:
+        first, second = growth_run(corner, fraction * final)
+        errors.append(growth_error(boost, first, second, GROWTH_WINDOWS[1] - GROWTH_WINDOWS[0]))
+        figure(f"growth_{round(fraction * 100)}_ua", first * 1e6)
+        figure(f"growth_{round(fraction * 100)}_error_pct", errors[-1])
+    figure("growth_error_pct", max(errors))
+    record["dual"]["growth_error_pct"] = errors
+    write_record(corner, record)
+
+    # dual-mode start
+    duals = {n: dual_startup(curve, boost, currents[n], bias, lengths[n], release, (threshold, threshold_boost),
+                             boost_delay, handover) for n in NS}
+    dual = duals[chirp.TABLE_N]
+    figure("boost_on_us", dual.boost_on * 1e6)
+    figure("qualified_ms", dual.qualified * 1e3)
+    figure("handover_ms", dual.handover * 1e3)
+    figure("im_handover_ua", dual.at_handover * 1e6)
+    figure("im_handover_pct", 100 * dual.at_handover / final)
+    figure("startup_90_ms", dual.amplitude_90 * 1e3)
+    figure("ready_ms", dual.ready * 1e3)
+    figure("startup_ms", dual.time * 1e3)
+    dual_times, dual_amplitudes = dual_envelope(curve, boost, dual)
+    record["dual"].update({
+        "envelope_time_s": dual_times.tolist(),
+        "envelope_amplitude_a": dual_amplitudes.tolist(),
+        "startup_90_s": [duals[n].amplitude_90 for n in NS],
+        "handover_s": [duals[n].handover for n in NS],
+        "at_handover_a": [duals[n].at_handover for n in NS],
+        "ready_s": [duals[n].ready for n in NS],
+        "startup_s": [duals[n].time for n in NS],
+    })
+    write_record(corner, record)
+
+    # start-up energy
+    supplies = {
+        "core": SupplyCurve(amplitudes, [level.supply for level in levels]),
+        "boost": SupplyCurve(boost.amplitudes, [level.supply for level in boost_levels]),
+    }
+    phases = ((run.bias_supply, bias), (run.chirp_supply, lengths[chirp.TABLE_N]))
+    figure("idd_chirp_ua", run.chirp_supply * 1e6)
+    figure("energy_uj", start_energy(corner.vdd, phases, curve, boost, supplies, dual) * 1e6)
+    figure("energy_one_uj", start_energy(corner.vdd, phases, curve, boost, supplies, results[chirp.TABLE_N]) * 1e6)
+
+
 
 
 def write_record(corner, record):
@@ -470,6 +782,22 @@ def case_startup(record, n):
     return startup(curve, injected, field(record, "t_bias_s"), t_ci, field(record, "t_release_s"), threshold), injected, t_ci
 
 
+def case_dual_startup(record, n):
+    """Dual-mode start-up of one N from a bench record, recomputed from its inputs."""
+    n = chirp.check_cycles(n)
+    rn = field(record, "rn")
+    core = RnCurve(field(rn, "amplitude_a"), field(rn, "rn_ohm"))
+    dual = field(record, "dual")
+    boost_rn = field(dual, "rn")
+    boost = RnCurve(field(boost_rn, "amplitude_a"), field(boost_rn, "rn_ohm"))
+    periods = chirp.check_periods(field(record, "periods_s"))
+    injected = chirp.injected_current(periods, n, field(record, "vdd"), field(record, "r_on_ohm"), field(record, "lag"))
+    t_ci = chirp_length(periods, n, field(record, "t_ci_overhead_s"))
+    thresholds = (field(record, "threshold_a"), field(dual, "threshold_a"))
+    return dual_startup(core, boost, injected, field(record, "t_bias_s"), t_ci, field(record, "t_release_s"),
+                        thresholds, field(dual, "boost_delay_cycles"), field(dual, "handover_cycles"))
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -502,10 +830,17 @@ def main(argv=None):
         print(f"{record.get('corner', '?')}, N = {n}: 90% amplitude at {field(record, 'startup_90_s')[n - 1] * 1e3:.3f} ms")
         result, injected, t_ci = case_startup(record, n)
         print(
-            f"{record.get('corner', '?')}, N = {n}: im {injected * 1e6:.2f} uA after t_CI {t_ci * 1e6:.2f} us, "
-            f"90% amplitude at {result.amplitude_90 * 1e3:.3f} ms, READY at {result.ready * 1e3:.3f} ms"
+            f"{record.get('corner', '?')}, N = {n}, one-stage start: im {injected * 1e6:.2f} uA after t_CI "
+            f"{t_ci * 1e6:.2f} us, 90% amplitude at {result.amplitude_90 * 1e3:.3f} ms, READY at {result.ready * 1e3:.3f} ms"
         )
-        print(f"startup_ms = {result.time * 1e3:.4f}")
+        print(f"startup_one_ms = {result.time * 1e3:.4f}")
+        dual = case_dual_startup(record, n)
+        print(
+            f"{record.get('corner', '?')}, N = {n}, dual-mode start: hand-over at {dual.handover * 1e3:.3f} ms with "
+            f"{100 * dual.at_handover / dual.final:.1f}% of the final amplitude, 90% amplitude at "
+            f"{dual.amplitude_90 * 1e3:.3f} ms, READY at {dual.ready * 1e3:.3f} ms"
+        )
+        print(f"startup_ms = {dual.time * 1e3:.4f}")
         return 0
     except MeasureError as error:
         print(f"model: {error}")

@@ -213,9 +213,12 @@ def model_records(run_folder):
     for corner in CORNERS:
         path = Path(run_folder) / "spec" / "model" / corner / "model.json"
         record = read_json(path)
-        for key in ("periods_s", "rn", "envelope", "n", "startup_s", "im_a", "lag", "r_on_ohm", "vdd"):
+        for key in ("periods_s", "rn", "envelope", "n", "startup_s", "im_a", "lag", "r_on_ohm", "vdd", "dual"):
             if key not in record or record[key] is None:
                 raise MeasureError(f"{path} has no {key}")
+        for key in ("rn", "startup_s", "envelope_time_s", "envelope_amplitude_a"):
+            if key not in record["dual"] or record["dual"][key] is None:
+                raise MeasureError(f"{path} has no dual-mode {key}")
         if len(record["periods_s"]) != chirp.CODES:
             raise MeasureError(f"{path} holds {len(record['periods_s'])} periods, not {chirp.CODES}")
         records[corner] = record
@@ -273,7 +276,11 @@ def plot_curves(records, out, run):
         chirp_time, chirp_current, growth_time, growth_current = envelope_trace(record)
         shown = chirp_current > 0
         early.plot(1e6 * chirp_time[shown], 1e6 * chirp_current[shown], label=corner)
-        late.plot(1e3 * growth_time, 1e6 * growth_current, color=early.lines[-1].get_color())
+        color = early.lines[-1].get_color()
+        late.plot(1e3 * growth_time, 1e6 * growth_current, color=color, linestyle="--")
+        dual = record["dual"]
+        late.plot(1e3 * np.asarray(dual["envelope_time_s"]), 1e6 * np.asarray(dual["envelope_amplitude_a"]),
+                  color=color)
     early.set_yscale("log")
     early.set_xlabel("time from EN (us), chirp")
     late.set_xlabel("time from EN (ms), growth")
@@ -284,13 +291,17 @@ def plot_curves(records, out, run):
     pyplot.close(figure)
     captions.append(("datasheet_envelope.png", "Motional current at the end of every code of the chirp "
                      "(left) and through the growth from the end of the release (right), with the "
-                     "default N = 6 (model)."))
+                     "default N = 6 (model). On the right the solid lines are the dual-mode start "
+                     "(BOOST_EN high) and the dashed lines the one-stage start (BOOST_EN low)."))
 
     # negative resistance against amplitude
     figure, axes = pyplot.subplots(**style)
     for corner, record in records.items():
         axes.plot(1e6 * np.array(record["rn"]["amplitude_a"]), record["rn"]["rn_ohm"], marker="o",
-                  markersize=3, label=corner)
+                  markersize=3, label=f"{corner}, core")
+        axes.plot(1e6 * np.array(record["dual"]["rn"]["amplitude_a"]), record["dual"]["rn"]["rn_ohm"],
+                  marker="s", markersize=3, linestyle="--", color=axes.lines[-1].get_color(),
+                  label=f"{corner}, boost mode")
     axes.axhline(chirp.R_M, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xscale("log")
     axes.set_xlabel("motional current amplitude (uA)")
@@ -299,15 +310,20 @@ def plot_curves(records, out, run):
     figure.tight_layout()
     figure.savefig(out / "datasheet_rn.png")
     pyplot.close(figure)
-    captions.append(("datasheet_rn.png", "abs(R_N) of the extracted core with bias and slicer "
-                     "against the motional current, from the model bench's short runs at a held "
-                     "amplitude. The dashed line is R_m."))
+    captions.append(("datasheet_rn.png", "abs(R_N) of the extracted core with bias and pin loads, "
+                     "alone and with the boost (schematic) in the boost mode, against the motional "
+                     "current, from the model bench's short runs at a held amplitude. The grey line is R_m."))
 
     # start-up against N
     figure, axes = pyplot.subplots(**style)
     for corner, record in records.items():
-        axes.plot(record["n"], 1e3 * np.array(record["startup_s"]), marker="o", markersize=3, label=corner)
+        axes.plot(record["n"], 1e3 * np.array(record["dual"]["startup_s"]), marker="o", markersize=3,
+                  label=f"{corner}, dual-mode")
+        axes.plot(record["n"], 1e3 * np.array(record["startup_s"]), marker="x", markersize=3, linestyle="--",
+                  color=axes.lines[-1].get_color(), label=f"{corner}, one-stage")
     axes.axhline(3, color="grey", linewidth=0.8, linestyle="--")
+    axes.axhline(0.9, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_yscale("log")
     axes.set_xlabel("N = NSEL + 1")
     axes.set_ylabel("start-up (ms)")
     axes.legend(fontsize=8)
@@ -315,7 +331,8 @@ def plot_curves(records, out, run):
     figure.savefig(out / "datasheet_startup_n.png")
     pyplot.close(figure)
     captions.append(("datasheet_startup_n.png", "Start-up from EN to the later of READY and 90% "
-                     "amplitude against N (model). The dashed line is the 3 ms limit."))
+                     "amplitude against N for both starts (model). The grey lines are the 3 ms limit "
+                     "of the one-stage start and the 0.9 ms limit of the dual-mode start."))
 
     text = banner(run)
     for number, (name, caption) in enumerate(captions, start=1):
@@ -326,16 +343,18 @@ def plot_curves(records, out, run):
 
 def write_nsel(records, out, run):
     ns = records[CORNERS[0]]["n"]
-    headers = ["N"] + [f"{corner} (ms)" for corner in records] + [f"{corner} (uA)" for corner in records]
+    headers = (["N"] + [f"{corner}, dual (ms)" for corner in records] + [f"{corner}, one (ms)" for corner in records]
+               + [f"{corner} (uA)" for corner in records])
     rows = []
     for index, n in enumerate(ns):
         row = [str(n)]
+        row += [f"{1e3 * record['dual']['startup_s'][index]:.3f}" for record in records.values()]
         row += [f"{1e3 * record['startup_s'][index]:.3f}" for record in records.values()]
         row += [f"{1e6 * record['im_a'][index]:.2f}" for record in records.values()]
         rows.append(row)
     text = banner(run)
-    text += ("The table below gives the start-up and the motional current at release against N "
-             "at each corner (model).\n\n")
+    text += ("The table below gives the dual-mode and the one-stage start-up and the motional current "
+             "at release against N at each corner (model).\n\n")
     (Path(out) / "datasheet_nsel.rst").write_text(text + rst_table(headers, rows) + "\n")
 
 

@@ -5,8 +5,10 @@
 """Command bench seq: prints failures, unknown_outputs and cpu_s.
 
 The self-checking bench runs in Verilator from random register values, once
-for each seed, and the reset test runs in Icarus. Everything is built in
-SIGNOFF_DIR. A missing tool or a failed build or run exits with 1.
+for each seed, and the reset test runs in Icarus. A BOOST that the reset
+test finds high in reset counts as a failure. Everything is built in
+SIGNOFF_DIR. A missing tool or a failed build or run exits with 1, and a
+figure that depends on it is not printed.
 """
 
 import sys
@@ -59,7 +61,7 @@ def reset_test(folder):
          str(RESET_BENCH), *map(str, RTL)],
         folder / "icarus_build.log")
     text = run(["vvp", "-n", str(image)], folder / "reset.log")
-    return read_count(text, "unknown_outputs")
+    return read_count(text, "unknown_outputs"), read_count(text, "boost_in_reset")
 
 
 def main():
@@ -70,12 +72,23 @@ def main():
         print(f"seq: {error}", file=sys.stderr)
         return 1
 
-    for name, bench in (("failures", self_checking), ("unknown_outputs", reset_test)):
-        try:
-            print(f"{name} = {bench(folder)}")
-        except BenchError as error:
-            print(f"seq: {error}", file=sys.stderr)
-            status = 1
+    failures = None
+    boost_in_reset = None
+    try:
+        failures = self_checking(folder)
+    except BenchError as error:
+        print(f"seq: {error}", file=sys.stderr)
+        status = 1
+    try:
+        unknown_outputs, boost_in_reset = reset_test(folder)
+        print(f"unknown_outputs = {unknown_outputs}")
+        print(f"reset_tb: BOOST high in reset {boost_in_reset} times")
+    except BenchError as error:
+        print(f"seq: {error}", file=sys.stderr)
+        status = 1
+
+    if failures is not None and boost_in_reset is not None:
+        print(f"failures = {failures + boost_in_reset}")
 
     print(f"cpu_s = {cpu_seconds():.1f}")
     return status
