@@ -24,11 +24,8 @@ Xben   en_s   0     0     VDD   VDD   EN      sky130_fd_sc_hd__buf_2
 Xbdrv  0      0     0     VDD   VDD   DRV_EN  sky130_fd_sc_hd__buf_2
 Xbchp  0      0     0     VDD   VDD   CHIRP   sky130_fd_sc_hd__buf_2
 
-* BOOST low for the row, high when the model reads the threshold in the
-* boost mode
-.param boost_on = 0
-Vbst   bst_in 0     {boost_on * vdd}
-Xbbst  bst_in 0     0     VDD   VDD   BOOST   sky130_fd_sc_hd__buf_2
+* BOOST low, the boost attached as a load
+Xbbst  0      0     0     VDD   VDD   BOOST   sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
 * Core, slicer and detector, motional arm as a current

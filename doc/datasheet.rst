@@ -28,6 +28,9 @@ point just after release. An AC-coupled self-biased inverter slices XOUT
 into the clock. A
 clock-ready qualifier counts cycles that an amplitude detector on XOUT
 qualifies, and then raises READY and opens a glitch-free clock gate on CLK.
+During the growth a three-stage amplifier with inductive input impedance
+adds to the core's negative resistance, and it hands over to the core
+before READY, so the clock always comes from the one-stage core.
 
 .. code-block:: text
 
@@ -72,6 +75,7 @@ VDD        supply     1.62 to 1.98 V
 VSS        supply     ground
 EN         input      enable, active high; low holds every block off
 NSEL[3:0]  input      cycles of the ring a bank code, N = NSEL + 1 (1 to 16)
+BOOST_EN   input      high (default) for the dual-mode start, low for the one-stage start
 XIN        analog     crystal pin, gate of the core amplifier
 XOUT       analog     crystal pin, drain of the core amplifier
 CLK        output     24 MHz clock, held low until READY
@@ -81,7 +85,8 @@ READY      output     high once the clock is usable, low from the fall of EN
 NSEL is sampled when EN and the internal BIAS_OK are both high, at the
 release of the reset (section 3.1), and must be steady at that moment. It
 can change at any other time without effect on the running chirp, and a
-new value takes effect at the next enable.
+new value takes effect at the next enable. BOOST_EN is sampled in the same
+way.
 
 3. Operation
 ------------
@@ -154,6 +159,28 @@ rail. When the count ends, READY rises at the next fall of the slicer
 output, while the clock gate's latch is open, and the gate passes the next
 whole pulse of the slicer output to CLK. READY stays high until EN or
 BIAS_OK falls, which clears it at once.
+
+3.5 Dual-mode start
+~~~~~~~~~~~~~~~~~~~
+
+With BOOST_EN high the qualifier raises BOOST 24 slicer cycles after it
+sees done, about 1 us after release, once the restore switch has opened.
+BOOST enables the boost, a three-stage amplifier from XIN to XOUT whose two
+inner nodes are loaded by poly resistors and MIM capacitors, so that its
+impedance is inductive at 24 MHz and cancels part of the crystal's shunt
+capacitance. Its small-signal abs(R_N) with C_S = 2 pF is several times
+that of the core. The boost takes its bias from its own node VBB, a copy
+of the reference current, so it never loads VBP. Stage 3 is an AC-coupled
+push-pull pair on XOUT.
+
+BOOST falls 9600 slicer cycles (0.4 ms) after the first cycle that the
+detector qualifies. The count is a time-out, so BOOST falls at every corner
+and for every crystal, and it is sized so that the envelope has passed 90%
+of the core's final amplitude at the slowest corner of the boost mode. The
+qualifier's count of 48 starts only after the hand-over, so READY and CLK
+come from the one-stage core, whose frequency the pull row holds. EN low
+or BIAS_OK low clears BOOST at once. With BOOST_EN low the hand-over counts
+as done at release and the start is the one-stage start of section 3.3.
 
 4. Electrical characteristics
 -----------------------------

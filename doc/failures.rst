@@ -603,10 +603,12 @@ couples into VBP through the core PMOS: 27.0 mV at the rise of BOOST and
 against 10 mV. Attempts: ramped source switches alone gave 16 mV on a
 BOOST step deck at tt; a sequenced turn-on (the diode gate on a node of
 its own held at VSS while off, stage 3 ramped on at its sources after
-stages 1 and 2 by two RC delays, and ramped off first) gave 6.5 mV at tt
-with the fix of note 49, but then the staircase at ss_1v62_m40 lost its
-negative resistance again at 450 and 520 uA (-132 ohm, XIN mean 0.36 V),
-so it was not kept. The row handover_vbp is on the pending list.
+stages 1 and 2 by two RC delays, and ramped off first) gave 5.1, 4.5 and
+5.9 mV at tt, ss_1v62_m40 and ff_1v98_85, but its stage 3 source switches
+brought the collapse of note 49 back at ss_1v62_m40, and merged with the
+fix of note 49 it gave 6.5 mV at tt while the staircase at ss_1v62_m40
+lost its negative resistance at 450 and 520 uA (-132 ohm, XIN mean
+0.36 V), so it was not kept. The row handover_vbp is on the pending list.
 
 51. The logic bench waited a fixed margin for READY
 ---------------------------------------------------

@@ -482,3 +482,28 @@ def test_settled_value_tolerance_takes_the_last_sample():
 def test_lossy_level_is_not_taken_as_negative_resistance():
     with pytest.raises(MeasureError, match="no negative resistance at 520 uA"):
         model.RnCurve([450e-6, 520e-6, 600e-6], [1686.0, -139.0, 459.0])
+
+
+def swing_levels(amplitudes, volts):
+    return [blockruns.CoreLevel(a, complex(-400, 0), 0.7, v / a) for a, v in zip(amplitudes, volts)]
+
+
+def test_boost_threshold_matches_the_xout_swing():
+    core = swing_levels([10e-6, 100e-6, 1e-3], [4e-3, 40e-3, 400e-3])
+    boost = swing_levels([10e-6, 100e-6, 1e-3], [20e-3, 200e-3, 1.2])
+    # 100 uA gives 40 mV with the core alone, which the boost mode gives at 20 uA
+    assert model.boost_threshold(100e-6, core, boost) == pytest.approx(20e-6, rel=1e-6)
+    # below the boost's smallest level the swing is taken in proportion
+    assert model.boost_threshold(20e-6, core, boost) == pytest.approx(4e-6, rel=1e-6)
+    # a boost that swings less than the core gives a higher threshold, not a lower one
+    weak = swing_levels([10e-6, 100e-6, 1e-3], [2e-3, 20e-3, 200e-3])
+    assert model.boost_threshold(100e-6, core, weak) == pytest.approx(200e-6, rel=1e-6)
+
+
+def test_boost_threshold_needs_swings():
+    core = swing_levels([10e-6, 100e-6, 1e-3], [4e-3, 40e-3, 400e-3])
+    missing = [blockruns.CoreLevel(a, complex(-400, 0), 0.7) for a in (10e-6, 100e-6, 1e-3)]
+    with pytest.raises(MeasureError, match="no XOUT swing"):
+        model.boost_threshold(100e-6, core, missing)
+    with pytest.raises(MeasureError, match="outside the core staircase"):
+        model.boost_threshold(5e-3, core, core)

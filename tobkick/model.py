@@ -380,6 +380,35 @@ def growth_error(curve, first, second, duration):
     return 100 * abs(math.log(second / first) - model_growth) / abs(model_growth)
 
 
+def boost_threshold(threshold, core_levels, boost_levels):
+    """Detector threshold as a motional current with BOOST high, A: the
+    current at which the staircase with BOOST high gives the fundamental of
+    XOUT that the core alone gives at threshold. The detector reads the
+    swing of XOUT, and the boost's own output current adds to it."""
+    threshold = chirp.check_positive(threshold, "detector threshold")
+
+    def swing(levels, name):
+        amplitudes = np.array([level.amplitude for level in levels])
+        volts = np.array([level.xout_swing * level.amplitude for level in levels])
+        if not np.all(np.isfinite(volts)) or np.any(volts <= 0):
+            raise MeasureError(f"the {name} staircase holds no XOUT swing")
+        return amplitudes, volts
+
+    core_amplitudes, core_volts = swing(core_levels, "core")
+    boost_amplitudes, boost_volts = swing(boost_levels, "boost")
+    if not core_amplitudes[0] <= threshold <= core_amplitudes[-1]:
+        raise MeasureError(f"the detector threshold {threshold * 1e6:.1f} uA lies outside the core staircase")
+    target = float(np.exp(np.interp(math.log(threshold), np.log(core_amplitudes), np.log(core_volts))))
+    if np.any(np.diff(boost_volts) <= 0):
+        raise MeasureError("the XOUT swing of the boost staircase does not rise with the drive")
+    if target <= boost_volts[0]:
+        # below the smallest level, XOUT grows in proportion to the drive
+        return float(boost_amplitudes[0] * target / boost_volts[0])
+    if target > boost_volts[-1]:
+        raise MeasureError("the boost staircase never reaches the XOUT swing of the detector threshold")
+    return float(np.exp(np.interp(math.log(target), np.log(boost_volts), np.log(boost_amplitudes))))
+
+
 def rtl_parameter(name, path=QUALIFIER_RTL):
     """An integer parameter of the qualifier's RTL, so the model counts as
     the logic does."""
@@ -460,16 +489,15 @@ def crystal_noise(temp_c):
 # ---------------------------------------------------------------------------
 # Detector threshold
 # ---------------------------------------------------------------------------
-def detector_threshold(corner, netlist=DETECTOR_NETLIST, boost=False):
+def detector_threshold(corner, netlist=DETECTOR_NETLIST):
     """Threshold of the amplitude detector as a motional current, A, from
-    the detector's own bench run at the corner, with BOOST high or low."""
+    the detector's own bench run at the corner."""
     if not Path(netlist).exists():
         raise MeasureError(
             f"{Path(netlist).relative_to(blockruns.ROOT)} does not exist yet, so the detector threshold "
             "and READY cannot be found"
         )
-    name = "model_ampdet_boost" if boost else "model_ampdet"
-    deck = blockruns.compose(DETECTOR_BENCH, corner, name, replace=BOOST_ON if boost else None)
+    deck = blockruns.compose(DETECTOR_BENCH, corner, "model_ampdet")
     text = blockruns.run_ngspice(deck, minutes=6)
     return 1e-6 * chirp.check_positive(blockruns.printed_figure(text, "threshold_ua", "ampdet"), "threshold")
 
@@ -685,8 +713,12 @@ def dual_mode(corner, record, run, curve, levels, currents, lengths, bias, relea
     figure("rn_boost_90_ohm", float(boost(FINAL_FRACTION * final)))
     if math.isfinite(own_final(boost)):
         figure("final_boost_ua", own_final(boost) * 1e6)
-    threshold_boost = detector_threshold(corner, boost=True)
+    # The detector's own bench ramps from 50 uA, below which the boost mode
+    # already swings XOUT past the threshold, so the threshold with BOOST
+    # high comes from the XOUT swing of the two staircases.
+    threshold_boost = boost_threshold(threshold, levels, boost_levels)
     figure("threshold_boost_ua", threshold_boost * 1e6)
+    print("model: threshold_boost_ua is an estimate, from the XOUT swing of the staircases with BOOST low and high")
     boost_delay = rtl_parameter("BOOST_DELAY")
     handover = rtl_parameter("HANDOVER")
     record["dual"] = {

@@ -14,7 +14,11 @@ biased by a beta multiplier, a switch that opens slowly after release
 brings the pins back to the core's bias point, and an AC-coupled slicer
 makes the clock. A
 clock-ready qualifier counts 48 cycles that an amplitude detector on XOUT
-qualifies, and then raises READY and opens a glitch-free gate on CLK.
+qualifies, and then raises READY and opens a glitch-free gate on CLK. In
+the default dual-mode start (BOOST_EN high) a three-stage amplifier whose
+impedance is inductive at 24 MHz adds to the core's negative resistance
+during the growth, and hands over to the core a count of slicer cycles
+after the detector first qualifies, before READY.
 
 ```
 EN   NSEL[3:0]
