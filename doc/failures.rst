@@ -618,3 +618,27 @@ reported READY missing in 4 cases. Cause: it waited the hand-over count
 plus 58 crystal periods for READY, while its slicer periods drift by a
 random 2 ns a half period, which over 9600 cycles exceeds the margin.
 Fix: the wait grows with the count, by a thirty-second of it.
+
+52. The model read the boost mode's reactance as unsettled
+----------------------------------------------------------
+
+In the CI run of commit 5a0fe88 the model's dual-mode start was not found
+at ss_1v62_m40: the three windows of the 50 uA level gave a reactance of
+-1090, -2963 and -1457 ohm, while the resistance read 6989 to 6988 ohm.
+Cause: the inductive part of the boost mode resonates with C_S near 24 MHz,
+so its reactance swings between windows, and the staircase settled the
+reactance as well as the resistance. Fix: in the boost mode only the
+resistance, which alone enters the growth, is settled.
+
+53. The boost's stage 1 coupling slowed the bias recovery after release
+-----------------------------------------------------------------------
+
+In the same run the model's whole-circuit chirp at ff_1v98_85 failed its
+check that XIN returns within 20 mV of its bias within 3 us of release.
+Cause: with BOOST low the 3 pF coupling capacitor of stage 1 joined XIN
+to a gate node held only through 1.06 Mohm, so the step of XIN at release
+relaxed through that resistor over microseconds. Fix: the gate node is
+held at VSS while BOOST is low. A direct run of the same chirp deck then
+recovered in 1.67 us. The capacitor now loads XIN by its full 3 pF, and
+abs(R_N) of the core at ss_1v62_m40 fell from 340 to 358 ohm to 293 to
+299 ohm (limit 240).

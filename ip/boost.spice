@@ -58,6 +58,7 @@ XCbn   NBN    VSS              sky130_fd_pr__cap_mim_m3_1 w=10 l=10             
 XMs1   N1     G1     S1    VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 units of M1, 10 uA, gain 1.3
 XCc1   XIN    G1               sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58                                   $ 3 pF, 50 kHz corner
 XRb1   G1     VBB   VSS        sky130_fd_pr__res_high_po w=0.35 l=1112                                      $ 1.06 Mohm, far below the other corners
+XMh1   G1     BOOSTB VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds G1 while off, so XCc1 is a fixed load on XIN
 XMw1   S1     BOOST  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ passes the large-signal peaks
 XR1    VDD    N1     VSS       sky130_fd_pr__res_high_po w=1  l=24                                          $ 8 kohm
 XC1    N1     VDD              sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3                                     $ 0.6 pF, pole lag 37 deg at tt

@@ -507,3 +507,12 @@ def test_boost_threshold_needs_swings():
         model.boost_threshold(100e-6, core, missing)
     with pytest.raises(MeasureError, match="outside the core staircase"):
         model.boost_threshold(5e-3, core, core)
+
+
+def test_core_levels_can_leave_the_reactance_unsettled():
+    impedances = [complex(-450, -1100), complex(-100, -900)]
+    data = staircase([10e-6, 1e-3], impedances, settle=-20.0)
+    levels = blockruns.core_levels(data, settle_reactance=False)
+    assert levels[0].negative_resistance == pytest.approx(450, rel=1e-3)
+    assert levels[1].impedance.imag == pytest.approx(-900, rel=2e-2)
+    assert levels[0].xout_swing > 0

@@ -307,7 +307,7 @@ def plateaus(time, level, least):
 SUPPLY = "i(vsup)"      # supply current column of the staircase, into the source
 
 
-def core_levels(data, periods_held=60, enough_below=None, tolerance=SETTLED):
+def core_levels(data, periods_held=60, enough_below=None, tolerance=SETTLED, settle_reactance=True):
     """Settled impedance of the core at each drive level of the staircase.
 
     Each level is held for periods_held periods. Three windows of a fifth of
@@ -336,7 +336,10 @@ def core_levels(data, periods_held=60, enough_below=None, tolerance=SETTLED):
             impedances.append(voltage / current)
         try:
             resistance = settled_value(*(z.real for z in impedances), tolerance=tolerance)
-            reactance = settled_value(*(z.imag for z in impedances), tolerance=tolerance)
+            if settle_reactance:
+                reactance = settled_value(*(z.imag for z in impedances), tolerance=tolerance)
+            else:
+                reactance = impedances[-1].imag
         except MeasureError as error:
             raise MeasureError(f"R_N at {value * 1e6:.1f} uA: {error}") from error
         end = min(start + hold, time[-1])

@@ -520,7 +520,12 @@ def core_curve(corner, boost=False):
     # stage 3 gates through their 0.1 MHz coupling, so the windows of a level
     # from 50 to 300 uA differ by up to about 20% and the last one is taken.
     # From 690 uA up they agree within about 1%.
-    return blockruns.core_levels(data, enough_below=R_M, tolerance=BOOST_SETTLED if boost else blockruns.SETTLED)
+    # Near the resonance of its inductive part with C_S the reactance of the
+    # boost mode swings by over 100% between windows at 50 uA. Only the
+    # resistance enters the growth, so the reactance is the last window's.
+    if boost:
+        return blockruns.core_levels(data, enough_below=R_M, tolerance=BOOST_SETTLED, settle_reactance=False)
+    return blockruns.core_levels(data, enough_below=R_M)
 
 
 def growth_run(corner, precharge):
