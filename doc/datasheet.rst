@@ -175,8 +175,10 @@ push-pull pair on XOUT.
 
 BOOST falls 9600 slicer cycles (0.4 ms) after the first cycle that the
 detector qualifies. The count is a time-out, so BOOST falls at every corner
-and for every crystal, and it is sized so that the envelope has passed 90%
-of the core's final amplitude at the slowest corner of the boost mode. The
+and for every crystal. It must leave the envelope past 90% of the core's
+final amplitude at the slowest corner of the boost mode. The value was set
+from model estimates at tt and ff_1v98_85 on an earlier cut of the boost
+and has not yet been checked by the model at every corner. The
 qualifier's count of 48 starts only after the hand-over, so READY and CLK
 come from the one-stage core, whose frequency the pull row holds. EN low
 or BIAS_OK low clears BOOST at once. With BOOST_EN low the hand-over counts

@@ -253,12 +253,13 @@ run exists in the project yet.
        amplitude or never fall.
      - serious
      - BOOST falls a count of slicer cycles (HANDOVER, 9600) after the
-       first qualified cycle, sized with the model at the slowest corner of
-       the boost mode. The model reads the detector threshold with BOOST
-       high from the detector's own bench run.
+       first qualified cycle, to be sized with the model at the slowest
+       corner of the boost mode. The model estimates the detector threshold
+       with BOOST high from the XOUT swing of its two staircases.
      - ``model`` prints im_handover_pct at every corner (row
        handover_current); ``seq`` case with QUAL high from release
-     - yes
+     - yes, but the model's dual-mode figures did not come out in the CI
+       run of commit 5a0fe88 (Design failures, notes 52 and 53)
    * - D2
      - Boost current mirrored from VBP would move VBP by 0.1 to 0.45 V at
        each edge of BOOST, drop BIAS_OK and restart the chirp.
