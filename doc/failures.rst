@@ -642,3 +642,15 @@ held at VSS while BOOST is low. A direct run of the same chirp deck then
 recovered in 1.67 us. The capacitor now loads XIN by its full 3 pF, and
 abs(R_N) of the core at ss_1v62_m40 fell from 340 to 358 ohm to 293 to
 299 ohm (limit 240).
+
+54. The boost threshold estimate met the rails
+----------------------------------------------
+
+Direct model runs at tt and ff_1v98_85 of commit 2908a27 stopped the
+dual-mode start at the threshold estimate, because the XOUT swing of the
+boost staircase stops rising where XOUT meets the rails, while the
+estimate required a rising swing over every level. Fix: the estimate uses
+the levels up to the first that does not swing further. The same runs gave
+the one-stage start-up as 2.02 ms at tt and 1.52 ms at ff_1v98_85, and
+abs(R_N(A)) of the boost mode at 90% amplitude as 689 and 550 ohm. No
+model run of the fix was made.

@@ -516,3 +516,11 @@ def test_core_levels_can_leave_the_reactance_unsettled():
     assert levels[0].negative_resistance == pytest.approx(450, rel=1e-3)
     assert levels[1].impedance.imag == pytest.approx(-900, rel=2e-2)
     assert levels[0].xout_swing > 0
+
+
+def test_boost_threshold_stops_where_xout_meets_the_rails():
+    core = swing_levels([10e-6, 100e-6, 1e-3], [4e-3, 40e-3, 400e-3])
+    clipped = swing_levels([10e-6, 100e-6, 1e-3, 2e-3], [20e-3, 200e-3, 0.9, 0.85])
+    assert model.boost_threshold(100e-6, core, clipped) == pytest.approx(20e-6, rel=1e-6)
+    with pytest.raises(MeasureError, match="never reaches"):
+        model.boost_threshold(1e-3, swing_levels([10e-6, 100e-6, 1e-3], [4e-3, 40e-3, 1.0]), clipped)

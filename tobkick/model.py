@@ -399,8 +399,12 @@ def boost_threshold(threshold, core_levels, boost_levels):
     if not core_amplitudes[0] <= threshold <= core_amplitudes[-1]:
         raise MeasureError(f"the detector threshold {threshold * 1e6:.1f} uA lies outside the core staircase")
     target = float(np.exp(np.interp(math.log(threshold), np.log(core_amplitudes), np.log(core_volts))))
-    if np.any(np.diff(boost_volts) <= 0):
-        raise MeasureError("the XOUT swing of the boost staircase does not rise with the drive")
+    # XOUT meets the rails at large drive, so only the levels up to the
+    # first that does not swing further are used
+    falls = np.nonzero(np.diff(boost_volts) <= 0)[0]
+    if falls.size:
+        boost_amplitudes = boost_amplitudes[:falls[0] + 1]
+        boost_volts = boost_volts[:falls[0] + 1]
     if target <= boost_volts[0]:
         # below the smallest level, XOUT grows in proportion to the drive
         return float(boost_amplitudes[0] * target / boost_volts[0])
