@@ -171,14 +171,24 @@ impedance is inductive at 24 MHz and cancels part of the crystal's shunt
 capacitance. Its small-signal abs(R_N) with C_S = 2 pF is several times
 that of the core. The boost takes its bias from its own node VBB, a copy
 of the reference current, so it never loads VBP. Stage 3 is an AC-coupled
-push-pull pair on XOUT.
+push-pull pair on XOUT. While BOOST is low the boost draws no current, its
+stage 1 coupling capacitor is shorted to XIN, so it does not load the
+core, and its bias node is held at VSS.
 
-BOOST falls 9600 slicer cycles (0.4 ms) after the first cycle that the
+The boost sequences its own stages from BOOST and a copy of BOOST delayed
+by an RC of about 2 us: at the rise stages 1 and 2 start first and stage 3
+is released about 1.5 us later; at the fall stage 3 fades through its gate
+coupling before stages 1 and 2 stop. XOUT therefore moves over microseconds
+at both edges and VBP stays within 10 mV.
+
+BOOST falls 7200 slicer cycles (0.3 ms) after the first cycle that the
 detector qualifies. The count is a time-out, so BOOST falls at every corner
-and for every crystal. It must leave the envelope past 90% of the core's
-final amplitude at the slowest corner of the boost mode. The value was set
-from model estimates at tt and ff_1v98_85 on an earlier cut of the boost
-and has not yet been checked by the model at every corner. The
+and for every crystal. It is sized with the model at ff_1v98_85, where the
+envelope reaches 90% of the core's final amplitude last, 264 us after the
+first qualified cycle (model runs of 23 December 2026). At the faster
+corners the boost mode carries the crystal past its final amplitude before
+the hand-over, up to 170% of it at ss_1v62_m40, and the excess decays after
+READY; a threshold on XIN to end the boost earlier is not built. The
 qualifier's count of 48 starts only after the hand-over, so READY and CLK
 come from the one-stage core, whose frequency the pull row holds. EN low
 or BIAS_OK low clears BOOST at once. With BOOST_EN low the hand-over counts

@@ -252,22 +252,29 @@ run exists in the project yet.
        current while the boost drives C2, so BOOST could fall far below 90%
        amplitude or never fall.
      - serious
-     - BOOST falls a count of slicer cycles (HANDOVER, 9600) after the
-       first qualified cycle, to be sized with the model at the slowest
-       corner of the boost mode. The model estimates the detector threshold
-       with BOOST high from the XOUT swing of its two staircases.
+     - BOOST falls a count of slicer cycles (HANDOVER, 7200) after the
+       first qualified cycle, sized with the model at ff_1v98_85, the
+       slowest corner of the boost mode after qualification (264 us to 90%
+       amplitude, model runs of 23 December 2026). The model estimates the
+       detector threshold with BOOST high from the XOUT swing of its two
+       staircases. No threshold on XIN is built, so at the faster corners
+       the hand-over comes well past the final amplitude (pending item
+       handover_overshoot).
      - ``model`` prints im_handover_pct at every corner (row
        handover_current); ``seq`` case with QUAL high from release
-     - yes, but the model's dual-mode figures did not come out in the CI
-       run of commit 5a0fe88 (Design failures, notes 52 and 53)
+     - yes
    * - D2
      - Boost current mirrored from VBP would move VBP by 0.1 to 0.45 V at
        each edge of BOOST, drop BIAS_OK and restart the chirp.
      - serious
      - The boost takes its own node VBB, fed by a copy of M4, with its own
-       diode and decoupling. VBP must stay within 10 mV at both edges.
-     - ``handover`` rows handover_vbp and handover_bias_ok at every corner;
-       ``bias`` was not rerun with the boost attached
+       diode and decoupling. VBP must stay within 10 mV at both edges. The
+       boost sequences its stages over about 2 us at each edge, so that XOUT
+       does not step and kick VBP through the core PMOS (Design failures,
+       note 56).
+     - ``handover`` rows handover_vbp (within 2.5 us of either edge) and
+       handover_bias_ok at every corner; ``bias`` was not rerun with the
+       boost attached
      - yes
    * - D3
      - With BOOST_EN high, READY comes after the hand-over, far after the

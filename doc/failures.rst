@@ -654,3 +654,54 @@ the levels up to the first that does not swing further. The same runs gave
 the one-stage start-up as 2.02 ms at tt and 1.52 ms at ff_1v98_85, and
 abs(R_N(A)) of the boost mode at 90% amplitude as 689 and 550 ohm. No
 model run of the fix was made.
+
+55. The stage 1 hold of the boost cost the one-stage start and drew current
+---------------------------------------------------------------------------
+
+The CI run of commit fbd8c5c on 23 December 2026 gave the one-stage
+start-up as 3.11 ms at ss_1v62_m40 (limit 3 ms) and the boost's supply
+current with BOOST low as 1.34 to 1.92 uA (limit 1 uA). Cause: the hold
+of note 53 put the 3 pF coupling capacitor on XIN as a load, which cut
+abs(R_N) of the core, and drew VDD / 1.06 Mohm from VBB, which sits at VDD
+while the boost is off, through the bias resistor into the hold. Fix: while
+BOOST is low a transmission gate joins the stage 1 gate to XIN, so the
+capacitor holds no charge and loads nothing, and a switch cuts the bias
+resistor from the diode node. Block runs of the fix gave abs(R_N) of 339
+to 358 ohm at ss_1v62_m40, 0.00067 uA with BOOST low at ff_1v98_85, and
+the one-stage start-up as 2.12 ms at tt and 2.83 ms at ss_1v62_m40 in the
+model.
+
+56. The boost kicked VBP through XOUT at both edges of BOOST
+-------------------------------------------------------------
+
+The same CI run read 25.3 to 34.6 mV of VBP excursion on the handover
+deck (limit 10 mV). Runs of that deck with the boost's inner nodes saved
+showed two causes. At the rise, the diode node and the stage 2 gate came
+down from VDD, so stage 2 and the stage 3 reference overshot and XOUT
+jumped; at the fall, cutting stage 3 at once removed its rectified
+current from XOUT, whose mean fell from 0.87 to 0.39 V within 0.1 us.
+Either step couples into VBP through the core PMOS. Fix: the diode node
+is cut from its feed and held at VSS while off, so every mirror comes up
+from below, and an RC of about 2 us delays a second enable: at the rise
+stage 3 is released after stages 1 and 2 have settled, and at the fall
+stage 3 fades through its 1.6 us gate coupling while stages 1 and 2 still
+hold N2, before they stop. The excursion window of the bench grew from 1
+to 2.5 us to cover the sequence. Runs of the fix on the handover deck gave
+4.8, 4.4 and 6.2 mV at tt, ss_1v62_m40 and ff_1v98_85. The third attempt
+recorded in note 50 was not needed.
+
+57. The hand-over came far above the final amplitude
+----------------------------------------------------
+
+In the CI run of commit fbd8c5c the model printed no start-up energy at
+tt, and direct model runs of the fix of note 55 stopped the energy at
+every corner with "amplitude above the largest run". Cause: the count of
+9600 cycles let the boost mode carry the crystal to 177% of the core's
+final amplitude at tt and 209% at ss_1v62_m40 (model), above the core's
+staircase, which ends two levels past its final amplitude. Fix: the count
+is sized at ff_1v98_85, where 90% amplitude comes last, 264 us after the
+first qualified cycle: 7200 cycles (300 us) hand over at 142%, 170% and
+104% of the final amplitude at tt, ss_1v62_m40 and ff_1v98_85, and for the
+cycles from the hand-over to READY the model continues the core's R_N on
+the line of its last two levels. The excess over the final amplitude is on
+the pending list (handover_overshoot).

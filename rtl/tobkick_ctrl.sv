@@ -4,7 +4,7 @@
 `timescale 1ns / 1ns
 
 module tobkick_ctrl #(
-  parameter int HANDOVER = 9600
+  parameter int HANDOVER = 7200
 ) (
   input  logic       en,
   input  logic       bias_ok,

@@ -6,7 +6,9 @@
 module tobkick_qual #(
   parameter int COUNT       = 48,
   parameter int BOOST_DELAY = 24,
-  parameter int HANDOVER    = 9600
+  parameter int HANDOVER    = 7200   // 300 us: 90% amplitude is reached 264 us after the first
+                                     // qualified cycle at ff_1v98_85, the slowest corner
+                                     // (model run of 23 December 2026)
 ) (
   input  logic rst_n,
   input  logic xclk,

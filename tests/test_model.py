@@ -147,7 +147,7 @@ def dual_by_hand(handover, boost_delay, thresholds):
     alone, boosted = thresholds
     released = 23e-6
     at_release = 10e-6 * math.exp(-chirp.R_M * 2e-6 / TWO_L)
-    boost_on = released + (2 + boost_delay) * CYCLE
+    boost_on = released + (2 + boost_delay) * CYCLE + 2e-6   # stage 3 on 2 us after BOOST
     at_boost = at_release * math.exp(400 * (boost_on - released) / TWO_L)
     qualified = boost_on + TWO_L / 2000 * math.log(boosted / at_boost)
     handover_time = qualified + (2 + handover) * CYCLE
@@ -180,7 +180,7 @@ def test_dual_startup_reaches_90_percent_in_the_boost_mode():
     result = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 5000)
     target = 0.9 * 460 / 60 * 1e-3
     assert result.at_handover > target
-    expected = result.boost_on + TWO_L / 2000 * math.log(target / (result.at_release * math.exp(400 * 26 * CYCLE / TWO_L)))
+    expected = result.boost_on + TWO_L / 2000 * math.log(target / (result.at_release * math.exp(400 * (26 * CYCLE + 2e-6) / TWO_L)))
     assert result.amplitude_90 == pytest.approx(expected, rel=1e-6)
     assert result.time == result.ready
 
@@ -203,6 +203,41 @@ def test_start_energy_by_hand():
     one = model.startup(core, 10e-6, 1e-6, 20e-6, 2e-6, threshold=100e-6)
     expected_one = 1.8 * (0.1e-3 * 1e-6 + 2e-3 * 20e-6 + 0.3e-3 * (one.time - 21e-6))
     assert model.start_energy(1.8, phases, core, boost, supplies, one) == pytest.approx(expected_one, rel=1e-6)
+
+
+def test_extended_curve_follows_the_last_two_runs():
+    curve = model.RnCurve([1e-4, 1e-3, 2e-3], [400.0, 80.0, 20.0])
+    longer = curve.extended(4.0)
+    assert longer.amplitudes[-1] == pytest.approx(8e-3)
+    # slope -2 between 1 and 2 mA: a quarter for each doubling
+    assert float(longer(4e-3)) == pytest.approx(5.0, rel=1e-9)
+    assert float(longer(8e-3)) == pytest.approx(1.25, rel=1e-9)
+    assert float(longer(1e-3)) == pytest.approx(80.0, rel=1e-9)
+    with pytest.raises(MeasureError, match="above the largest run"):
+        longer(9e-3)
+    rising = model.RnCurve([1e-3, 2e-3], [20.0, 80.0]).extended(2.0)
+    assert float(rising(4e-3)) == pytest.approx(320.0, rel=1e-9)
+
+
+def test_extension_factor_of_one_or_less_fails():
+    with pytest.raises(MeasureError):
+        model.RnCurve([1e-3, 2e-3], [80.0, 20.0]).extended(1.0)
+
+
+def test_dual_start_above_the_core_runs_ends_at_ready():
+    core = model.RnCurve([1e-6, 1e-3, 2e-3], [460.0, 80.0, 20.0])
+    boost = model.RnCurve([1e-6, 1e-2], [2000.0, 2000.0])
+    supplies = {"core": model.SupplyCurve([1e-6, 2e-3], [0.3e-3, 0.3e-3]),
+                "boost": model.SupplyCurve([1e-6, 1e-2], [1.2e-3, 1.2e-3])}
+    result = model.dual_startup(core, boost, 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 4000)
+    assert result.at_handover > 2e-3
+    assert result.time == result.ready
+    energy = model.start_energy(1.8, ((0.1e-3, 1e-6), (2e-3, 20e-6)), core, boost, supplies, result)
+    expected = 1.8 * (0.1e-3 * 1e-6 + 2e-3 * 20e-6 + 0.3e-3 * (result.boost_on - 21e-6)
+                      + 1.2e-3 * (result.handover - result.boost_on) + 0.3e-3 * (result.time - result.handover))
+    assert energy == pytest.approx(expected, rel=1e-6)
+    times, amplitudes = model.dual_envelope(core, boost, result)
+    assert amplitudes[-1] < result.at_handover
 
 
 def test_garbled_supply_curve_fails():

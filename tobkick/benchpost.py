@@ -182,7 +182,8 @@ def powerup(folder):
 # handover: BOOST edges, VBP and READY
 # ---------------------------------------------------------------------------
 EDGE_BEFORE = 20e-9    # VBP reference, before each BOOST edge
-EDGE_AFTER = 1e-6      # window of the VBP excursion, after each edge
+EDGE_AFTER = 2.5e-6    # window of the VBP excursion, after each edge: the boost
+                       # sequences its stages over about 2 us from either edge
 
 
 def excursion(time, signal, edge):

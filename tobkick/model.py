@@ -65,6 +65,9 @@ STAIRCASE_STOP = 55.5e-6        # end of the R_N staircase run, s
 DATA_FILE = "model.json"
 QUALIFIER_RTL = blockruns.ROOT / "rtl" / "tobkick_qual.sv"
 SYNC_CYCLES = 2                 # synchroniser of done and QUAL in the slicer domain
+BOOST_STAGE3 = 2e-6             # the boost releases its stage 3 about 1.5 us after BOOST
+                                # rises (its RC delay) and the stage's gates settle in
+                                # about 0.5 us more; the boost mode starts then
 STEP = 0.25e-6                  # time step of the envelope integration, s
 GROWTH_PRECHARGE = (0.5, 0.8)   # pre-charge of the growth runs, fraction of the final amplitude
 GROWTH_WINDOWS = (2e-6, 12e-6)  # starts of the two amplitude windows of a growth run, s
@@ -127,6 +130,19 @@ class RnCurve:
         x0, x1 = np.log(self.amplitudes[[low, high]])
         y0, y1 = np.log(self.resistances[[low, high]])
         return float(np.exp(x0 + (math.log(R_M) - y0) * (x1 - x0) / (y1 - y0)))
+
+    def extended(self, factor=4.0):
+        """The curve continued above its largest run, up to factor times it,
+        on the log-log line of its last two runs. The core staircase stops
+        a little above the final amplitude, and the dual-mode start hands
+        over above it, for the few cycles from the hand-over to READY."""
+        if not factor > 1:
+            raise MeasureError(f"the extension factor must exceed 1, not {factor:g}")
+        x0, x1 = np.log(self.amplitudes[-2:])
+        y0, y1 = np.log(self.resistances[-2:])
+        top = self.amplitudes[-1] * factor
+        resistance = math.exp(y1 + (y1 - y0) / (x1 - x0) * math.log(factor))
+        return RnCurve(np.append(self.amplitudes, top), np.append(self.resistances, resistance))
 
 
 def growth_time(curve, start, stop, steps=4000):
@@ -256,7 +272,7 @@ def advance(curve, amplitude, duration, supply=None, step=STEP):
 @dataclass(frozen=True)
 class DualStartup:
     released: float         # EN to the end of the release, s
-    boost_on: float         # EN to the rise of BOOST, s
+    boost_on: float         # EN to the start of the boost mode, stage 3 on, s
     qualified: float        # EN to the first qualified cycle, s
     handover: float         # EN to the fall of BOOST, s
     at_handover: float      # motional current at the hand-over, A
@@ -274,7 +290,8 @@ class DualStartup:
 def dual_startup(core, boost, injected, bias, t_ci, release, thresholds, boost_delay, handover,
                  frequency=F_CRYSTAL):
     """Start-up in the dual-mode start. The core grows the envelope from the
-    release until BOOST rises boost_delay slicer cycles later, core and
+    release until the boost's stage 3 is on, BOOST_STAGE3 after BOOST
+    rises boost_delay slicer cycles after the release, then core and
     boost together until BOOST falls handover cycles after the first cycle
     that the detector qualifies, and the core alone after that. thresholds
     holds the detector threshold as a motional current with BOOST low and
@@ -293,7 +310,7 @@ def dual_startup(core, boost, injected, bias, t_ci, release, thresholds, boost_d
         )
     released = bias + t_ci + release
     at_release = ring_down(injected, release)
-    wait = (SYNC_CYCLES + boost_delay) / frequency
+    wait = (SYNC_CYCLES + boost_delay) / frequency + BOOST_STAGE3
     boost_on = released + wait
     at_boost, _ = advance(core, at_release, wait)
 
@@ -333,7 +350,7 @@ def dual_envelope(core, boost, result, points=200):
         boosted = min(max(time, result.boost_on), result.handover) - result.boost_on
         amplitude, _ = advance(core, result.at_release, min(time, result.boost_on) - result.released)
         amplitude, _ = advance(boost, amplitude, boosted)
-        amplitude, _ = advance(core, amplitude, max(time - result.handover, 0.0))
+        amplitude, _ = advance(core.extended(), amplitude, max(time - result.handover, 0.0))
         amplitudes.append(amplitude)
     return times, np.array(amplitudes)
 
@@ -356,13 +373,13 @@ def start_energy(vdd, phases, core, boost, supplies, result):
         segments = [
             (core, result.released, min(result.boost_on, end)),
             (boost, result.boost_on, min(result.handover, end)),
-            (core, result.handover, end),
+            (core.extended(), result.handover, end),
         ]
     amplitude = result.at_release
     for curve, start, stop in segments:
         if stop <= start:
             continue
-        supply = supplies["boost"] if curve is boost else supplies["core"]
+        supply = supplies["boost"] if curve is boost else supplies["core"]   # flat beyond its runs
         amplitude, segment = advance(curve, amplitude, stop - start, supply)
         charge += segment
     return vdd * charge
@@ -761,6 +778,10 @@ def dual_mode(corner, record, run, curve, levels, currents, lengths, bias, relea
     figure("startup_90_ms", dual.amplitude_90 * 1e3)
     figure("ready_ms", dual.ready * 1e3)
     figure("startup_ms", dual.time * 1e3)
+    if dual.at_handover > curve.amplitudes[-1]:
+        print(f"model: the hand-over at {dual.at_handover * 1e6:.0f} uA lies above the core staircase, which ends at "
+              f"{curve.amplitudes[-1] * 1e6:.0f} uA; from the hand-over to READY the core's R_N is taken on the "
+              "line of its last two levels")
     dual_times, dual_amplitudes = dual_envelope(curve, boost, dual)
     record["dual"].update({
         "envelope_time_s": dual_times.tolist(),
