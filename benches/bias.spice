@@ -5,10 +5,13 @@
 .include ../ip/bias.spice
 .include ../ip/xo_core.spice
 .include ../ip/inj_driver.spice
+.include ../ip/boost.spice
 
 * ---------------------------------------------------------------------------
 * Start-up from EN, supply already up
 * ---------------------------------------------------------------------------
+* The boost hangs on VBB and the pins with BOOST low, as it is while the
+* bias starts, so that the start-up sees every load of the dual-mode start.
 Vsa   SUPA  0     {vdd}
 Rsa   SUPA  VDDA  1
 Cda   VDDA  0     100n
@@ -16,6 +19,7 @@ Ven   ENIN  0     pwl(0 0 2u 0 2.1u {vdd})
 Xena  ENIN  0     0     VDDA  VDDA  ENA   sky130_fd_sc_hd__buf_2
 Xba   VDDA  0     ENA   VBPA  OKA   VBBA  bias
 Xca   VDDA  0     ENA   VBPA  0     0     0    XINA  XOUTA  xo_core
+Xsa   VDDA  0     VBBA  0     XINA  XOUTA  boost
 
 * ---------------------------------------------------------------------------
 * Start-up from a 1 us supply ramp, EN tied high
@@ -26,6 +30,7 @@ Cdb   VDDB  0     100n
 Xenb  VDDB  0     0     VDDB  VDDB  ENB   sky130_fd_sc_hd__buf_2
 Xbb   VDDB  0     ENB   VBPB  OKB   VBBB  bias
 Xcb   VDDB  0     ENB   VBPB  0     0     0    XINB  XOUTB  xo_core
+Xsb   VDDB  0     VBBB  0     XINB  XOUTB  boost
 
 * ---------------------------------------------------------------------------
 * Loop gain, loop broken at the gate of the mirror PMOS

@@ -19,16 +19,18 @@ load still finishes within CI's 120 minutes on 8 cores. Each bench's time
 limit (``minutes``) is at least four times its longest run below.
 
 The figures below come from the whole run of 23 December 2026 on a clean
-clone of commit 6b76d04 with an empty HOME, on 8 cores. It took 24 minutes
-of wall time (the specification part 17.6 minutes, the planted faults 5.9),
-and ``.ci/run`` printed 128.3 CPU-minutes at its end, 8.3 over the budget.
-Its longest ngspice run, xo at ss_1v62_m40, took 1028 s, and the faults'
-reruns about 6 CPU-minutes, both within their budgets. The run of commit
-ca51141 on the same machine and day had taken 215.0 CPU-minutes and 39
-minutes, with xo at 1341 s and the model fault's reruns at 19.8
-CPU-minutes. A 2-core machine of this speed needs at least 128.3 / 2,
-about 64 minutes, and one two times slower about 128 minutes, over CI's
-limit; both are listed under ci_time.
+clone of commit 4ef348c with an empty HOME, on 8 cores, with the
+dual-mode start's boost and handover benches and their model runs. It took
+44 minutes of wall time, and ``.ci/run`` printed 255.6 CPU-minutes at its
+end, 135.6 over the budget. Its longest ngspice run, xo at ss_1v62_m40,
+took 1593 s, over the 20 CPU-minutes for any one run, and the planted
+faults' reruns 11.8 CPU-minutes for the model fault alone, over their 10.
+The whole runs of commits 6b76d04 and ca51141 on the same day, before the
+boost, had taken 128.3 and 215.0 CPU-minutes, and those of commits 5a0fe88
+and fbd8c5c, with earlier cuts of the boost, 217.7 and 233.0, so the
+machine moves the total as much as the design does. A 2-core machine of this speed needs at
+least 255.6 / 2, about 128 minutes, over CI's limit; all of this is listed
+under ci_time.
 
 The table below was printed by ``tools/cost_table.py`` from the run
 folders of the benches that print ngspice's statistics (``rusage all``),
@@ -42,41 +44,49 @@ Newton iterations are means a run.
     ==========================  ====  ==============  ===========  ========  ========  ============
     Bench                       Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
     ==========================  ====  ==============  ===========  ========  ========  ============
-    xo                             3           908.8         45.4    417638     53971       1752463
-    model                          3           348.7         17.4    267617     15727        959249
-    powerup                        9           110.2         16.5     36235     16457        229120
-    clock                         26            37.0         16.0     14688       312         49967
-    ready                          6            94.3          9.4     26151      5217        142721
-    fault bias_resistor_double     1           343.7          5.7    260471     14792        929682
-    chirp                          9            36.7          5.5     10006      2346         53761
-    lag                           20             9.8          3.3      8098       830         32431
-    ampdet                         3            58.0          2.9     70857       900        219734
-    all                           80                        122.3
+    xo                             3          1453.4         72.7    420389     55021       1764702
+    model                          3          1033.4         51.7    564721     16975       1932073
+    clock                         26            65.6         28.4     14679       311         49853
+    powerup                        9           177.0         26.6     37440     16899        233550
+    ready                          6           134.2         13.4     26369      5269        143834
+    fault bias_resistor_double     1           710.9         11.8    427423     15770       1485292
+    chirp                          9            59.2          8.9     10006      2346         53761
+    ampdet                         3            92.5          4.6     70854       872        219596
+    lag                           20            12.1          4.0      8098       830         32431
+    handover                       3            68.7          3.4     41794      1654        146193
+    all                           83                        225.6
     ==========================  ====  ==============  ===========  ========  ========  ============
-    Benches that print no analysis time: bias, driver, fault bias_resistor_slip, pull, rn
+    Benches that print no analysis time: bias, boost, driver, fault bias_resistor_slip, fault boost_caps_large, pull, rn
+
+The boost bench, new with the dual-mode start, runs three temperatures and
+20 mismatch samples at each corner, 69 runs of at most 37 s, and prints no
+statistics. In the model bench the boost staircase and the two growth runs
+took 372 to 381 s of each corner's 987 to 1108 s.
 
 The longest run of each bench, as the time from its command file to the
-last file that it wrote in that run, set its limit below. The benches that
-print no statistics (rn, pull, bias, driver) take 1 to 7 s a run, and the
-drawn core's own configuration 18 s in all.
+last file that it wrote in that run, set its limit below, at four times
+that run rounded up. The benches that print no statistics (rn, pull, bias,
+driver) take 2 to 13 s a run, and the drawn core's own configuration 25 s
+in all.
 
-=======  ==============  =======  ======================================
-Bench    Longest (s)     Limit    Where
-=======  ==============  =======  ======================================
-xo       1028            80 min   ss_1v62_m40
-model    394             30 min   ss_1v62_m40 (fault rerun at tt: 349)
-powerup  164             16 min   ss_1v62_m40, supply case 3
-ready    109             10 min   ss_1v62_m40, case 1
-flow     84              6 min    one run
-chirp    67              5 min    ff_1v98_85, -40 C
-ampdet   59              4 min    ff_1v98_85
-clock    40              6 min    tt, sample 13 (80 s in a design run
-                                  with twelve runs on eight cores)
-seq      18              2 min    one run
-lag      11              1 min    tt, sample 13
-slicer   22              2 min    ff_1v98_85, a design bench that no row
-                                  uses, timed with ``signoff sim`` outside CI
-=======  ==============  =======  ======================================
+========  ==============  =======  ======================================
+Bench     Longest (s)     Limit    Where
+========  ==============  =======  ======================================
+xo        1596            110 min  ss_1v62_m40
+model     1129            80 min   ss_1v62_m40
+powerup   277             19 min   tt, supply case 3
+ready     161             11 min   ss_1v62_m40, case 1
+flow      136             10 min   one run
+chirp     97              7 min    ff_1v98_85, -40 C
+ampdet    96              7 min    ff_1v98_85
+clock     88              6 min    tt, sample 13
+handover  74              10 min   tt
+boost     37              3 min    tt, sample 18
+seq       31              3 min    one run
+lag       16              2 min    tt, sample 2
+slicer    22              2 min    ff_1v98_85, a design bench that no row
+                                   uses, timed with ``signoff sim`` outside CI
+========  ==============  =======  ======================================
 
 2. Levers
 ---------

@@ -123,10 +123,11 @@ After the N cycles of code 0 the sequencer sets done, which tristates the
 drivers (DRV_EN low) and stops the ring. The crystal then holds the energy
 of the chirp, and the core grows it at (abs(R_N) - R_m)/2L_m, slowing as
 the amplifier compresses. Start-up ends at the later of 90% of the final
-amplitude and the rise of READY. In the model of the CI run of commit
-6b76d04 (23 December 2026) READY rises first at every corner, at 0.54 ms at
-tt, 1.02 ms at ss_1v62_m40 and 0.35 ms at ff_1v98_85 with N = 6, so the
-start-up is the growth to 90% amplitude.
+amplitude and the rise of READY. In the one-stage start (BOOST_EN low),
+in the model of the CI run of commit 4ef348c (23 December 2026), READY
+rises first at every corner, at 0.55 ms at tt, 1.03 ms at ss_1v62_m40 and
+0.36 ms at ff_1v98_85 with N = 6, so the start-up is the growth to 90%
+amplitude. The dual-mode start of section 3.5 speeds that growth.
 
 The drivers stop at any phase of the motional current, which then charges
 C1 and C2 from where the chirp left them. The pin means can therefore start
@@ -272,10 +273,13 @@ C_S (pF)   abs(R_N) at -40 C   abs(R_N) at 85 C
 A longer chirp injects more motional current, roughly as the square root
 of t_CI, but the growth that follows takes most of the start-up, so the
 start-up falls only slowly with N. In the table below (model, CI run of
-commit 6b76d04, 23 December 2026) N = 1 (NSEL = 0) misses the 3 ms limit at
-ss_1v62_m40 with 3.06 ms, and every N from 2 to 16 meets it. The default
-NSEL = 5 (N = 6) gives 2.80 ms at ss_1v62_m40; N = 16 saves under 0.05 ms
-more and lengthens the chirp, during which the drivers draw current from
-VDD, to 106 us at that corner.
+commit 4ef348c, 23 December 2026) the dual-mode start meets its 0.9 ms at
+every N and corner, from 0.327 to 0.419 ms, and moves by at most 0.07 ms
+over N, because a longer chirp adds its own length while the boost mode
+makes up for a smaller injected current within tens of microseconds. In the one-stage
+start N = 1 and N = 2 (NSEL = 0 and 1) miss the 3 ms limit at ss_1v62_m40
+with 3.09 and 3.00 ms, and every N from 3 to 16 meets it. The default
+NSEL = 5 (N = 6) gives 0.360 ms in the dual-mode start and 2.83 ms in the
+one-stage start at ss_1v62_m40.
 
 .. include:: datasheet_nsel.rst

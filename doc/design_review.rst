@@ -273,8 +273,8 @@ run exists in the project yet.
        does not step and kick VBP through the core PMOS (Design failures,
        note 56).
      - ``handover`` rows handover_vbp (within 2.5 us of either edge) and
-       handover_bias_ok at every corner; ``bias`` was not rerun with the
-       boost attached
+       handover_bias_ok at every corner; ``bias`` at every corner with the
+       boost attached and BOOST low, as while the bias starts
      - yes
    * - D3
      - With BOOST_EN high, READY comes after the hand-over, far after the

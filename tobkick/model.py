@@ -86,24 +86,31 @@ def growth_rate(r_n):
     return (abs(chirp.check_number(r_n, "R_N")) - R_M) / (2 * L_M)
 
 
+def curve_arrays(amplitudes, values, least, what):
+    """Amplitudes and values of a curve against motional current as arrays:
+    least or more finite pairs, amplitudes above 0 and rising."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.shape != values.shape or amplitudes.size < least:
+        raise MeasureError(f"need {least} or more amplitudes, each with its {what}")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{what} curve holds nan or inf")
+    if np.any(amplitudes <= 0):
+        raise MeasureError("amplitudes must be above 0")
+    if np.any(np.diff(amplitudes) <= 0):
+        raise MeasureError("amplitudes must rise")
+    return amplitudes, values
+
+
 class RnCurve:
     """|R_N| against motional current amplitude, straight in log-log between
     the runs and constant below the smallest one."""
 
     def __init__(self, amplitudes, resistances):
-        amplitudes = np.asarray(amplitudes, dtype=float)
-        resistances = np.asarray(resistances, dtype=float)
-        if amplitudes.ndim != 1 or amplitudes.shape != resistances.shape or amplitudes.size < 2:
-            raise MeasureError("need two or more amplitudes, each with its R_N")
-        if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(resistances))):
-            raise MeasureError("R_N curve holds nan or inf")
-        if np.any(amplitudes <= 0):
-            raise MeasureError("amplitudes must be above 0")
+        amplitudes, resistances = curve_arrays(amplitudes, resistances, 2, "R_N")
         if np.any(resistances <= 0):
             lossy = amplitudes[np.nonzero(resistances <= 0)[0][0]]
             raise MeasureError(f"the pins show no negative resistance at {lossy * 1e6:.0f} uA")
-        if np.any(np.diff(amplitudes) <= 0):
-            raise MeasureError("amplitudes must rise")
         self.amplitudes = amplitudes
         self.resistances = resistances
 
@@ -188,23 +195,28 @@ def ring_down(amplitude, duration):
     return amplitude * math.exp(-R_M * duration / (2 * L_M))
 
 
-def startup(curve, injected, bias, t_ci, release, threshold, frequency=F_CRYSTAL):
-    """Start-up from EN given the bias start, the chirp length, the recovery
-    after release (all in s), the injected current and the detector threshold
-    (motional current amplitudes, A)."""
+def start_point(curve, injected, bias, t_ci, release, threshold):
+    """Final amplitude (A), the end of the release (s from EN) and the
+    motional current there (A), after the checks that both starts share."""
     for value, name in ((bias, "bias start"), (t_ci, "t_CI"), (release, "release")):
         if chirp.check_number(value, name) < 0:
             raise MeasureError(f"{name} must be 0 or more, not {value:g} s")
     injected = chirp.check_positive(injected, "injected current")
-    threshold = chirp.check_positive(threshold, "detector threshold")
     final = curve.final_amplitude()
     if threshold >= final:
         raise MeasureError(
             f"detector threshold {threshold * 1e6:.1f} uA is not below the final amplitude "
             f"{final * 1e6:.1f} uA, so READY never rises"
         )
-    released = bias + t_ci + release
-    at_release = ring_down(injected, release)
+    return final, bias + t_ci + release, ring_down(injected, release)
+
+
+def startup(curve, injected, bias, t_ci, release, threshold, frequency=F_CRYSTAL):
+    """Start-up from EN given the bias start, the chirp length, the recovery
+    after release (all in s), the injected current and the detector threshold
+    (motional current amplitudes, A)."""
+    threshold = chirp.check_positive(threshold, "detector threshold")
+    final, released, at_release = start_point(curve, injected, bias, t_ci, release, threshold)
     amplitude_90 = released + growth_time(curve, at_release, FINAL_FRACTION * final)
     ready = released + growth_time(curve, at_release, threshold) + READY_CYCLES / frequency
     return Startup(released, amplitude_90, ready, final, at_release)
@@ -218,16 +230,9 @@ class SupplyCurve:
     log A between the runs and constant outside them."""
 
     def __init__(self, amplitudes, currents):
-        amplitudes = np.asarray(amplitudes, dtype=float)
-        currents = np.asarray(currents, dtype=float)
-        if amplitudes.ndim != 1 or amplitudes.shape != currents.shape or amplitudes.size < 1:
-            raise MeasureError("need one or more amplitudes, each with its supply current")
-        if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(currents))):
-            raise MeasureError("supply curve holds nan or inf")
-        if np.any(amplitudes <= 0) or np.any(currents < 0):
-            raise MeasureError("amplitudes must be above 0 and supply currents 0 or more")
-        if np.any(np.diff(amplitudes) <= 0):
-            raise MeasureError("amplitudes must rise")
+        amplitudes, currents = curve_arrays(amplitudes, currents, 1, "supply current")
+        if np.any(currents < 0):
+            raise MeasureError("supply currents must be 0 or more")
         self.amplitudes = amplitudes
         self.currents = currents
 
@@ -296,20 +301,9 @@ def dual_startup(core, boost, injected, bias, t_ci, release, thresholds, boost_d
     that the detector qualifies, and the core alone after that. thresholds
     holds the detector threshold as a motional current with BOOST low and
     with BOOST high, A."""
-    for value, name in ((bias, "bias start"), (t_ci, "t_CI"), (release, "release")):
-        if chirp.check_number(value, name) < 0:
-            raise MeasureError(f"{name} must be 0 or more, not {value:g} s")
-    injected = chirp.check_positive(injected, "injected current")
     alone, boosted = (chirp.check_positive(value, "detector threshold") for value in thresholds)
-    final = core.final_amplitude()
+    final, released, at_release = start_point(core, injected, bias, t_ci, release, alone)
     target = FINAL_FRACTION * final
-    if alone >= final:
-        raise MeasureError(
-            f"detector threshold {alone * 1e6:.1f} uA is not below the final amplitude "
-            f"{final * 1e6:.1f} uA, so READY never rises"
-        )
-    released = bias + t_ci + release
-    at_release = ring_down(injected, release)
     wait = (SYNC_CYCLES + boost_delay) / frequency + BOOST_STAGE3
     boost_on = released + wait
     at_boost, _ = advance(core, at_release, wait)

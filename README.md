@@ -54,19 +54,21 @@ EN   NSEL[3:0]
 ## 1. Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 6b76d04
+signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 4ef348c
 on 23 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
-the benches rn, pull, bias, xo, clock, ready, ampdet, powerup and model the
-Pierce core with its drivers is the extracted layout, with its parallel
-fingers merged. The ring (chirp, lag), the bias block, the slicer, the
-amplitude detector and the restore switch are simulated from their
-schematics with estimated wire loads. The driver bench simulates the
-drivers' schematic. The rows startup, startup_tt, model_im and model_sqrt
-come from the Python model with its block runs at the same corner,
-seq_bench and seq_reset from the RTL, and the three flow rows from the gate
-netlist. The table was printed from the run's report by
-`tools/results_table.py`. Each row gives the worst figure over its
-corners, temperatures, supplies and mismatch samples.
+the benches rn, pull, bias, xo, clock, ready, ampdet, powerup, handover,
+boost and model the Pierce core with its drivers is the extracted layout,
+with its parallel fingers merged. The ring (chirp, lag), the bias block,
+the slicer, the amplitude detector, the restore switch and the boost are
+simulated from their schematics with estimated wire loads. The driver
+bench simulates the drivers' schematic. The rows startup, startup_tt,
+startup_one, startup_dual, ready_dual, handover_current, boost_rn_large,
+start_energy, growth_agreement, model_im and model_sqrt come from the
+Python model with its block runs at the same corner, seq_bench and
+seq_reset from the RTL, and the three flow rows from the gate netlist.
+The table was printed from the run's report by `tools/results_table.py`.
+Each row gives the worst figure over its corners, temperatures, supplies
+and mismatch samples.
 
 The xo, ready and powerup benches and the model's chirp run hold the
 sequencer as RTL in d_cosim. The clock bench, which gives duty, power and
@@ -76,7 +78,7 @@ clock by a kit flop (`benches/ctrl_steady.spice`). The row
 ready_clock_cycles counts the same bad periods behind READY from the RTL.
 
 That run ended `SIGNOFF OPEN`: every row is met except model_sqrt and the
-project's own chirp_floor, and all three planted faults were caught. Both
+project's own chirp_floor, and all four planted faults were caught. Both
 rows are listed in `signoff/pending` with their analysis and attempts. The
 exponent of model_sqrt depends on where 24 MHz falls in the chirp: with an
 untrimmed ring it falls five codes before the end of the chirp at
@@ -85,57 +87,79 @@ of commit ca51141 the exponent there spans 0.521 to 0.664 over small steps
 of ring delay. No change of the ring's capacitance or taper of the drive
 that was evaluated holds the window of 0.4 to 0.6 with a margin over a
 whole turn of phase at every corner (Chirp integration, sections 5 and 6).
-The stretch rows startup_fast (1.82 to 2.80 ms against 1.5 ms) and
-phase_noise (an estimate of -122.7 to -122.0 dBc/Hz against -130 dBc/Hz)
-gate nothing and are listed there too. The run took 128.3 CPU-minutes and
-24 minutes of wall time on 8 cores, against a budget of 120 CPU-minutes,
-which is listed as ci_time (Simulation cost).
+The locked rows startup and startup_fast judge the default, dual-mode
+start, 0.331 to 0.360 ms in the model; the one-stage start (BOOST_EN low)
+takes 1.82 to 2.83 ms (row startup_one). The stretch row phase_noise (an
+estimate of -122.7 to -122.0 dBc/Hz against -130 dBc/Hz) gates nothing and
+is listed there too, as are the boost's abs(R_N) under mismatch, which
+falls below 1 kohm in some samples, and the boost mode's overshoot of the
+final amplitude before the hand-over at tt and ss_1v62_m40. The run took
+255.6 CPU-minutes and 44 minutes of wall time on 8 cores, against a budget
+of 120 CPU-minutes, which is listed as ci_time (Simulation cost).
 
 | Row | Result | Worst figure and where |
 |---|---|---|
-| rn | met | 341.7945 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 341.79 to 582.94 |
+| rn | met | 339.1178 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 339.12 to 579.35 |
 | chirp_low | met | 21.0809 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.6418 to 21.081 |
 | chirp_high | met | 34.0304 MHz (at least 25.2) at ss_1v62_m40 temp=-40; 9 values from 34.03 to 82.033 |
-| im_chirp | met | 9.43328 uA (at least 5) at ss_1v62_m40; 3 values from 9.4333 to 22.888 |
-| pull | met | -1.074057 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.0741 to 1.0557 |
-| duty | met | 52.3109 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.433 to 52.311 |
-| duty_mismatch | met | 52.0775 % (at least 45, at most 55) at tt sample 16; 20 values from 51.157 to 52.078 |
-| power | met | 468.667 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.96 to 468.67 |
-| function_tt | met | 1.21189 (at least 1.02) at tt |
-| function | met | 1.15465 (at least 1.02) at ss_1v62_m40; 3 values from 1.1546 to 1.2862 |
-| bias_start | met | 1.649056 us (at most 5) at ss_1v62_m40; 6 values from 0.42841 to 1.6491 |
-| bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49582 to 0.51441 |
-| startup | met | 2.80386 ms (at most 3) at ss_1v62_m40; 3 values from 1.8175 to 2.8039 |
-| model_im | met | 3.8854 % (at most 30) at ff_1v98_85; 3 values from 0.45836 to 3.8854 |
-| model_sqrt | missed | 0.614836 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47359 to 0.61484, 1 outside |
+| im_chirp | met | 9.39324 uA (at least 5) at ss_1v62_m40; 3 values from 9.3932 to 22.919 |
+| pull | met | -1.073224 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.0732 to 1.0578 |
+| duty | met | 52.291 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.419 to 52.291 |
+| duty_mismatch | met | 52.0987 % (at least 45, at most 55) at tt sample 4; 20 values from 51.123 to 52.099 |
+| power | met | 468.742 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.98 to 468.74 |
+| function_tt | met | 5.82813 (at least 1.02) at tt |
+| function | met | 2.50544 (at least 1.02) at ff_1v98_85; 3 values from 2.5054 to 5.8281 |
+| bias_start | met | 1.654788 us (at most 5) at ss_1v62_m40; 6 values from 0.43234 to 1.6548 |
+| bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49516 to 0.51441 |
+| startup | met | 0.360172 ms (at most 3) at ss_1v62_m40; 3 values from 0.33136 to 0.36017 |
+| model_im | met | 3.7702 % (at most 30) at ff_1v98_85; 3 values from 0.50916 to 3.7702 |
+| model_sqrt | missed | 0.621753 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47646 to 0.62175, 1 outside |
 | seq_bench | met | 0 (at most 0) at tt |
 | seq_reset | met | 0 (at most 0) at tt |
 | seq_route | met | 0 (at most 0) at tt |
-| seq_setup | met | 1.0047 ns (at least 0) at tt |
-| seq_hold | met | 0.0973 ns (at least 0) at tt |
+| seq_setup | met | 1.1781 ns (at least 0) at tt |
+| seq_hold | met | 0.0921 ns (at least 0) at tt |
 | powerup_code | met | 63 (at least 63, at most 63) at tt supply_case=1; 9 values from 63 to 63 |
 | powerup_done | met | 1 (at least 1, at most 1) at tt supply_case=1; 9 values from 1 to 1 |
 | chirp_floor | missed | 5.64183 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.6418 to 21.081, 3 outside |
 | chirp_fifth | met | 5.64183 MHz (at least 5) at ss_1v62_m40 temp=-40; 9 values from 5.6418 to 21.081 |
 | chirp_lag | met | 0.16382 (at least 0.162, at most 0.171) at ff_1v98_85 temp=85; 9 values from 0.16382 to 0.16917 |
 | lag_mismatch | met | 0.168424 (at least 0.162, at most 0.171) at tt sample 12; 20 values from 0.16533 to 0.16842 |
-| bias_start_mismatch | met | 1.499628 us (at most 5) at tt sample 5; 40 values from 0.48924 to 1.4996 |
-| bias_ok_late | met | 0.008727 us (at least 0) at ff_1v98_85; 6 values from 0.008727 to 0.56065 |
-| bias_ok_mismatch | met | 0.102782 us (at least 0) at tt sample 20; 40 values from 0.10278 to 0.25287 |
+| bias_start_mismatch | met | 1.516589 us (at most 5) at tt sample 8; 40 values from 0.50194 to 1.5166 |
+| bias_ok_late | met | 0.00594 us (at least 0) at ff_1v98_85; 6 values from 0.00594 to 0.55946 |
+| bias_ok_mismatch | met | 0.11146 us (at least 0) at tt sample 10; 40 values from 0.11146 to 0.24298 |
 | drive_ron | met | 133.259 ohm (at most 150) at ss_1v62_m40; 3 values from 106.09 to 133.26 |
-| ampdet_threshold | met | 168.971 uA (at least 60, at most 600) at ff_1v98_85; 3 values from 168.97 to 303.45 |
+| ampdet_threshold | met | 171.76 uA (at least 60, at most 600) at ff_1v98_85; 3 values from 171.76 to 304.08 |
 | ready_quiet | met | 0 (at most 0) at tt ready_case=1; 3 values from 0 to 0 |
 | ready_cycles | met | 51 (at most 52) at tt ready_case=2; 3 values from 50 to 51 |
-| ready_off | met | 2.74878e-05 % (at least -5, at most 10) at ss_1v62_m40 ready_case=2; 6 values from 2.7488e-05 to 5.4624e-05 |
+| ready_off | met | 2.74478e-05 % (at least -5, at most 10) at ss_1v62_m40 ready_case=2; 6 values from 2.7448e-05 to 5.4613e-05 |
 | clock_cycles | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | clock_cycles_mismatch | met | 0 (at most 0) at tt sample 1; 20 values from 0 to 0 |
 | ready_clock_cycles | met | 0 (at most 0) at tt ready_case=2; 3 values from 0 to 0 |
-| startup_tt | met | 2.10777 ms (at most 3) at tt |
+| startup_tt | met | 2.11829 ms (at most 3) at tt |
+| startup_one | met | 2.82864 ms (at most 3) at ss_1v62_m40; 3 values from 1.8202 to 2.8286 |
+| startup_dual | met | 0.360172 ms (at most 0.9) at ss_1v62_m40; 3 values from 0.33136 to 0.36017 |
+| ready_dual | met | 0.360172 ms (at most 1) at ss_1v62_m40; 3 values from 0.33136 to 0.36017 |
+| handover_current | met | 103.73 % (at least 90) at ff_1v98_85; 3 values from 103.73 to 170.25 |
+| boost_rn_large | met | 384.19 ohm (at least 150) at ff_1v98_85; 3 values from 384.19 to 604.7 |
+| start_energy | met | 0.879991 uJ (at most 2) at ff_1v98_85; 3 values from 0.67013 to 0.87999 |
+| growth_agreement | met | 1.24278 % (at most 15) at ss_1v62_m40; 3 values from 0.78022 to 1.2428 |
 | ready_xo | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
+| handover_count | met | 98 (at least 98, at most 98) at tt; 3 values from 98 to 98 |
+| handover_vbp | met | 6.19541 mV (at most 10) at ff_1v98_85; 3 values from 4.4146 to 6.1954 |
+| handover_bias_ok | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
+| handover_ready | met | 2.01693 us (at least 0) at tt; 3 values from 2.0169 to 2.0208 |
+| handover_boost_once | met | 1 (at least 1, at most 1) at tt; 3 values from 1 to 1 |
+| boost_rn | met | 1699.582 ohm (at least 1000) at ff_1v98_85 temp=-40; 9 values from 1699.6 to 4616.9 |
+| boost_overtone | met | 5.650225 ohm (at most 180) at ss_1v62_m40 temp=85; 9 values from 0 to 5.6502 |
+| boost_stable | met | 0.0004566644 (at most 0.1) at tt temp=-40; 9 values from 0.0001586 to 0.00045666 |
+| boost_stable_mismatch | met | 0.0003897337 (at most 0.1) at tt sample 13; 20 values from 0.00016257 to 0.00038973 |
+| boost_current | met | 0.9064065 mA (at most 1.5) at ff_1v98_85 temp=85; 9 values from 0.46367 to 0.90641 |
+| boost_off_current | met | 0.1189411 uA (at most 1) at ff_1v98_85; 3 values from 2.692e-05 to 0.11894 |
 
 The drawn core's own configuration, `signoff run signoff/xo_core.toml` in
 the same CI run, passed DRC, LVS and extraction, caught both of its planted
-faults, and gave rn from 340.5 to 585.7 ohm on the extracted core alone
+faults, and gave rn from 337.8 to 582.1 ohm on the extracted core alone
 over the three corners at -40, 27 and 85 C.
 
 The chirp's injected current no longer depends on where its third harmonic
