@@ -178,7 +178,7 @@ core, and its bias node is held at VSS.
 
 The boost sequences its own stages from BOOST and a copy of BOOST delayed
 by an RC of about 2 us: at the rise stages 1 and 2 start first and stage 3
-is released about 1.5 us later; at the fall stage 3 fades through its gate
+is released 0.9 to 1.4 us later; at the fall stage 3 fades through its gate
 coupling before stages 1 and 2 stop. XOUT therefore moves over microseconds
 at both edges and VBP stays within 10 mV.
 

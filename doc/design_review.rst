@@ -272,7 +272,7 @@ run exists in the project yet.
        boost sequences its stages over about 2 us at each edge, so that XOUT
        does not step and kick VBP through the core PMOS (Design failures,
        note 56).
-     - ``handover`` rows handover_vbp (within 2.5 us of either edge) and
+     - ``handover`` rows handover_vbp (within 4 us of either edge) and
        handover_bias_ok at every corner; ``bias`` at every corner with the
        boost attached and BOOST low, as while the bias starts
      - yes
@@ -289,8 +289,9 @@ run exists in the project yet.
        would cost 65 to 85 CPU-minutes more.
      - serious
      - ``handover`` and ``boost`` are block decks. The hand-over deck's
-       qualifier is built with a count of 96, so both edges fall within
-       8 us. ``powerup`` ties BOOST_EN low.
+       qualifier is built with a count of 192, so both edges and the
+       boost's sequencing after each fall within 14.5 us. ``powerup`` ties
+       BOOST_EN low.
      - the cost table of the first whole run with the boost
      - yes
    * - D5

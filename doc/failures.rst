@@ -705,3 +705,22 @@ first qualified cycle: 7200 cycles (300 us) hand over at 142%, 170% and
 cycles from the hand-over to READY the model continues the core's R_N on
 the line of its last two levels. The excess over the final amplitude is on
 the pending list (handover_overshoot).
+
+58. The handover deck ended before stage 3 of the boost turned on at ss
+-------------------------------------------------------------------------
+
+A reading of the change after the CI run of commit 3213e01 found that the
+handover deck, with a qualifier built for a count of 96, held BOOST high
+for only about 3.1 us. Runs of that deck with the boost's nodes saved
+showed the mean of XOUT halfway to its boost-mode value 2.2, 3.2 and 1.55
+us after BOOST rose at tt, ss_1v62_m40 and ff_1v98_85, so at ss_1v62_m40
+the rise of stage 3, which moves XOUT and through it VBP, came after BOOST
+had fallen and the row handover_vbp did not see it. The model's start of
+the boost mode, 2 us after BOOST, was also early there. Fix: the deck's
+qualifier is built for 192 cycles and runs 14.5 us, the excursion window
+is 4 us from each edge, and the model starts the boost mode 3.2 us after
+BOOST at every corner. The deck then gave 4.8, 6.0 and 6.2 mV at tt,
+ss_1v62_m40 and ff_1v98_85 (signoff sim runs of 23 December 2026). At
+ss_1v62_m40 half the step ceiling moved the figure by 1.5%, to 5.89 mV, and
+a quarter to 5.87 mV, so the deck's ceiling is now 0.1 ns, at about twice
+the cost.

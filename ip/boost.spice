@@ -32,11 +32,11 @@
 * gates while BOOSTD is low.
 *   Rise: VBI, stages 1 and 2 and the stage 3 bias nodes come up at once,
 *   every mirror gate from VSS, so no stage overshoots its bias. The stage 3
-*   gates are released about 1.5 us later, once the mean of N2 has settled,
+*   gates are released 0.9 to 1.4 us later, once the mean of N2 has settled,
 *   and relax onto their bias through 1.6 us.
 *   Fall: the stage 3 bias nodes go to their off rails at once and the gates
 *   follow through 1.6 us, so stage 3 fades while stages 1 and 2 still hold
-*   N2. About 1.5 us later the gates are clamped and stages 1 and 2 stop.
+*   N2. 1.4 to 1.8 us later the gates are clamped and stages 1 and 2 stop.
 * XOUT thus moves over microseconds at both edges, and VBP is not kicked
 * through the core PMOS. With BOOST low VBB rises to the source of its feed
 * in the bias block and the feed carries no current.

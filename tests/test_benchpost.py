@@ -302,9 +302,9 @@ def test_powerup_without_ring_fails(run):
 # ---------------------------------------------------------------------------
 # handover
 # ---------------------------------------------------------------------------
-def handover_columns(release=0.5e-6, rise_cycles=26, fall_cycles=100, ready_after=2.2e-6,
+def handover_columns(release=0.5e-6, rise_cycles=26, fall_cycles=200, ready_after=2.2e-6,
                      rise_step=0.004, fall_step=-0.007, ok_dip=False, qual_cycle=3):
-    time = np.arange(0, 8e-6, PERIOD / 40)
+    time = np.arange(0, 14e-6, PERIOD / 40)
     first_clock = release + PERIOD / 4
     qualified = first_clock + (qual_cycle - 1.5) * PERIOD
     rise = first_clock + (rise_cycles - 1) * PERIOD + 1e-9
@@ -340,7 +340,7 @@ def test_handover_known_answer(run):
     write(run, "handover.dat", handover_columns())
     figures = benchpost.handover(run)
     assert figures["boost_delay_cycles"] == 26
-    assert figures["handover_cycles"] == 97
+    assert figures["handover_cycles"] == 197
     assert figures["boost_rises"] == 1
     assert figures["vbp_step_mv"] == pytest.approx(period_mean(7.0), rel=0.01)
     assert figures["bias_ok_falls"] == 0
@@ -351,6 +351,17 @@ def test_handover_known_answer(run):
 def test_handover_takes_the_larger_vbp_step_at_either_edge(run, rise_step, fall_step):
     write(run, "handover.dat", handover_columns(rise_step=rise_step, fall_step=fall_step))
     assert benchpost.handover(run)["vbp_step_mv"] == pytest.approx(period_mean(12.0), rel=0.01)
+
+
+def test_handover_sees_a_step_of_vbp_late_in_the_window(run):
+    # the boost turns its stage 3 on about 3 us after BOOST rises at ss
+    columns = handover_columns(rise_step=0.0, fall_step=0.0)
+    time = columns["time"]
+    rise = time[np.argmax(columns["v(boost)"] > VDD / 2)]
+    late = rise + 3.5e-6
+    columns["v(vbp)"] = columns["v(vbp)"] + np.where(time >= late, 0.009 * np.exp(-(time - late) / 0.2e-6), 0.0)
+    write(run, "handover.dat", columns)
+    assert benchpost.handover(run)["vbp_step_mv"] == pytest.approx(period_mean(9.0), rel=0.05)
 
 
 def test_handover_counts_a_fall_of_bias_ok(run):
@@ -381,7 +392,7 @@ def test_handover_missing_column_fails(run):
 
 def test_handover_counts_from_the_first_clock_that_finds_qual_high(run):
     write(run, "handover.dat", handover_columns(qual_cycle=10))
-    assert benchpost.handover(run)["handover_cycles"] == 90
+    assert benchpost.handover(run)["handover_cycles"] == 190
 
 
 def test_handover_without_qual_fails(run):

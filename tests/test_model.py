@@ -147,7 +147,7 @@ def dual_by_hand(handover, boost_delay, thresholds):
     alone, boosted = thresholds
     released = 23e-6
     at_release = 10e-6 * math.exp(-chirp.R_M * 2e-6 / TWO_L)
-    boost_on = released + (2 + boost_delay) * CYCLE + 2e-6   # stage 3 on 2 us after BOOST
+    boost_on = released + (2 + boost_delay) * CYCLE + model.BOOST_STAGE3
     at_boost = at_release * math.exp(400 * (boost_on - released) / TWO_L)
     qualified = boost_on + TWO_L / 2000 * math.log(boosted / at_boost)
     handover_time = qualified + (2 + handover) * CYCLE
@@ -180,7 +180,7 @@ def test_dual_startup_reaches_90_percent_in_the_boost_mode():
     result = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 5000)
     target = 0.9 * 460 / 60 * 1e-3
     assert result.at_handover > target
-    expected = result.boost_on + TWO_L / 2000 * math.log(target / (result.at_release * math.exp(400 * (26 * CYCLE + 2e-6) / TWO_L)))
+    expected = result.boost_on + TWO_L / 2000 * math.log(target / (result.at_release * math.exp(400 * (26 * CYCLE + model.BOOST_STAGE3) / TWO_L)))
     assert result.amplitude_90 == pytest.approx(expected, rel=1e-6)
     assert result.time == result.ready
 

@@ -182,8 +182,10 @@ def powerup(folder):
 # handover: BOOST edges, VBP and READY
 # ---------------------------------------------------------------------------
 EDGE_BEFORE = 20e-9    # VBP reference, before each BOOST edge
-EDGE_AFTER = 2.5e-6    # window of the VBP excursion, after each edge: the boost
-                       # sequences its stages over about 2 us from either edge
+EDGE_AFTER = 4e-6      # window of the VBP excursion, after each edge: the boost
+                       # releases its stage 3 0.9 to 1.4 us after a rise, which then
+                       # takes up to about 2 us more to conduct, and stops its stages
+                       # 1 and 2 1.4 to 1.8 us after a fall
 
 
 def excursion(time, signal, edge):

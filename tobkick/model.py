@@ -65,9 +65,12 @@ STAIRCASE_STOP = 55.5e-6        # end of the R_N staircase run, s
 DATA_FILE = "model.json"
 QUALIFIER_RTL = blockruns.ROOT / "rtl" / "tobkick_qual.sv"
 SYNC_CYCLES = 2                 # synchroniser of done and QUAL in the slicer domain
-BOOST_STAGE3 = 2e-6             # the boost releases its stage 3 about 1.5 us after BOOST
-                                # rises (its RC delay) and the stage's gates settle in
-                                # about 0.5 us more; the boost mode starts then
+BOOST_STAGE3 = 3.2e-6           # the boost releases its stage 3 after an RC delay, and
+                                # the mean of XOUT is halfway to its boost-mode value
+                                # 1.55, 2.2 and 3.2 us after BOOST rises at ff_1v98_85,
+                                # tt and ss_1v62_m40 (handover deck with the boost's
+                                # nodes saved, 23 December 2026); the boost mode starts
+                                # then, at the slowest of the three
 STEP = 0.25e-6                  # time step of the envelope integration, s
 GROWTH_PRECHARGE = (0.5, 0.8)   # pre-charge of the growth runs, fraction of the final amplitude
 GROWTH_WINDOWS = (2e-6, 12e-6)  # starts of the two amplitude windows of a growth run, s
