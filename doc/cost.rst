@@ -18,18 +18,21 @@ planted faults' reruns together, so that a machine four times slower under
 load still finishes within CI's 120 minutes on 8 cores. Each bench's time
 limit (``minutes``) is at least four times its longest run below.
 
-The figures below come from the whole run of 23 December 2026 on a clean
-clone of commit 4ef348c with an empty HOME, on 8 cores, with the
-dual-mode start's boost and handover benches and their model runs. It took
-44 minutes of wall time, and ``.ci/run`` printed 255.6 CPU-minutes at its
-end, 135.6 over the budget. Its longest ngspice run, xo at ss_1v62_m40,
-took 1593 s, over the 20 CPU-minutes for any one run, and the planted
-faults' reruns 11.8 CPU-minutes for the model fault alone, over their 10.
-The whole runs of commits 6b76d04 and ca51141 on the same day, before the
-boost, had taken 128.3 and 215.0 CPU-minutes, and those of commits 5a0fe88
-and fbd8c5c, with earlier cuts of the boost, 217.7 and 233.0, so the
-machine moves the total as much as the design does. A 2-core machine of this speed needs at
-least 255.6 / 2, about 128 minutes, over CI's limit; all of this is listed
+The figures below come from the whole run of 24 December 2026 on a clean
+clone of commit 51e3c18 with an empty HOME, on 8 cores, with the dual-mode
+start's boost and handover benches and their model runs. It took 38
+minutes of wall time, and ``.ci/run`` printed 221.2 CPU-minutes at its end,
+101.2 over the budget. Its longest ngspice run, xo at ss_1v62_m40, took
+1297 s, over the 20 CPU-minutes for any one run, and the planted faults'
+reruns 10.5 CPU-minutes for the model fault alone, over their 10. The run
+of commit 4ef348c on 23 December 2026, the same design with a handover deck
+of 8 us at a 0.2 ns ceiling, had taken 255.6 CPU-minutes and 44 minutes,
+with xo at 1593 s. The whole runs of commits 6b76d04 and ca51141 on that
+day, before the boost, had taken 128.3 and 215.0 CPU-minutes, and those of
+commits 5a0fe88 and fbd8c5c, with earlier cuts of the boost, 217.7 and
+233.0, so the machine moves the total as much as the design does. A 2-core
+machine of this speed needs at least 221.2 / 2, about 111 minutes, close to
+CI's limit, and one two times slower twice that; all of this is listed
 under ci_time.
 
 The table below was printed by ``tools/cost_table.py`` from the run
@@ -44,46 +47,47 @@ Newton iterations are means a run.
     ==========================  ====  ==============  ===========  ========  ========  ============
     Bench                       Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
     ==========================  ====  ==============  ===========  ========  ========  ============
-    xo                             3          1453.4         72.7    420389     55021       1764702
-    model                          3          1033.4         51.7    564721     16975       1932073
-    clock                         26            65.6         28.4     14679       311         49853
-    powerup                        9           177.0         26.6     37440     16899        233550
-    ready                          6           134.2         13.4     26369      5269        143834
-    fault bias_resistor_double     1           710.9         11.8    427423     15770       1485292
-    chirp                          9            59.2          8.9     10006      2346         53761
-    ampdet                         3            92.5          4.6     70854       872        219596
-    lag                           20            12.1          4.0      8098       830         32431
-    handover                       3            68.7          3.4     41794      1654        146193
-    all                           83                        225.6
+    xo                             3          1163.6         58.2    420389     55021       1764702
+    model                          3           820.1         41.0    564721     16975       1932073
+    powerup                        9           142.9         21.4     37440     16899        233550
+    clock                         26            46.8         20.3     14679       311         49853
+    ready                          6           134.7         13.5     26369      5269        143834
+    handover                       3           215.2         10.8    147249      2563        475346
+    fault bias_resistor_double     1           630.7         10.5    427423     15770       1485292
+    chirp                          9            49.1          7.4     10006      2346         53761
+    ampdet                         3            86.3          4.3     70854       872        219596
+    lag                           20            10.7          3.6      8098       830         32431
+    all                           83                        190.9
     ==========================  ====  ==============  ===========  ========  ========  ============
     Benches that print no analysis time: bias, boost, driver, fault bias_resistor_slip, fault boost_caps_large, pull, rn
 
 The boost bench, new with the dual-mode start, runs three temperatures and
-20 mismatch samples at each corner, 69 runs of at most 37 s, and prints no
-statistics. In the model bench the boost staircase and the two growth runs
-took 372 to 381 s of each corner's 987 to 1108 s.
+20 mismatch samples at each corner, 69 runs of at most 36 s, and prints no
+statistics. In the model bench of the run of commit 4ef348c the boost
+staircase and the two growth runs took 372 to 381 s of each corner's 987 to
+1108 s.
 
 The longest run of each bench, as the time from its command file to the
-last file that it wrote in that run, set its limit below, at four times
-that run rounded up. The benches that print no statistics (rn, pull, bias,
-driver) take 2 to 13 s a run, and the drawn core's own configuration 25 s
-in all.
+last file that it wrote in that run, over the runs of commits 4ef348c and
+51e3c18, set its limit below, at four times that run rounded up. The
+benches that print no statistics (rn, pull, bias, driver) take 1 to 13 s a
+run, and the drawn core's own configuration 19 s in all.
 
 ========  ==============  =======  ======================================
 Bench     Longest (s)     Limit    Where
 ========  ==============  =======  ======================================
-xo        1596            110 min  ss_1v62_m40
-model     1129            80 min   ss_1v62_m40
-powerup   277             19 min   tt, supply case 3
+xo        1596            110 min  ss_1v62_m40, commit 4ef348c
+model     1129            80 min   ss_1v62_m40, commit 4ef348c
+powerup   277             19 min   tt, supply case 3, commit 4ef348c
+handover  223             15 min   tt, commit 51e3c18 (0.1 ns ceiling)
 ready     161             11 min   ss_1v62_m40, case 1
-flow      136             10 min   one run
-chirp     97              7 min    ff_1v98_85, -40 C
-ampdet    96              7 min    ff_1v98_85
-clock     88              6 min    tt, sample 13
-handover  74              10 min   tt
-boost     37              3 min    tt, sample 18
-seq       31              3 min    one run
-lag       16              2 min    tt, sample 2
+flow      136             10 min   one run, commit 4ef348c
+chirp     97              7 min    ff_1v98_85, -40 C, commit 4ef348c
+ampdet    96              7 min    ff_1v98_85, commit 4ef348c
+clock     88              6 min    tt, sample 13, commit 4ef348c
+boost     37              3 min    tt, sample 18, commit 4ef348c
+seq       31              3 min    one run, commit 4ef348c
+lag       16              2 min    tt, sample 2, commit 4ef348c
 slicer    22              2 min    ff_1v98_85, a design bench that no row
                                    uses, timed with ``signoff sim`` outside CI
 ========  ==============  =======  ======================================

@@ -124,7 +124,7 @@ drivers (DRV_EN low) and stops the ring. The crystal then holds the energy
 of the chirp, and the core grows it at (abs(R_N) - R_m)/2L_m, slowing as
 the amplifier compresses. Start-up ends at the later of 90% of the final
 amplitude and the rise of READY. In the one-stage start (BOOST_EN low),
-in the model of the CI run of commit 4ef348c (23 December 2026), READY
+in the model of the CI run of commit 51e3c18 (24 December 2026), READY
 rises first at every corner, at 0.55 ms at tt, 1.03 ms at ss_1v62_m40 and
 0.36 ms at ff_1v98_85 with N = 6, so the start-up is the growth to 90%
 amplitude. The dual-mode start of section 3.5 speeds that growth.
@@ -185,8 +185,8 @@ at both edges and VBP stays within 10 mV.
 BOOST falls 7200 slicer cycles (0.3 ms) after the first cycle that the
 detector qualifies. The count is a time-out, so BOOST falls at every corner
 and for every crystal. It is sized with the model at ff_1v98_85, where the
-envelope reaches 90% of the core's final amplitude last, 264 us after the
-first qualified cycle (model runs of 23 December 2026). At the faster
+envelope reaches 90% of the core's final amplitude last, 261 us after the
+first qualified cycle (model, CI run of commit 51e3c18). At the faster
 corners the boost mode carries the crystal past its final amplitude before
 the hand-over, up to 170% of it at ss_1v62_m40, and the excess decays after
 READY; a threshold on XIN to end the boost earlier is not built. The
@@ -273,13 +273,13 @@ C_S (pF)   abs(R_N) at -40 C   abs(R_N) at 85 C
 A longer chirp injects more motional current, roughly as the square root
 of t_CI, but the growth that follows takes most of the start-up, so the
 start-up falls only slowly with N. In the table below (model, CI run of
-commit 4ef348c, 23 December 2026) the dual-mode start meets its 0.9 ms at
-every N and corner, from 0.327 to 0.419 ms, and moves by at most 0.07 ms
+commit 51e3c18, 24 December 2026) the dual-mode start meets its 0.9 ms at
+every N and corner, from 0.328 to 0.420 ms, and moves by at most 0.07 ms
 over N, because a longer chirp adds its own length while the boost mode
 makes up for a smaller injected current within tens of microseconds. In the one-stage
 start N = 1 and N = 2 (NSEL = 0 and 1) miss the 3 ms limit at ss_1v62_m40
 with 3.09 and 3.00 ms, and every N from 3 to 16 meets it. The default
-NSEL = 5 (N = 6) gives 0.360 ms in the dual-mode start and 2.83 ms in the
+NSEL = 5 (N = 6) gives 0.361 ms in the dual-mode start and 2.83 ms in the
 one-stage start at ss_1v62_m40.
 
 .. include:: datasheet_nsel.rst

@@ -254,8 +254,8 @@ run exists in the project yet.
      - serious
      - BOOST falls a count of slicer cycles (HANDOVER, 7200) after the
        first qualified cycle, sized with the model at ff_1v98_85, the
-       slowest corner of the boost mode after qualification (264 us to 90%
-       amplitude, model runs of 23 December 2026). The model estimates the
+       slowest corner of the boost mode after qualification (261 us to 90%
+       amplitude, model, CI run of commit 51e3c18). The model estimates the
        detector threshold with BOOST high from the XOUT swing of its two
        staircases. No threshold on XIN is built, so at the faster corners
        the hand-over comes well past the final amplitude (pending item
@@ -269,9 +269,9 @@ run exists in the project yet.
      - serious
      - The boost takes its own node VBB, fed by a copy of M4, with its own
        diode and decoupling. VBP must stay within 10 mV at both edges. The
-       boost sequences its stages over about 2 us at each edge, so that XOUT
-       does not step and kick VBP through the core PMOS (Design failures,
-       note 56).
+       boost sequences its stages over 1.5 to 3.2 us at each edge, so that
+       XOUT does not step and kick VBP through the core PMOS (Design
+       failures, notes 56 and 58).
      - ``handover`` rows handover_vbp (within 4 us of either edge) and
        handover_bias_ok at every corner; ``bias`` at every corner with the
        boost attached and BOOST low, as while the bias starts

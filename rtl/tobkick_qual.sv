@@ -6,9 +6,9 @@
 module tobkick_qual #(
   parameter int COUNT       = 48,
   parameter int BOOST_DELAY = 24,
-  parameter int HANDOVER    = 7200   // 300 us: 90% amplitude is reached 264 us after the first
+  parameter int HANDOVER    = 7200   // 300 us: 90% amplitude is reached 261 us after the first
                                      // qualified cycle at ff_1v98_85, the slowest corner
-                                     // (model run of 23 December 2026)
+                                     // (model, CI run of commit 51e3c18)
 ) (
   input  logic rst_n,
   input  logic xclk,

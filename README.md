@@ -54,8 +54,8 @@ EN   NSEL[3:0]
 ## 1. Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 4ef348c
-on 23 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
+signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 51e3c18
+on 24 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
 the benches rn, pull, bias, xo, clock, ready, ampdet, powerup, handover,
 boost and model the Pierce core with its drivers is the extracted layout,
 with its parallel fingers merged. The ring (chirp, lag), the bias block,
@@ -88,13 +88,13 @@ of ring delay. No change of the ring's capacitance or taper of the drive
 that was evaluated holds the window of 0.4 to 0.6 with a margin over a
 whole turn of phase at every corner (Chirp integration, sections 5 and 6).
 The locked rows startup and startup_fast judge the default, dual-mode
-start, 0.331 to 0.360 ms in the model; the one-stage start (BOOST_EN low)
+start, 0.332 to 0.361 ms in the model; the one-stage start (BOOST_EN low)
 takes 1.82 to 2.83 ms (row startup_one). The stretch row phase_noise (an
 estimate of -122.7 to -122.0 dBc/Hz against -130 dBc/Hz) gates nothing and
 is listed there too, as are the boost's abs(R_N) under mismatch, which
 falls below 1 kohm in some samples, and the boost mode's overshoot of the
 final amplitude before the hand-over at tt and ss_1v62_m40. The run took
-255.6 CPU-minutes and 44 minutes of wall time on 8 cores, against a budget
+221.2 CPU-minutes and 38 minutes of wall time on 8 cores, against a budget
 of 120 CPU-minutes, which is listed as ci_time (Simulation cost).
 
 | Row | Result | Worst figure and where |
@@ -109,9 +109,9 @@ of 120 CPU-minutes, which is listed as ci_time (Simulation cost).
 | power | met | 468.742 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.98 to 468.74 |
 | function_tt | met | 5.82813 (at least 1.02) at tt |
 | function | met | 2.50544 (at least 1.02) at ff_1v98_85; 3 values from 2.5054 to 5.8281 |
-| bias_start | met | 1.654788 us (at most 5) at ss_1v62_m40; 6 values from 0.43234 to 1.6548 |
+| bias_start | met | 1.656549 us (at most 5) at ss_1v62_m40; 6 values from 0.43326 to 1.6565 |
 | bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49516 to 0.51441 |
-| startup | met | 0.360172 ms (at most 3) at ss_1v62_m40; 3 values from 0.33136 to 0.36017 |
+| startup | met | 0.361286 ms (at most 3) at ss_1v62_m40; 3 values from 0.33245 to 0.36129 |
 | model_im | met | 3.7702 % (at most 30) at ff_1v98_85; 3 values from 0.50916 to 3.7702 |
 | model_sqrt | missed | 0.621753 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47646 to 0.62175, 1 outside |
 | seq_bench | met | 0 (at most 0) at tt |
@@ -125,9 +125,9 @@ of 120 CPU-minutes, which is listed as ci_time (Simulation cost).
 | chirp_fifth | met | 5.64183 MHz (at least 5) at ss_1v62_m40 temp=-40; 9 values from 5.6418 to 21.081 |
 | chirp_lag | met | 0.16382 (at least 0.162, at most 0.171) at ff_1v98_85 temp=85; 9 values from 0.16382 to 0.16917 |
 | lag_mismatch | met | 0.168424 (at least 0.162, at most 0.171) at tt sample 12; 20 values from 0.16533 to 0.16842 |
-| bias_start_mismatch | met | 1.516589 us (at most 5) at tt sample 8; 40 values from 0.50194 to 1.5166 |
-| bias_ok_late | met | 0.00594 us (at least 0) at ff_1v98_85; 6 values from 0.00594 to 0.55946 |
-| bias_ok_mismatch | met | 0.11146 us (at least 0) at tt sample 10; 40 values from 0.11146 to 0.24298 |
+| bias_start_mismatch | met | 1.50928 us (at most 5) at tt sample 19; 40 values from 0.49974 to 1.5093 |
+| bias_ok_late | met | 0.004995 us (at least 0) at ff_1v98_85; 6 values from 0.004995 to 0.55971 |
+| bias_ok_mismatch | met | 0.126983 us (at least 0) at tt sample 8; 40 values from 0.12698 to 0.24219 |
 | drive_ron | met | 133.259 ohm (at most 150) at ss_1v62_m40; 3 values from 106.09 to 133.26 |
 | ampdet_threshold | met | 171.76 uA (at least 60, at most 600) at ff_1v98_85; 3 values from 171.76 to 304.08 |
 | ready_quiet | met | 0 (at most 0) at tt ready_case=1; 3 values from 0 to 0 |
@@ -138,17 +138,17 @@ of 120 CPU-minutes, which is listed as ci_time (Simulation cost).
 | ready_clock_cycles | met | 0 (at most 0) at tt ready_case=2; 3 values from 0 to 0 |
 | startup_tt | met | 2.11829 ms (at most 3) at tt |
 | startup_one | met | 2.82864 ms (at most 3) at ss_1v62_m40; 3 values from 1.8202 to 2.8286 |
-| startup_dual | met | 0.360172 ms (at most 0.9) at ss_1v62_m40; 3 values from 0.33136 to 0.36017 |
-| ready_dual | met | 0.360172 ms (at most 1) at ss_1v62_m40; 3 values from 0.33136 to 0.36017 |
+| startup_dual | met | 0.361286 ms (at most 0.9) at ss_1v62_m40; 3 values from 0.33245 to 0.36129 |
+| ready_dual | met | 0.361286 ms (at most 1) at ss_1v62_m40; 3 values from 0.33245 to 0.36129 |
 | handover_current | met | 103.73 % (at least 90) at ff_1v98_85; 3 values from 103.73 to 170.25 |
 | boost_rn_large | met | 384.19 ohm (at least 150) at ff_1v98_85; 3 values from 384.19 to 604.7 |
-| start_energy | met | 0.879991 uJ (at most 2) at ff_1v98_85; 3 values from 0.67013 to 0.87999 |
+| start_energy | met | 0.880194 uJ (at most 2) at ff_1v98_85; 3 values from 0.67039 to 0.88019 |
 | growth_agreement | met | 1.24278 % (at most 15) at ss_1v62_m40; 3 values from 0.78022 to 1.2428 |
 | ready_xo | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
-| handover_count | met | 98 (at least 98, at most 98) at tt; 3 values from 98 to 98 |
-| handover_vbp | met | 6.19541 mV (at most 10) at ff_1v98_85; 3 values from 4.4146 to 6.1954 |
+| handover_count | met | 194 (at least 194, at most 194) at tt; 3 values from 194 to 194 |
+| handover_vbp | met | 6.18125 mV (at most 10) at ff_1v98_85; 3 values from 4.8556 to 6.1813 |
 | handover_bias_ok | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
-| handover_ready | met | 2.01693 us (at least 0) at tt; 3 values from 2.0169 to 2.0208 |
+| handover_ready | met | 2.01476 us (at least 0) at ss_1v62_m40; 3 values from 2.0148 to 2.0169 |
 | handover_boost_once | met | 1 (at least 1, at most 1) at tt; 3 values from 1 to 1 |
 | boost_rn | met | 1699.582 ohm (at least 1000) at ff_1v98_85 temp=-40; 9 values from 1699.6 to 4616.9 |
 | boost_overtone | met | 5.650225 ohm (at most 180) at ss_1v62_m40 temp=85; 9 values from 0 to 5.6502 |
