@@ -21,6 +21,45 @@ def square(duty, cycles=40, points=400, delay=0.0):
 
 
 # ---------------------------------------------------------------------------
+# Checks of inputs
+# ---------------------------------------------------------------------------
+def test_check_number_and_positive():
+    assert measure.check_number(3, "x") == 3.0
+    assert isinstance(measure.check_number(np.int64(3), "x"), float)
+    assert measure.check_number(-2.5, "x") == -2.5
+    assert measure.check_positive(2.5, "x") == 2.5
+    for value in (True, "1", None, math.nan, math.inf):
+        with pytest.raises(MeasureError, match="^x must be"):
+            measure.check_number(value, "x")
+    for value in (0.0, -1e-9, math.nan):
+        with pytest.raises(MeasureError, match="^VDD must be"):
+            measure.check_positive(value, "VDD")
+
+
+def test_check_cycles_from_one_to_most():
+    assert measure.check_cycles(1, 16) == 1
+    assert type(measure.check_cycles(np.int64(16), 16)) is int
+    with pytest.raises(MeasureError, match="N must be 1 to 16, not 17"):
+        measure.check_cycles(17, 16)
+    for n in (0, -1, 2.5, True, "6", None):
+        with pytest.raises(MeasureError):
+            measure.check_cycles(n, 16)
+
+
+def test_check_periods_one_a_code():
+    periods = np.linspace(1 / 60e6, 1 / 10e6, 64)
+    assert measure.check_periods(list(periods), 64) == pytest.approx(periods)
+    with pytest.raises(MeasureError, match="need 64 periods"):
+        measure.check_periods(periods[:63], 64)
+    with pytest.raises(MeasureError, match="period of code 10 is 0 s"):
+        measure.check_periods(np.concatenate([periods[:10], [0.0], periods[11:]]), 64)
+    with pytest.raises(MeasureError, match="nan or inf"):
+        measure.check_periods(np.concatenate([periods[:10], [np.inf], periods[11:]]), 64)
+    with pytest.raises(MeasureError, match="not numbers"):
+        measure.check_periods(["x"] * 64, 64)
+
+
+# ---------------------------------------------------------------------------
 # Edges
 # ---------------------------------------------------------------------------
 def test_crossings_rise_and_fall_are_not_swapped():

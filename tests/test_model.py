@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_model.py : known answers for the start-up model
+# test_model.py : records, block runs and sweep of the model bench
 # ---------------------------------------------------------------------------
 import json
 import math
@@ -8,253 +8,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tobkick import blockruns, chirp, model
+from tobkick import blockruns, chirp, model, startup
 from tobkick.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
-TWO_L = 2 * chirp.L_M
 CYCLE = 1 / chirp.F_CRYSTAL
 
 
-def falling_curve():
-    """460 ohm up to 1 mA, then 460 ohm x (1 mA / A): R_m is met at 23/3 mA."""
-    return model.RnCurve([1e-6, 1e-3, 10e-3], [460.0, 460.0, 46.0])
-
-
-def growth_by_hand(start, stop):
-    """Growth time on falling_curve, start below 1 mA and stop above it.
-
-    Above 1 mA, with u = ln(A / 1 mA), the integrand 2 L / (460 e^-u - 60)
-    has the primitive -(2 L / 60) ln(460 - 60 e^u).
-    """
-    flat = TWO_L / 400 * math.log(1e-3 / start)
-    sloped = TWO_L / 60 * math.log(400 / (460 - 60 * stop / 1e-3))
-    return flat + sloped
-
-
 # ---------------------------------------------------------------------------
-# Growth
+# Qualifier and records
 # ---------------------------------------------------------------------------
-def test_growth_rate_of_constant_rn():
-    assert model.growth_rate(460) == pytest.approx(400 / TWO_L)
-    assert model.growth_rate(-460) == pytest.approx(400 / TWO_L)
-    assert model.growth_rate(30) < 0
-
-
-def test_constant_rn_grows_exponentially_at_the_rate():
-    curve = model.RnCurve([1e-6, 1e-2], [300.0, 300.0])
-    rate = (300 - chirp.R_M) / TWO_L
-    assert model.growth_time(curve, 10e-6, 1e-3) == pytest.approx(math.log(100) / rate, rel=1e-9)
-    times, amplitudes = model.envelope(curve, 10e-6, 1e-3, points=5)
-    assert amplitudes == pytest.approx(10e-6 * np.exp(rate * times), rel=1e-6)
-
-
-def test_growth_time_is_zero_when_already_there():
-    assert model.growth_time(falling_curve(), 2e-3, 1e-3) == 0.0
-
-
-def test_final_amplitude_where_rn_meets_rm():
-    assert falling_curve().final_amplitude() == pytest.approx(460 / 60 * 1e-3, rel=1e-9)
-    curve = model.RnCurve([1e-4, 1e-3, 2e-3], [240.0, 120.0, 30.0])
-    assert curve.final_amplitude() == pytest.approx(math.sqrt(2) * 1e-3, rel=1e-9)
-
-
-def test_final_amplitude_needs_a_bracket():
-    with pytest.raises(MeasureError, match="no run brackets"):
-        model.RnCurve([1e-6, 1e-3], [460.0, 100.0]).final_amplitude()
-    with pytest.raises(MeasureError, match="does not exceed R_m"):
-        model.RnCurve([1e-6, 1e-3], [50.0, 20.0]).final_amplitude()
-
-
-def test_growth_past_the_final_amplitude_fails():
-    with pytest.raises(MeasureError, match="never gets there"):
-        model.growth_time(falling_curve(), 1e-5, 9e-3)
-
-
-def test_garbled_rn_curve_fails():
-    with pytest.raises(MeasureError):
-        model.RnCurve([1e-3, 1e-4], [100.0, 200.0])
-    with pytest.raises(MeasureError):
-        model.RnCurve([1e-4, 1e-3], [float("nan"), 200.0])
-    with pytest.raises(MeasureError):
-        model.RnCurve([1e-4], [200.0])
-
-
-# ---------------------------------------------------------------------------
-# Start-up
-# ---------------------------------------------------------------------------
-def test_startup_by_hand():
-    curve = falling_curve()
-    final = 460 / 60 * 1e-3
-    result = model.startup(curve, 10e-6, bias=1e-6, t_ci=20e-6, release=2e-6, threshold=30e-6)
-    at_release = 10e-6 * math.exp(-chirp.R_M * 2e-6 / TWO_L)
-    expected = 23e-6 + growth_by_hand(at_release, 0.9 * final)
-    assert result.final == pytest.approx(final, rel=1e-9)
-    assert result.amplitude_90 == pytest.approx(expected, rel=1e-4)
-    assert result.time == result.amplitude_90
-    assert result.time == pytest.approx(3.8080e-3, rel=1e-4)
-
-
-def test_ready_later_than_90_percent_sets_the_startup():
-    curve = falling_curve()
-    final = curve.final_amplitude()
-    early = model.startup(curve, 10e-6, 1e-6, 20e-6, 2e-6, threshold=100e-6)
-    late = model.startup(curve, 10e-6, 1e-6, 20e-6, 2e-6, threshold=0.95 * final)
-    assert early.amplitude_90 == pytest.approx(late.amplitude_90)
-    assert early.ready < early.amplitude_90
-    assert early.time == early.amplitude_90
-    assert late.ready > late.amplitude_90
-    assert late.time == late.ready
-    assert late.ready == pytest.approx(
-        23e-6 + growth_by_hand(late.at_release, 0.95 * final) + 50 * CYCLE, rel=1e-4
-    )
-
-
-def test_ready_counts_fifty_cycles_from_release_when_already_above_threshold():
-    result = model.startup(falling_curve(), 200e-6, 1e-6, 20e-6, 2e-6, threshold=10e-6)
-    assert result.ready == pytest.approx(23e-6 + 50 * CYCLE, rel=1e-9)
-
-
-def test_threshold_at_or_above_final_amplitude_fails():
-    with pytest.raises(MeasureError, match="READY never rises"):
-        model.startup(falling_curve(), 10e-6, 1e-6, 20e-6, 2e-6, threshold=8e-3)
-
-
-# ---------------------------------------------------------------------------
-# Dual-mode start
-# ---------------------------------------------------------------------------
-def flat_boost(ohm=2060.0):
-    return model.RnCurve([1e-6, 20e-3], [ohm, ohm])
-
-
-def test_advance_matches_exponential_growth_and_charge():
-    curve = model.RnCurve([1e-6, 1e-2], [300.0, 300.0])
-    rate = (300 - chirp.R_M) / TWO_L
-    amplitude, charge = model.advance(curve, 10e-6, 100e-6, supply=lambda a: 2e-3)
-    assert amplitude == pytest.approx(10e-6 * math.exp(rate * 100e-6), rel=1e-9)
-    assert charge == pytest.approx(2e-3 * 100e-6, rel=1e-9)
-    assert model.advance(curve, 10e-6, 0.0) == (10e-6, 0.0)
-
-
-def test_advance_settles_at_the_final_amplitude():
-    curve = falling_curve()
-    amplitude, _ = model.advance(curve, 7e-3, 20e-3)
-    assert amplitude == pytest.approx(curve.final_amplitude(), rel=1e-3)
-
-
-def dual_by_hand(handover, boost_delay, thresholds):
-    """Known answer on falling_curve with flat_boost, hand-over below 1 mA."""
-    alone, boosted = thresholds
-    released = 23e-6
-    at_release = 10e-6 * math.exp(-chirp.R_M * 2e-6 / TWO_L)
-    boost_on = released + (2 + boost_delay) * CYCLE + model.BOOST_STAGE3
-    at_boost = at_release * math.exp(400 * (boost_on - released) / TWO_L)
-    qualified = boost_on + TWO_L / 2000 * math.log(boosted / at_boost)
-    handover_time = qualified + (2 + handover) * CYCLE
-    at_handover = at_boost * math.exp(2000 * (handover_time - boost_on) / TWO_L)
-    amplitude_90 = handover_time + growth_by_hand(at_handover, 0.9 * 460 / 60 * 1e-3)
-    return boost_on, qualified, handover_time, at_handover, amplitude_90
-
-
-def test_dual_startup_by_hand():
-    result = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6),
-                                boost_delay=24, handover=1000)
-    boost_on, qualified, handover_time, at_handover, amplitude_90 = dual_by_hand(1000, 24, (100e-6, 50e-6))
-    assert result.boost_on == pytest.approx(boost_on, rel=1e-9)
-    assert result.qualified == pytest.approx(qualified, rel=1e-6)
-    assert result.handover == pytest.approx(handover_time, rel=1e-6)
-    assert at_handover < 1e-3
-    assert result.at_handover == pytest.approx(at_handover, rel=1e-6)
-    assert result.amplitude_90 == pytest.approx(amplitude_90, rel=1e-4)
-    assert result.ready == pytest.approx(handover_time + 50 * CYCLE, rel=1e-9)
-    assert result.time == result.amplitude_90
-
-
-def test_dual_startup_reads_the_boost_threshold_not_the_core_one():
-    first = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 1000)
-    swapped = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (50e-6, 100e-6), 24, 1000)
-    assert swapped.qualified - first.qualified == pytest.approx(TWO_L / 2000 * math.log(2), rel=1e-6)
-
-
-def test_dual_startup_reaches_90_percent_in_the_boost_mode():
-    result = model.dual_startup(falling_curve(), flat_boost(), 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 5000)
-    target = 0.9 * 460 / 60 * 1e-3
-    assert result.at_handover > target
-    expected = result.boost_on + TWO_L / 2000 * math.log(target / (result.at_release * math.exp(400 * (26 * CYCLE + model.BOOST_STAGE3) / TWO_L)))
-    assert result.amplitude_90 == pytest.approx(expected, rel=1e-6)
-    assert result.time == result.ready
-
-
-def test_boost_that_stalls_below_the_threshold_fails():
-    stalled = model.RnCurve([1e-6, 20e-6, 40e-6], [500.0, 60.0, 30.0])
-    with pytest.raises(MeasureError, match="BOOST never falls"):
-        model.dual_startup(falling_curve(), stalled, 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 1000)
-
-
-def test_start_energy_by_hand():
-    core, boost = falling_curve(), flat_boost()
-    supplies = {"core": model.SupplyCurve([1e-6, 1e-2], [0.3e-3, 0.3e-3]),
-                "boost": model.SupplyCurve([1e-6, 1e-2], [1.2e-3, 1.2e-3])}
-    phases = ((0.1e-3, 1e-6), (2e-3, 20e-6))
-    result = model.dual_startup(core, boost, 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 1000)
-    expected = 1.8 * (0.1e-3 * 1e-6 + 2e-3 * 20e-6 + 0.3e-3 * (result.boost_on - 21e-6)
-                      + 1.2e-3 * (result.handover - result.boost_on) + 0.3e-3 * (result.time - result.handover))
-    assert model.start_energy(1.8, phases, core, boost, supplies, result) == pytest.approx(expected, rel=1e-6)
-    one = model.startup(core, 10e-6, 1e-6, 20e-6, 2e-6, threshold=100e-6)
-    expected_one = 1.8 * (0.1e-3 * 1e-6 + 2e-3 * 20e-6 + 0.3e-3 * (one.time - 21e-6))
-    assert model.start_energy(1.8, phases, core, boost, supplies, one) == pytest.approx(expected_one, rel=1e-6)
-
-
-def test_extended_curve_follows_the_last_two_runs():
-    curve = model.RnCurve([1e-4, 1e-3, 2e-3], [400.0, 80.0, 20.0])
-    longer = curve.extended(4.0)
-    assert longer.amplitudes[-1] == pytest.approx(8e-3)
-    # slope -2 between 1 and 2 mA: a quarter for each doubling
-    assert float(longer(4e-3)) == pytest.approx(5.0, rel=1e-9)
-    assert float(longer(8e-3)) == pytest.approx(1.25, rel=1e-9)
-    assert float(longer(1e-3)) == pytest.approx(80.0, rel=1e-9)
-    with pytest.raises(MeasureError, match="above the largest run"):
-        longer(9e-3)
-    rising = model.RnCurve([1e-3, 2e-3], [20.0, 80.0]).extended(2.0)
-    assert float(rising(4e-3)) == pytest.approx(320.0, rel=1e-9)
-
-
-def test_extension_factor_of_one_or_less_fails():
-    with pytest.raises(MeasureError):
-        model.RnCurve([1e-3, 2e-3], [80.0, 20.0]).extended(1.0)
-
-
-def test_dual_start_above_the_core_runs_ends_at_ready():
-    core = model.RnCurve([1e-6, 1e-3, 2e-3], [460.0, 80.0, 20.0])
-    boost = model.RnCurve([1e-6, 1e-2], [2000.0, 2000.0])
-    supplies = {"core": model.SupplyCurve([1e-6, 2e-3], [0.3e-3, 0.3e-3]),
-                "boost": model.SupplyCurve([1e-6, 1e-2], [1.2e-3, 1.2e-3])}
-    result = model.dual_startup(core, boost, 10e-6, 1e-6, 20e-6, 2e-6, (100e-6, 50e-6), 24, 4000)
-    assert result.at_handover > 2e-3
-    assert result.time == result.ready
-    energy = model.start_energy(1.8, ((0.1e-3, 1e-6), (2e-3, 20e-6)), core, boost, supplies, result)
-    expected = 1.8 * (0.1e-3 * 1e-6 + 2e-3 * 20e-6 + 0.3e-3 * (result.boost_on - 21e-6)
-                      + 1.2e-3 * (result.handover - result.boost_on) + 0.3e-3 * (result.time - result.handover))
-    assert energy == pytest.approx(expected, rel=1e-6)
-    times, amplitudes = model.dual_envelope(core, boost, result)
-    assert amplitudes[-1] < result.at_handover
-
-
-def test_garbled_supply_curve_fails():
-    with pytest.raises(MeasureError):
-        model.SupplyCurve([1e-3, 1e-4], [1e-3, 1e-3])
-    with pytest.raises(MeasureError):
-        model.SupplyCurve([1e-4, 1e-3], [float("nan"), 1e-3])
-
-
-def test_growth_error_known_answer_in_both_directions():
-    curve = model.RnCurve([1e-6, 1e-2], [360.0, 360.0])
-    growth = 300 * 10e-6 / TWO_L
-    assert model.growth_error(curve, 1e-3, 1e-3 * math.exp(1.1 * growth), 10e-6) == pytest.approx(10, rel=1e-6)
-    assert model.growth_error(curve, 1e-3, 1e-3 * math.exp(0.8 * growth), 10e-6) == pytest.approx(20, rel=1e-6)
-    assert model.growth_error(curve, 1e-3, 1e-3 * math.exp(-growth), 10e-6) == pytest.approx(200, rel=1e-6)
-
-
 def test_rtl_parameter(tmp_path):
     source = tmp_path / "qual.sv"
     source.write_text("module q #(\n  parameter int HANDOVER = 4800,\n  parameter int COUNT = 48\n);\nendmodule\n")
@@ -297,25 +60,6 @@ def test_garbled_record_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Agreement and phase noise estimate
-# ---------------------------------------------------------------------------
-def test_error_percent_is_against_the_transistors():
-    assert model.error_percent(12e-6, 10e-6) == pytest.approx(20)
-    assert model.error_percent(10e-6, 12e-6) == pytest.approx(100 * 2 / 12)
-    with pytest.raises(MeasureError):
-        model.error_percent(1e-6, 0.0)
-
-
-def test_phase_noise_estimate_by_hand():
-    # |Z_c| = 1 kohm gives Q_L = 2 pi 24 MHz L_m / 1 kohm = 6000, so
-    # f0 / (2 Q_L 1 kHz) = 2 and the floor of -160 dBc/Hz is raised five times.
-    value = model.phase_noise_estimate(1e3, 1e-16, 0.0, 1e-3, complex(-60, -1000 * math.sqrt(1 - 0.0036)))
-    assert value == pytest.approx(-160 + 10 * math.log10(5), abs=0.01)
-    flicker = model.phase_noise_estimate(1e3, 1e-16, 9e3, 1e-3, complex(-60, -1000 * math.sqrt(1 - 0.0036)))
-    assert flicker == pytest.approx(value + 10, abs=0.01)
-
-
-# ---------------------------------------------------------------------------
 # Detector
 # ---------------------------------------------------------------------------
 def test_missing_detector_fails_plainly(tmp_path):
@@ -334,6 +78,14 @@ def test_settled_value_extrapolates_geometric_settling():
         blockruns.settled_value(100, 110, 125)
     with pytest.raises(MeasureError, match="do not settle"):
         blockruns.settled_value(100, 110, 105)
+
+
+def test_settled_value_tolerance_takes_the_last_sample():
+    with pytest.raises(MeasureError, match="do not settle"):
+        blockruns.settled_value(-4159.3, -4162.1, -4167.5)
+    assert blockruns.settled_value(-4159.3, -4162.1, -4167.5, tolerance=5e-3) == -4167.5
+    with pytest.raises(MeasureError, match="do not settle"):
+        blockruns.settled_value(-4000.0, -4100.0, -4300.0, tolerance=5e-3)
 
 
 def staircase(levels, impedances, settle):
@@ -378,6 +130,15 @@ def test_core_levels_need_two_levels():
         blockruns.core_levels(data)
 
 
+def test_core_levels_can_leave_the_reactance_unsettled():
+    impedances = [complex(-450, -1100), complex(-100, -900)]
+    data = staircase([10e-6, 1e-3], impedances, settle=-20.0)
+    levels = blockruns.core_levels(data, settle_reactance=False)
+    assert levels[0].negative_resistance == pytest.approx(450, rel=1e-3)
+    assert levels[1].impedance.imag == pytest.approx(-900, rel=2e-2)
+    assert levels[0].xout_swing > 0
+
+
 def test_garbled_staircase_file_fails():
     with pytest.raises(MeasureError):
         blockruns.read_run_data(CASES / "model_rn_garbled.dat", ["v(xin)", "v(xout)", "v(level)"])
@@ -417,14 +178,6 @@ def test_garbled_noise_fails():
     silent["onoise_spectrum"] = math.sqrt(4.9e-17)
     with pytest.raises(MeasureError, match="poly resistors"):
         blockruns.pin_noise(silent)
-
-
-def test_chirp_envelope_ends_at_the_injected_current():
-    periods = chirp.linear_periods(54e6, 11e6)
-    times, amplitudes = model.chirp_envelope(periods, 2, 1.8, 43.0)
-    assert times.size == chirp.CODES
-    assert times[-1] == pytest.approx(chirp.chirp_duration(periods, 2))
-    assert amplitudes[-1] == pytest.approx(chirp.injected_current(periods, 2, 1.8, 43.0), rel=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -476,10 +229,10 @@ def test_record_dual_startup_matches_the_direct_call():
     record = json.loads((CASES / "model_record.json").read_text())
     record["dual"] = dual_section()
     result = model.case_dual_startup(record, 4)
-    core = model.RnCurve(record["rn"]["amplitude_a"], record["rn"]["rn_ohm"])
-    boost = model.RnCurve([1e-6, 20e-3], [2060.0, 2060.0])
+    core = startup.RnCurve(record["rn"]["amplitude_a"], record["rn"]["rn_ohm"])
+    boost = startup.RnCurve([1e-6, 20e-3], [2060.0, 2060.0])
     _, injected, t_ci = model.case_startup(record, 4)
-    direct = model.dual_startup(core, boost, injected, record["t_bias_s"], t_ci, record["t_release_s"],
+    direct = startup.dual_startup(core, boost, injected, record["t_bias_s"], t_ci, record["t_release_s"],
                                 (record["threshold_a"], 30e-6), 24, 4800)
     assert result == direct
     record["dual"]["threshold_a"] = None
@@ -506,56 +259,18 @@ def test_sweep_exit_follows_records_not_missed_rows(tmp_path, monkeypatch):
     assert "the bench was not run" in (tmp_path / "startup_sweep.rst").read_text()
 
 
-def test_settled_value_tolerance_takes_the_last_sample():
-    with pytest.raises(MeasureError, match="do not settle"):
-        blockruns.settled_value(-4159.3, -4162.1, -4167.5)
-    assert blockruns.settled_value(-4159.3, -4162.1, -4167.5, tolerance=5e-3) == -4167.5
-    with pytest.raises(MeasureError, match="do not settle"):
-        blockruns.settled_value(-4000.0, -4100.0, -4300.0, tolerance=5e-3)
-
-
-def test_lossy_level_is_not_taken_as_negative_resistance():
-    with pytest.raises(MeasureError, match="no negative resistance at 520 uA"):
-        model.RnCurve([450e-6, 520e-6, 600e-6], [1686.0, -139.0, 459.0])
-
-
-def swing_levels(amplitudes, volts):
-    return [blockruns.CoreLevel(a, complex(-400, 0), 0.7, v / a) for a, v in zip(amplitudes, volts)]
-
-
-def test_boost_threshold_matches_the_xout_swing():
-    core = swing_levels([10e-6, 100e-6, 1e-3], [4e-3, 40e-3, 400e-3])
-    boost = swing_levels([10e-6, 100e-6, 1e-3], [20e-3, 200e-3, 1.2])
-    # 100 uA gives 40 mV with the core alone, which the boost mode gives at 20 uA
-    assert model.boost_threshold(100e-6, core, boost) == pytest.approx(20e-6, rel=1e-6)
-    # below the boost's smallest level the swing is taken in proportion
-    assert model.boost_threshold(20e-6, core, boost) == pytest.approx(4e-6, rel=1e-6)
-    # a boost that swings less than the core gives a higher threshold, not a lower one
-    weak = swing_levels([10e-6, 100e-6, 1e-3], [2e-3, 20e-3, 200e-3])
-    assert model.boost_threshold(100e-6, core, weak) == pytest.approx(200e-6, rel=1e-6)
-
-
-def test_boost_threshold_needs_swings():
-    core = swing_levels([10e-6, 100e-6, 1e-3], [4e-3, 40e-3, 400e-3])
-    missing = [blockruns.CoreLevel(a, complex(-400, 0), 0.7) for a in (10e-6, 100e-6, 1e-3)]
-    with pytest.raises(MeasureError, match="no XOUT swing"):
-        model.boost_threshold(100e-6, core, missing)
-    with pytest.raises(MeasureError, match="outside the core staircase"):
-        model.boost_threshold(5e-3, core, core)
-
-
-def test_core_levels_can_leave_the_reactance_unsettled():
-    impedances = [complex(-450, -1100), complex(-100, -900)]
-    data = staircase([10e-6, 1e-3], impedances, settle=-20.0)
-    levels = blockruns.core_levels(data, settle_reactance=False)
-    assert levels[0].negative_resistance == pytest.approx(450, rel=1e-3)
-    assert levels[1].impedance.imag == pytest.approx(-900, rel=2e-2)
-    assert levels[0].xout_swing > 0
-
-
-def test_boost_threshold_stops_where_xout_meets_the_rails():
-    core = swing_levels([10e-6, 100e-6, 1e-3], [4e-3, 40e-3, 400e-3])
-    clipped = swing_levels([10e-6, 100e-6, 1e-3, 2e-3], [20e-3, 200e-3, 0.9, 0.85])
-    assert model.boost_threshold(100e-6, core, clipped) == pytest.approx(20e-6, rel=1e-6)
-    with pytest.raises(MeasureError, match="never reaches"):
-        model.boost_threshold(1e-3, swing_levels([10e-6, 100e-6, 1e-3], [4e-3, 40e-3, 1.0]), clipped)
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+def test_command_line_prints_both_starts(tmp_path, capsys):
+    record = sweep_record(3.5e-3)
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(record))
+    assert model.main(["startup", "--data", str(path), "--n", "4"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"{record['corner']}, N = 4: 90% amplitude at 3.500 ms"
+    assert lines[2] == f"startup_one_ms = {model.case_startup(record, 4)[0].time * 1e3:.4f}"
+    assert lines[4] == f"startup_ms = {model.case_dual_startup(record, 4).time * 1e3:.4f}"
+    assert len(lines) == 5
+    assert model.main(["startup", "--data", str(path), "--n", "17"]) == 1
+    assert capsys.readouterr().out == "model: N must be 1 to 16, not 17\n"

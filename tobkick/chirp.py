@@ -38,7 +38,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from tobkick.measure import MeasureError
+from tobkick.measure import MeasureError, check_cycles, check_number, check_periods, check_positive
 
 # ---------------------------------------------------------------------------
 # Crystal, sequencer and drive
@@ -60,23 +60,6 @@ EXPONENT_NS = (2, 4, 8)
 # ---------------------------------------------------------------------------
 # Checks of inputs
 # ---------------------------------------------------------------------------
-def check_number(value, name):
-    """value as a finite float, or MeasureError."""
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise MeasureError(f"{name} must be a number, not {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} must be finite, not {value!r}")
-    return value
-
-
-def check_positive(value, name):
-    value = check_number(value, name)
-    if value <= 0:
-        raise MeasureError(f"{name} must be above 0, not {value:g}")
-    return value
-
-
 def check_r_on(r_on):
     r_on = check_number(r_on, "R_on")
     if r_on < 0:
@@ -90,31 +73,6 @@ def check_lag(lag):
     if not 0 <= lag < 0.5:
         raise MeasureError(f"lag must be at least 0 and below 1/2 of a period, not {lag:g}")
     return lag
-
-
-def check_cycles(n):
-    """Cycles of CHIRP a code: an integer from 1 to N_MAX."""
-    if isinstance(n, bool) or not isinstance(n, numbers.Integral):
-        raise MeasureError(f"N must be an integer, not {n!r}")
-    if not 1 <= n <= N_MAX:
-        raise MeasureError(f"N must be 1 to {N_MAX}, not {n}")
-    return int(n)
-
-
-def check_periods(periods):
-    """The 64 CHIRP periods indexed by code, in seconds, as an array."""
-    try:
-        periods = np.asarray(periods, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"periods are not numbers ({error})") from error
-    if periods.shape != (CODES,):
-        raise MeasureError(f"need {CODES} periods, one a code, not an array of shape {periods.shape}")
-    if not np.all(np.isfinite(periods)):
-        raise MeasureError("periods hold nan or inf")
-    if np.any(periods <= 0):
-        code = int(np.argmax(periods <= 0))
-        raise MeasureError(f"period of code {code} is {periods[code]:g} s, not above 0")
-    return periods
 
 
 # ---------------------------------------------------------------------------
@@ -222,8 +180,8 @@ def three_level_period(period, vdd, lag):
 
 def chirp_segments(periods, n, vdd, lag=LAG):
     """Segments of the whole chirp: code 63 down to code 0, N periods a code."""
-    periods = check_periods(periods)
-    n = check_cycles(n)
+    periods = check_periods(periods, CODES)
+    n = check_cycles(n, N_MAX)
     vdd = check_positive(vdd, "VDD")
     lag = check_lag(lag)
     segments = []
@@ -234,7 +192,7 @@ def chirp_segments(periods, n, vdd, lag=LAG):
 
 def chirp_duration(periods, n):
     """t_CI: length of the chirp, N times the sum of the 64 periods, in s."""
-    return check_cycles(n) * float(np.sum(check_periods(periods)))
+    return check_cycles(n, N_MAX) * float(np.sum(check_periods(periods, CODES)))
 
 
 def injected_current(periods, n, vdd, r_on, lag=LAG):
@@ -269,12 +227,12 @@ def delayed_periods(periods, k):
     scale = 1 + DELAY_STEP * k
     if scale <= 0:
         raise MeasureError(f"delay step {k} leaves no period")
-    return check_periods(periods) * scale
+    return check_periods(periods, CODES) * scale
 
 
 def nearest_code(periods, f_hz=F_CRYSTAL):
     """Bank code whose CHIRP frequency is nearest f_hz."""
-    frequencies = 1 / check_periods(periods)
+    frequencies = 1 / check_periods(periods, CODES)
     return int(np.argmin(np.abs(frequencies - check_positive(f_hz, "frequency"))))
 
 

@@ -1,19 +1,66 @@
 # ---------------------------------------------------------------------------
-# measure.py : waveform measurements used by the benches
+# measure.py : waveform measurements and input checks of the benches
 # ---------------------------------------------------------------------------
 """Measurements on ngspice waveforms.
 
 Every function raises MeasureError instead of returning a number when the
-waveform does not hold what the measurement needs.
+waveform does not hold what the measurement needs, or when an input is not
+a number of the kind it must be.
 """
 
 import math
+import numbers
 
 import numpy as np
 
 
 class MeasureError(ValueError):
     pass
+
+
+# ---------------------------------------------------------------------------
+# Checks of inputs
+# ---------------------------------------------------------------------------
+def check_number(value, name):
+    """value as a finite float, or MeasureError."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise MeasureError(f"{name} must be a number, not {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} must be finite, not {value!r}")
+    return value
+
+
+def check_positive(value, name):
+    value = check_number(value, name)
+    if value <= 0:
+        raise MeasureError(f"{name} must be above 0, not {value:g}")
+    return value
+
+
+def check_cycles(n, most):
+    """Cycles of CHIRP a code: an integer from 1 to most."""
+    if isinstance(n, bool) or not isinstance(n, numbers.Integral):
+        raise MeasureError(f"N must be an integer, not {n!r}")
+    if not 1 <= n <= most:
+        raise MeasureError(f"N must be 1 to {most}, not {n}")
+    return int(n)
+
+
+def check_periods(periods, codes):
+    """The CHIRP periods of all codes, indexed by code, in seconds, as an array."""
+    try:
+        periods = np.asarray(periods, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"periods are not numbers ({error})") from error
+    if periods.shape != (codes,):
+        raise MeasureError(f"need {codes} periods, one a code, not an array of shape {periods.shape}")
+    if not np.all(np.isfinite(periods)):
+        raise MeasureError("periods hold nan or inf")
+    if np.any(periods <= 0):
+        code = int(np.argmax(periods <= 0))
+        raise MeasureError(f"period of code {code} is {periods[code]:g} s, not above 0")
+    return periods
 
 
 # ---------------------------------------------------------------------------
