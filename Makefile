@@ -19,12 +19,12 @@ $(BUILD)/rtl/tobkick_ctrl.vvp: rtl/tobkick_ctrl.sv rtl/tobkick_qual.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s tobkick_ctrl -o $@ $^
 
-# The handover bench counts 192 slicer cycles to the hand-over, not the
-# product's count, so a block deck of about 14 us sees both edges and the
-# boost's sequencing of its stages after each.
+# The handover bench counts 128 slicer cycles to the hand-over, not the
+# product's count, so a block deck of 10.5 us sees both edges and the
+# boost's sequencing of its stages for 4 us after each.
 $(BUILD)/rtl/tobkick_qual_short.vvp: rtl/tobkick_qual.sv Makefile
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s tobkick_qual -P tobkick_qual.HANDOVER=192 -o $@ $(filter %.sv,$^)
+	iverilog -g2012 -s tobkick_qual -P tobkick_qual.HANDOVER=128 -o $@ $(filter %.sv,$^)
 
 # ---------------------------------------------------------------------------
 # Layout of the Pierce core

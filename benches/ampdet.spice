@@ -55,7 +55,10 @@ Bmot   XIN    XOUT  I = v(amp)*1e-6*sin(2*pi*24e6*time)
 set num_threads=1
 let sentinel = 1e99
 let bad = 0
-tran 0.2n 14u 0 0.2n
+* No crystal here, so the ceiling is 0.4 ns. Against 0.2 ns it moved the
+* threshold by under 0.01% and the duty at 50 uA by under 0.4% at tt and
+* ff_1v98_85 (24 December 2026).
+tran 0.4n 14u 0 0.4n
 if time[length(time)-1] < 13.99u
   echo "ERROR: transient ended early"
   let bad = 1

@@ -109,6 +109,7 @@ if length(loop_gain) eq 1 & loop_gain gt 0
 else
   echo "bias: loop gain measure failed"
 end
+rusage all
 .endc
 
 .end

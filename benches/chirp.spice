@@ -60,7 +60,24 @@ set num_threads=1
 * large step, which the default of 7 allowed at ff, 27 C.
 option trtol=1
 save v(vdd) v(chirp_fast) v(chirp_slow) v(late_fast) v(late_slow)
+* The run ends at the first of these stops after the sixth fall of late_slow,
+* the last edge that the measures read, so only the slow corner runs the
+* whole 1.4 us. The edges before the stop are the same as in a whole run.
+stop when time > 0.5u
+stop when time > 0.8u
+stop when time > 1.1u
 tran 0.2n 1.4u 0 0.2n
+let half = mean(v(vdd)) / 2
+let last = -1
+meas tran last when v(late_slow)=$&half fall=6
+while last lt 0
+  if time[length(time)-1] gt 1.39u
+    break
+  end
+  resume
+  let last = -1
+  meas tran last when v(late_slow)=$&half fall=6
+end
 
 * ---------------------------------------------------------------------------
 * Measurement

@@ -38,9 +38,10 @@ Cclk     clk 0 20f
 
 * READY is armed 2.2 us into the run, where the d_cosim run raised it
 * after the chirp. Duty and power are read from READY to the end at
-* 3.6 us. In runs of 8 us at tt, ss_1v62_m40 and ff_1v98_85 on 23 December
-* 2026, this window gave duty within 0.12 points and power within 0.1% of
-* the window from 4.5 to 7.5 us.
+* 3.0 us, 18 whole cycles. In runs of 8 us at tt, ss_1v62_m40 and
+* ff_1v98_85 on 24 December 2026, this window gave duty within 0.07 points
+* and power within 0.1% of the window from 4.5 to 7.5 us, and duty within
+* 0.1 points of the window to 3.6 us.
 .param t_arm_us = 2.2
 
 * The step ceiling is 0.25 ns. At 0.5 ns the trapezoidal rule rang on the
@@ -53,7 +54,7 @@ Cclk     clk 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.25n 3.6u 0 0.25n
+tran 0.25n 3u 0 0.25n
 wrdata clock.dat v(clk) v(ready) i(vsupply) l.xcrystal.l#branch
 rusage all
 .endc

@@ -153,6 +153,7 @@ end
 ac lin 1 24meg 24meg
 let c_off = -imag(i(vxinc))/(2*pi*24e6)*1e15
 echo "cout_off_ff = $&c_off"
+rusage all
 .endc
 
 .end

@@ -66,7 +66,7 @@ Cw_vbb   vbb   0     10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 14.5u 0 0.1n
+tran 0.1n 10.5u 0 0.1n
 wrdata handover.dat v(done) v(boost) v(vbp) v(bias_ok) v(clk_raw) v(qual) v(ready) l.xcrystal.l#branch
 rusage all
 .endc

@@ -34,7 +34,24 @@ CLSL    late  0 27f
 set num_threads=1
 option trtol=1
 save v(vdd) v(chirp) v(late)
+* The run ends at the first of these stops after the sixth fall of late,
+* the last edge that the measures read, so only the slow corner runs the
+* whole 1.4 us. The edges before the stop are the same as in a whole run.
+stop when time > 0.5u
+stop when time > 0.8u
+stop when time > 1.1u
 tran 0.2n 1.4u 0 0.2n
+let half = mean(v(vdd)) / 2
+let last = -1
+meas tran last when v(late)=$&half fall=6
+while last lt 0
+  if time[length(time)-1] gt 1.39u
+    break
+  end
+  resume
+  let last = -1
+  meas tran last when v(late)=$&half fall=6
+end
 
 * ---------------------------------------------------------------------------
 * Measurement

@@ -40,7 +40,7 @@ Cclk     clk 0 50f
 +     v(xin) v(xout) v(xcrystal.m2) l.xcrystal.l#branch i(vsupply)
 
 * ---------------------------------------------------------------------------
-* Run to the release and 3 us beyond it
+* Run to the release and 1.5 us beyond it
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -48,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 1u
 tran 0.2n 60u 0 0.2n
-let t_hold = time[length(time)-1] + 3u
+let t_hold = time[length(time)-1] + 1.5u
 delete all
 stop when time > $&t_hold
 resume

@@ -52,5 +52,6 @@ setplot noise2
 set wr_singlescale
 set wr_vecnames
 wrdata model_noise_spectrum.dat onoise_spectrum
+rusage all
 .endc
 .end

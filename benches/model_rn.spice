@@ -69,8 +69,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xin) v(xout) v(level) vsup#branch
-* No crystal here, so the step is 1/100 of a period rather than 1/200.
-tran 0.4n 55.5u 0 0.4n
+* No crystal here, so the ceiling is 0.8 ns, about 1/50 of a period.
+* Against 0.4 ns it moved R_N by at most 0.7% of the core's levels and
+* 0.25% of the boost's at tt (24 December 2026).
+tran 0.8n 55.5u 0 0.8n
 wrdata model_rn.dat v(xin) v(xout) v(level) i(vsup)
 rusage all
 .endc

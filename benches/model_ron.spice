@@ -47,5 +47,6 @@ let r_xout_up  = 0.1 / abs(i(voutup))
 let r_xout_down = 0.1 / abs(i(voutdn))
 print r_xin_up r_xin_down r_xout_up r_xout_down
 print v(outup1) v(outdn1) v(inup2) v(indn2)
+rusage all
 .endc
 .end

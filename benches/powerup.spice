@@ -58,7 +58,12 @@ Cclk     clk 0 50f
 * and gave the same first code and count of done, for a third of the time
 * points of the slow ramp. Device bypass takes a further two fifths off
 * each iteration, with the same first code and count of done.
-.options method=gear klu bypass=1
+* The charge tolerance of the step error is raised from 1e-14 to 1e-12 C.
+* At the default the crystal's motional arm, rung by every movement of the
+* pins during the ramps, held the step near 2 ns. With 1e-12 C the slow
+* ramp at tt took a third of the time points and gave the same first code
+* and count of done (24 December 2026).
+.options method=gear klu bypass=1 chgtol=1e-12
 .tran 1n {t_stop} 0 10n
 
 .control

@@ -83,6 +83,7 @@ if abs(df_run) lt 20k & abs(df_ref) lt 20k
 else
   echo "pull: frequency solve failed"
 end
+rusage all
 .endc
 
 .end

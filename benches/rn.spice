@@ -52,6 +52,7 @@ if length(rn_ohm) eq 1
 else
   echo "rn: no AC result"
 end
+rusage all
 .endc
 
 .end

@@ -127,6 +127,7 @@ ac lin 1 1meg 1meg
 let y_low = -i(vprobe)
 let cin_low = imag(y_low)/(2*pi*1e6)*1e15
 echo "cin_1mhz_ff = $&cin_low"
+rusage all
 .endc
 
 .end

@@ -39,13 +39,18 @@ Cclk     clk 0 50f
 .options method=trap klu bypass=1
 .save v(xdut.drv_en) v(xdut.ring_en) v(xdut.done) v(ready) l.xcrystal.l#branch
 
+* The run ends 16 us after the release, and the growth is read 15 us after
+* it, when the boost mode has run for about 10 us. The envelope is then
+* far below its final amplitude and still growing, so a reading at 15 us
+* is the stricter one against the 40 us that the rows function and
+* function_tt name.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 1u
 tran 0.2n 200u 0 0.2n
-let t_hold = time[length(time)-1] + 41u
+let t_hold = time[length(time)-1] + 16u
 delete all
 stop when time > $&t_hold
 resume

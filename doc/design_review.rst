@@ -58,7 +58,8 @@ run exists in the project yet.
        mid-chirp at ss, where the chirp lasts 35 to 50 us.
      - serious
      - The bench finds the release at the fall of DRV_EN, reads im_chirp
-       there and stops 40 us later. It fails when no release is seen.
+       there, reads the growth 15 us later and stops 16 us after the
+       release. It fails when no release is seen.
      - ``xo`` at every corner (rows im_chirp, function_tt, function), with
        its CPU time printed
      - yes
@@ -288,10 +289,10 @@ run exists in the project yet.
      - The boost in the whole-circuit benches and a whole-circuit hand-over
        would cost 65 to 85 CPU-minutes more.
      - serious
-     - ``handover`` and ``boost`` are block decks. The hand-over deck's
-       qualifier is built with a count of 192, so both edges and the
-       boost's sequencing after each fall within 14.5 us. ``powerup`` ties
-       BOOST_EN low.
+     - ``handover``, ``boost``, ``boost_ring`` and ``boost_off`` are
+       block decks. The hand-over deck's qualifier is built with a count
+       of 128, so both edges and the boost's sequencing after each fall
+       within 10.5 us. ``powerup`` ties BOOST_EN low.
      - the cost table of the first whole run with the boost
      - yes
    * - D5

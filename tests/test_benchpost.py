@@ -39,7 +39,7 @@ def run(tmp_path, monkeypatch):
 # xo
 # ---------------------------------------------------------------------------
 def xo_columns(rate, start=1e-6, release=4e-6, amplitude=12e-6):
-    time = np.arange(0, release + 42e-6, PERIOD / 24)
+    time = np.arange(0, release + 17e-6, PERIOD / 24)
     envelope = np.where(time < release, amplitude, amplitude * np.exp(rate * (time - release)))
     return {
         "time": time,
@@ -51,11 +51,11 @@ def xo_columns(rate, start=1e-6, release=4e-6, amplitude=12e-6):
 
 
 def test_xo_known_answer(run):
-    write(run, "xo.dat", xo_columns(rate=3000.0))
+    write(run, "xo.dat", xo_columns(rate=30000.0))
     figures = benchpost.xo(run)
     assert figures["im_chirp_ua"] == pytest.approx(12.0, rel=0.01)
     assert figures["t_ci_us"] == pytest.approx(3.0, rel=1e-3)
-    assert figures["growth"] == pytest.approx(math.exp(3000.0 * 40e-6), rel=0.01)
+    assert figures["growth"] == pytest.approx(math.exp(30000.0 * 15e-6), rel=0.01)
     assert figures["ready_rises"] == 0
     assert figures["cpu_s"] == pytest.approx(12.5)
 
@@ -63,7 +63,7 @@ def test_xo_known_answer(run):
 def test_xo_counts_ready_rises(run):
     columns = xo_columns(rate=3000.0)
     time = columns["time"]
-    columns["v(ready)"] = np.where(((time > 10e-6) & (time < 12e-6)) | (time > 30e-6), VDD, 0.0)
+    columns["v(ready)"] = np.where(((time > 8e-6) & (time < 10e-6)) | (time > 15e-6), VDD, 0.0)
     write(run, "xo.dat", columns)
     assert benchpost.xo(run)["ready_rises"] == 2
 
@@ -83,7 +83,7 @@ def test_xo_without_release_fails(run):
 
 def test_xo_cut_short_fails(run):
     columns = xo_columns(rate=3000.0)
-    keep = columns["time"] < 30e-6
+    keep = columns["time"] < 14e-6
     write(run, "xo.dat", {key: value[keep] for key, value in columns.items()})
     with pytest.raises(MeasureError):
         benchpost.xo(run)

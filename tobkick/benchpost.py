@@ -20,7 +20,7 @@ from tobkick.measure import MeasureError
 
 PERIOD = 1 / 24e6
 WINDOW = 6 * PERIOD
-GROWTH_DELAY = 40e-6
+GROWTH_DELAY = 15e-6
 READY_QUIET = 68
 
 
