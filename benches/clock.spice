@@ -36,13 +36,14 @@ Xcrystal xin xout crystal_charged im0=1.0m
 Xclkload clk 0 0 vdd vdd clk_next sky130_fd_sc_hd__buf_1
 Cclk     clk 0 20f
 
-* READY is armed 2.2 us into the run, where the d_cosim run raised it
-* after the chirp. Duty and power are read from READY to the end at
-* 3.0 us, 18 whole cycles. In runs of 8 us at tt, ss_1v62_m40 and
-* ff_1v98_85 on 24 December 2026, this window gave duty within 0.07 points
-* and power within 0.1% of the window from 4.5 to 7.5 us, and duty within
-* 0.1 points of the window to 3.6 us.
-.param t_arm_us = 2.2
+* READY is armed 1.4 us into the run, once the pin means have settled from
+* the operating point, and duty and power are read from READY to the end
+* at 2.2 us, 18 whole cycles. In runs of 8 us at tt, ss_1v62_m40 and
+* ff_1v98_85 on 24 December 2026, this window read duty up to 0.17 points
+* lower and power up to 0.15% higher than the window from 4.5 to 7.5 us,
+* against 0.07 points and 0.1% when READY was armed at 2.2 us. Armed at
+* 1.0 us, the duty read up to 0.41 points low.
+.param t_arm_us = 1.4
 
 * The step ceiling is 0.25 ns. At 0.5 ns the trapezoidal rule rang on the
 * latch node of the kit clock gate and flipped it with READY high, so a
@@ -54,7 +55,7 @@ Cclk     clk 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.25n 3u 0 0.25n
+tran 0.25n 2.2u 0 0.25n
 wrdata clock.dat v(clk) v(ready) i(vsupply) l.xcrystal.l#branch
 rusage all
 .endc

@@ -13,7 +13,7 @@ Vsupply  vsrc  0     {vdd}
 Rsupply  vsrc  vdd   0.5
 Cdecap   vdd   0     1n
 
-Ven      en_s  0     pwl 0 0 0.5u 0 0.52u {vdd}
+Ven      en_s  0     pwl 0 0 0.1u 0 0.12u {vdd}
 Xen      en_s  0 0 vdd vdd en  sky130_fd_sc_hd__buf_2
 
 * NSEL = 1, so N = 2 cycles a code
@@ -47,7 +47,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 1u
-tran 0.2n 60u 0 0.2n
+* The step ceiling is 0.208 ns, 1/200 of a crystal period.
+tran 0.208n 60u 0 0.208n
 let t_hold = time[length(time)-1] + 1.5u
 delete all
 stop when time > $&t_hold

@@ -48,7 +48,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save l.xcrystal.l#branch
-tran 0.2n 13u 0 0.2n
+* The step ceiling is 0.208 ns, 1/200 of a crystal period.
+tran 0.208n 13u 0 0.208n
 wrdata model_growth.dat l.xcrystal.l#branch
 rusage all
 .endc

@@ -72,7 +72,10 @@ save v(xin) v(xout) v(level) vsup#branch
 * No crystal here, so the ceiling is 0.8 ns, about 1/50 of a period.
 * Against 0.4 ns it moved R_N by at most 0.7% of the core's levels and
 * 0.25% of the boost's at tt (24 December 2026).
-tran 0.8n 55.5u 0 0.8n
+* The model ends the core's own staircase at 47.25 us, after its 2.45 mA
+* level, two levels above the largest final amplitude of the corners.
+set staircase_end = 55.5u
+tran 0.8n $staircase_end 0 0.8n
 wrdata model_rn.dat v(xin) v(xout) v(level) i(vsup)
 rusage all
 .endc

@@ -49,7 +49,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 1u
-tran 0.2n 200u 0 0.2n
+* The step ceiling is 0.208 ns, 1/200 of a crystal period.
+tran 0.208n 200u 0 0.208n
 let t_hold = time[length(time)-1] + 16u
 delete all
 stop when time > $&t_hold

@@ -40,7 +40,8 @@ NS = tuple(range(1, chirp.N_MAX + 1))
 COMPARE_N = 2                   # N of the whole-circuit run
 PN_OFFSET = 1e3                 # phase noise offset, Hz
 RECOVERY_TOLERANCE = 0.02       # XIN back within 20 mV of its bias
-STAIRCASE_STOP = 55.5e-6        # end of the R_N staircase run, s
+STAIRCASE_STOP = 55.5e-6        # end of the boost-mode staircase run, s
+CORE_STOP = 47.25e-6            # end of the core's staircase run, after its 2.45 mA level, s
 DATA_FILE = "model.json"
 QUALIFIER_RTL = blockruns.ROOT / "rtl" / "tobkick_qual.sv"
 GROWTH_PRECHARGE = (0.5, 0.8)   # pre-charge of the growth runs, fraction of the final amplitude
@@ -78,10 +79,12 @@ def rn_small_signal(corner):
 
 def core_curve(corner, boost=False):
     name = "model_rn_boost" if boost else "model_rn"
-    deck = blockruns.compose("benches/model_rn.spice", corner, name, replace=BOOST_ON if boost else None)
+    stop = STAIRCASE_STOP if boost else CORE_STOP
+    replace = BOOST_ON if boost else {"set staircase_end = 55.5u": f"set staircase_end = {stop * 1e6:g}u"}
+    deck = blockruns.compose("benches/model_rn.spice", corner, name, replace=replace)
     blockruns.run_ngspice(deck, minutes=10)
     data = blockruns.read_run_data(corner.directory / "model_rn.dat", ["v(xin)", "v(xout)", "v(level)", blockruns.SUPPLY],
-                                   stop=STAIRCASE_STOP)
+                                   stop=stop)
     # In the boost mode the mean of N2 follows the envelope and reaches the
     # stage 3 gates through their 0.1 MHz coupling, so the windows of a level
     # from 50 to 300 uA differ by up to about 20% and the last one is taken.
@@ -100,7 +103,7 @@ def growth_run(corner, precharge):
     name = f"model_growth_{round(precharge * 1e6)}ua"
     deck = blockruns.compose("benches/model_growth.spice", corner, name,
                              replace={".param im_pre = 0": f".param im_pre = {precharge:.6e}"})
-    blockruns.run_ngspice(deck, minutes=6)
+    blockruns.run_ngspice(deck, minutes=8)
     data = blockruns.read_run_data(corner.directory / "model_growth.dat", ["l.xcrystal.l#branch"],
                                    stop=GROWTH_WINDOWS[1] + GROWTH_PERIODS * blockruns.PERIOD)
     current = data["l.xcrystal.l#branch"]
@@ -129,7 +132,7 @@ def whole_chirp(corner):
         if block not in defined:
             raise MeasureError(f"the netlist holds no {block}, which the top level instantiates, so the whole circuit cannot run")
     deck = blockruns.compose("benches/model_chirp.spice", corner, "model_chirp")
-    blockruns.run_ngspice(deck, minutes=20)
+    blockruns.run_ngspice(deck, minutes=25)
     data = blockruns.read_run_data(corner.directory / "model_chirp.dat", blockruns.CHIRP_COLUMNS)
     return data, blockruns.chirp_run(data, corner.vdd)
 
