@@ -55,10 +55,11 @@ Bmot   XIN    XOUT  I = v(amp)*1e-6*sin(2*pi*24e6*time)
 set num_threads=1
 let sentinel = 1e99
 let bad = 0
-* No crystal here, so the ceiling is 0.4 ns. Against 0.2 ns it moved the
-* threshold by under 0.01% and the duty at 50 uA by under 0.4% at tt and
-* ff_1v98_85 (24 December 2026).
-tran 0.4n 14u 0 0.4n
+* No crystal here, so the ceiling is 0.8 ns. Against 0.4 ns it moved the
+* threshold by under 0.03% and the duty at 50 uA by under 0.6% at tt and
+* ff_1v98_85, and 0.4 ns against 0.2 ns by under 0.01% and 0.4% (24
+* December 2026).
+tran 0.8n 14u 0 0.8n
 if time[length(time)-1] < 13.99u
   echo "ERROR: transient ended early"
   let bad = 1

@@ -26,7 +26,12 @@ set num_threads=1
 
 * The early window opens 14 ns after the kick and the late one 2.3 us
 * later. A mode whose envelope decays in 1 us gives about 0.1 there.
-tran 0.2n 3u 0 0.2n
+* The late swing is at the numerical floor of a few tens of microvolts.
+* At tt the early swing agrees within 1% at ceilings of 0.14, 0.2 and
+* 0.28 ns. The ratio at 0.28 ns reads within 4.5% of that at 0.14 ns at tt
+* and ff_1v98_85, but at 0.2 ns 31 to 68% above it at tt, so the ceiling
+* is 0.28 ns (24 December 2026).
+tran 0.28n 3u 0 0.28n
 let vd = v(xin) - v(xout)
 meas tran pp_early pp vd from=40n  to=240n
 meas tran pp_late  pp vd from=2.5u to=3u

@@ -47,8 +47,11 @@ Cclk     clk 0 20f
 
 * The step ceiling is 0.25 ns. At 0.5 ns the trapezoidal rule rang on the
 * latch node of the kit clock gate and flipped it with READY high, so a
-* pulse of CLK was lost.
-.options method=trap klu
+* pulse of CLK was lost. Device bypass skips the stopped ring. It moved
+* duty by under 0.06 points and power by under 0.1% at the three corners
+* and over the 20 mismatch samples at tt, with no bad period (24 December
+* 2026).
+.options method=trap klu bypass=1
 .save v(clk) v(ready) i(vsupply) l.xcrystal.l#branch
 
 .control

@@ -57,8 +57,10 @@ Cw_boost boost 0     15f
 Cw_ready ready 0     5f
 Cw_vbb   vbb   0     10f
 
-* A step ceiling of 0.1 ns: at ss_1v62_m40 the VBP excursion read 5.98 mV
-* at 0.2 ns, 5.89 mV at 0.1 ns and 5.87 mV at 0.05 ns (23 December 2026).
+* A step ceiling of 0.14 ns: at ss_1v62_m40 the VBP excursion read 5.98 mV
+* at 0.2 ns and 5.89 mV at 0.1 ns on the deck of 23 December 2026, and on
+* this deck 5.875 mV at 0.14 ns against 5.888 mV at 0.07 ns and 5.887 mV
+* at 0.1 ns (24 December 2026).
 .options method=trap klu
 .save v(done) v(boost) v(vbp) v(bias_ok) v(clk_raw) v(qual) v(ready) l.xcrystal.l#branch
 
@@ -66,7 +68,7 @@ Cw_vbb   vbb   0     10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 10.5u 0 0.1n
+tran 0.14n 10.5u 0 0.14n
 wrdata handover.dat v(done) v(boost) v(vbp) v(bias_ok) v(clk_raw) v(qual) v(ready) l.xcrystal.l#branch
 rusage all
 .endc

@@ -39,8 +39,8 @@ Cclk     clk 0 50f
 .options method=trap klu bypass=1
 .save v(xdut.drv_en) v(xdut.ring_en) v(xdut.done) v(ready) l.xcrystal.l#branch
 
-* The run ends 16 us after the release, and the growth is read 15 us after
-* it, when the boost mode has run for about 10 us. The envelope is then
+* The run ends 15.2 us after the release, and the growth is read 15 us
+* after it, when the boost mode has run for about 10 us. The envelope is then
 * far below its final amplitude and still growing, so a reading at 15 us
 * is the stricter one against the 40 us that the rows function and
 * function_tt name.
@@ -51,7 +51,7 @@ set wr_vecnames
 stop when v(xdut.done) > 0.8 when time > 1u
 * The step ceiling is 0.208 ns, 1/200 of a crystal period.
 tran 0.208n 200u 0 0.208n
-let t_hold = time[length(time)-1] + 16u
+let t_hold = time[length(time)-1] + 15.2u
 delete all
 stop when time > $&t_hold
 resume

@@ -207,7 +207,10 @@ drawn Pierce core and drivers extracted with their capacitance, the other
 blocks from their schematics with estimated wire loads), the schematic
 (every block from its schematic), the RTL or the gate netlist of the logic.
 Rows beyond the specification's own are the project's, and stretch rows
-gate nothing.
+gate nothing. The rows function and function_tt read the whole circuit's
+growth 15 us after the release, where their words name 40 us. The envelope
+is then still far below its final amplitude and growing, so the figure at
+15 us is the smaller one and the stricter test of the limit of 1.02.
 
 .. include:: datasheet_rows.rst
 

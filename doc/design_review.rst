@@ -58,7 +58,7 @@ run exists in the project yet.
        mid-chirp at ss, where the chirp lasts 35 to 50 us.
      - serious
      - The bench finds the release at the fall of DRV_EN, reads im_chirp
-       there, reads the growth 15 us later and stops 16 us after the
+       there, reads the growth 15 us later and stops 15.2 us after the
        release. It fails when no release is seen.
      - ``xo`` at every corner (rows im_chirp, function_tt, function), with
        its CPU time printed
