@@ -12,88 +12,202 @@ Simulation cost
 CI runs ``.ci/run`` on a clean clone, which builds the sequencer and the
 layout, runs the tests and then ``signoff run`` on both configurations.
 ``signoff`` runs as many simulations at a time as the machine has cores,
-and the planted faults last. The budgets are 120 CPU-minutes for the whole
-run, 20 CPU-minutes for any one ngspice run and 10 CPU-minutes for the
-planted faults' reruns together, so that a machine four times slower under
-load still finishes within CI's 120 minutes on 8 cores. Each bench's time
-limit (``minutes``) is at least four times its longest run below.
+and the planted faults last. The budget is 120 CPU-minutes for the whole
+run and never more than 160, which a 2-core machine finishes in about 85
+minutes, with 20 CPU-minutes for any one ngspice run and 10 CPU-minutes for
+the planted faults' reruns together.
 
-The figures below come from the whole run of 24 December 2026 on a clean
-clone of commit 51e3c18 with an empty HOME, on 8 cores, with the dual-mode
-start's boost and handover benches and their model runs. It took 38
-minutes of wall time, and ``.ci/run`` printed 221.2 CPU-minutes at its end,
-101.2 over the budget. Its longest ngspice run, xo at ss_1v62_m40, took
-1297 s, over the 20 CPU-minutes for any one run, and the planted faults'
-reruns 10.5 CPU-minutes for the model fault alone, over their 10. The run
-of commit 4ef348c on 23 December 2026, the same design with a handover deck
-of 8 us at a 0.2 ns ceiling, had taken 255.6 CPU-minutes and 44 minutes,
-with xo at 1593 s. The whole runs of commits 6b76d04 and ca51141 on that
-day, before the boost, had taken 128.3 and 215.0 CPU-minutes, and those of
-commits 5a0fe88 and fbd8c5c, with earlier cuts of the boost, 217.7 and
-233.0, so the machine moves the total as much as the design does. A 2-core
-machine of this speed needs at least 221.2 / 2, about 111 minutes, close to
-CI's limit, and one two times slower twice that; all of this is listed
+The last whole run, of commit 2ba59cd on 24 December 2026 on a clean clone
+with an empty HOME and 8 cores, printed 180.1 CPU-minutes at its end in 33
+minutes of wall time. The runs of commits f30c749 and 4987de8 on the same
+day, each with part of the levers of section 3, had printed 166.5 and 174.7
+CPU-minutes in 29 and 32 minutes. The machine slowed over the day: the
+ready deck, unchanged in all three runs, took 136, 140 and 158 s a run on
+average, so the last run was 16% slower than the first on the same deck,
+while the xo run at ss_1v62_m40 took 1099, 1170 and 1329 s though it ran
+0.8 us less and at a 4% longer step ceiling in the last run. The whole run of
+commit 51e3c18, before these levers, had printed 221.2 CPU-minutes. At
+the speed of the last run a 2-core machine needs about 90 minutes, and one
+two times slower about 180, over CI's 120. The whole run, the xo run at
+ss_1v62_m40 (22.2 CPU-minutes against 20) and the model bench (13.3
+CPU-minutes a corner against 10) are over their budgets, and the planted
+faults' reruns (9.1 CPU-minutes) are within theirs. All of this is listed
 under ci_time.
 
 The table below was printed by ``tools/cost_table.py`` from the run
-folders of the benches that print ngspice's statistics (``rusage all``),
-the model's block runs and the planted faults' reruns included. Analysis
-time is ngspice's wall-clock time, which equals CPU time when no more runs
-than cores are under way, as here. Accepted and rejected time points and
-Newton iterations are means a run.
+folders of the last run, the model's block runs and the planted faults'
+reruns included. Every deck prints ngspice's statistics (``rusage all``).
+Analysis time is ngspice's wall-clock time, which equals CPU time when no
+more runs than cores are under way, as here. Accepted and rejected time
+points and Newton iterations are means a run, and a dash marks the
+benches of operating points and AC analyses alone.
 
 ::
 
     ==========================  ====  ==============  ===========  ========  ========  ============
     Bench                       Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
     ==========================  ====  ==============  ===========  ========  ========  ============
-    xo                             3          1163.6         58.2    420389     55021       1764702
-    model                          3           820.1         41.0    564721     16975       1932073
-    powerup                        9           142.9         21.4     37440     16899        233550
-    clock                         26            46.8         20.3     14679       311         49853
-    ready                          6           134.7         13.5     26369      5269        143834
-    handover                       3           215.2         10.8    147249      2563        475346
-    fault bias_resistor_double     1           630.7         10.5    427423     15770       1485292
-    chirp                          9            49.1          7.4     10006      2346         53761
-    ampdet                         3            86.3          4.3     70854       872        219596
-    lag                           20            10.7          3.6      8098       830         32431
-    all                           83                        190.9
+    xo                             3          1111.5         55.6    270168     47134       1222585
+    model                          3           795.8         39.8    350036     21069       1310112
+    ready                          6           158.2         15.8     26369      5269        143834
+    clock                         26            35.4         15.3      8989       199         30569
+    fault bias_resistor_double     1           540.0          9.0    216995     18527        871028
+    handover                       3           156.7          7.8     77005      2055        256324
+    powerup                        9            52.1          7.8     10843      3133         65998
+    boost_ring                    29            15.3          7.4     10741         0         22317
+    chirp                          9            33.0          5.0      5790      1751         34075
+    lag                           20             6.0          2.0      3305       333         13117
+    bias                          23             4.6          1.7      1274        49          3302
+    ampdet                         3            33.9          1.7     18342      1095         69239
+    driver                         3            10.6          0.5      4386       118         14431
+    pull                          27             0.4          0.2         0         0             0
+    fault boost_caps_large         9             0.3          0.1         0         0             0
+    boost                          9             0.3          0.0         0         0             0
+    fault bias_resistor_slip       9             0.2          0.0         0         0             0
+    boost_off                      9             0.2          0.0         0         0             0
+    rn                             9             0.1          0.0         0         0             0
+    all                          210                        169.9
     ==========================  ====  ==============  ===========  ========  ========  ============
-    Benches that print no analysis time: bias, boost, driver, fault bias_resistor_slip, fault boost_caps_large, pull, rn
 
-The boost bench, new with the dual-mode start, runs three temperatures and
-20 mismatch samples at each corner, 69 runs of at most 36 s, and prints no
-statistics. In the model bench of the run of commit 4ef348c the boost
-staircase and the two growth runs took 372 to 381 s of each corner's 987 to
-1108 s.
+The benches of the dual-mode start (boost, boost_ring, boost_off and
+handover) and the model's boost staircase and growth runs took about 32
+CPU-minutes of that run, against the 15 budgeted for them.
 
-The longest run of each bench, as the time from its command file to the
-last file that it wrote in that run, over the runs of commits 4ef348c and
-51e3c18, set its limit below, at four times that run rounded up. The
-benches that print no statistics (rn, pull, bias, driver) take 1 to 13 s a
-run, and the drawn core's own configuration 19 s in all.
+2. Bench limits
+---------------
 
-========  ==============  =======  ======================================
-Bench     Longest (s)     Limit    Where
-========  ==============  =======  ======================================
-xo        1596            110 min  ss_1v62_m40, commit 4ef348c
-model     1129            80 min   ss_1v62_m40, commit 4ef348c
-powerup   277             19 min   tt, supply case 3, commit 4ef348c
-handover  223             15 min   tt, commit 51e3c18 (0.1 ns ceiling)
-ready     161             11 min   ss_1v62_m40, case 1
-flow      136             10 min   one run, commit 4ef348c
-chirp     97              7 min    ff_1v98_85, -40 C, commit 4ef348c
-ampdet    96              7 min    ff_1v98_85, commit 4ef348c
-clock     88              6 min    tt, sample 13, commit 4ef348c
-boost     37              3 min    tt, sample 18, commit 4ef348c
-seq       31              3 min    one run, commit 4ef348c
-lag       16              2 min    tt, sample 2, commit 4ef348c
-slicer    22              2 min    ff_1v98_85, a design bench that no row
-                                   uses, timed with ``signoff sim`` outside CI
-========  ==============  =======  ======================================
+Each bench's time limit (``minutes``) is four times its longest run over
+the three runs of 24 December 2026, rounded up, taken as the time from its
+command file to the last file that it wrote. The model's own limits on its
+block runs follow the same rule: 25 minutes for its chirp run (369 s at
+ss_1v62_m40), 11 for a staircase (151 s), 8 for a growth run (100 s) and 6
+for the detector ramp.
 
-2. Levers
----------
+==========  ============  =======  ======================================
+Bench       Longest (s)   Limit    Where
+==========  ============  =======  ======================================
+xo          1333          89 min   ss_1v62_m40, commit 2ba59cd
+model       876           59 min   ss_1v62_m40, commit 2ba59cd
+ready       203           14 min   ss_1v62_m40, case 2, commit 2ba59cd
+handover    195           13 min   ff_1v98_85, commit 4987de8
+flow        148           10 min   one run, commit 2ba59cd
+powerup     75            5 min    ss_1v62_m40, case 2, commit 2ba59cd
+chirp       56            4 min    ff_1v98_85, -40 C, commit 4987de8
+clock       43            3 min    tt, sample 18, commit 2ba59cd
+seq         38            3 min    one run, commit 2ba59cd
+ampdet      38            3 min    ff_1v98_85, commit 2ba59cd
+boost_ring  26            2 min    tt, sample 4, commit 2ba59cd
+driver      12            1 min    tt, commit 2ba59cd
+lag         9             1 min    tt, sample 4, commit 2ba59cd
+bias        8             1 min    tt, sample 2, commit 2ba59cd
+others      2 or less     1 min    rn, pull, boost, boost_off
+slicer      22            2 min    a design bench that no row uses, timed
+                                   with ``signoff sim`` on 23 December
+==========  ============  =======  ======================================
+
+3. Levers of 24 December 2026
+-----------------------------
+
+The changes below were made to bring the whole run within 160
+CPU-minutes. Each was tried with ``signoff sim`` outside CI and checked at
+tt and ff_1v98_85 against the figures of the same bench before the change,
+and at ss_1v62_m40 where the table says so. Trial runs shared the machine
+with other runs, so their times do not compare, and the effect is given as
+the change of Newton iterations or time points, or from the CI runs of
+commits f30c749, 4987de8 and 2ba59cd. Rows marked "not kept" were undone.
+
+============  =====================================  =====================================  ===============================
+Bench         Change                                 Check                                  Effect
+============  =====================================  =====================================  ===============================
+xo            growth read 15 us after the release,   im_chirp unchanged; growth 1.550,      iterations at tt 1.69 M against
+              run ended 15.2 us after it, for 40     1.139 and 1.367 at tt, ss_1v62_m40     1.17 M; the growth phase runs
+              and 41 us                              and ff_1v98_85 against the limit of    with device bypass, so the
+                                                     1.02                                   analysis time fell by about a
+                                                                                            fifth, not a third
+boost         one deck split into three: op and AC   every figure unchanged at tt, -40,     a ringing run 16 s against 30
+              (boost), the kicked transient          27 and 85 C                            to 36 s for the whole deck; the
+              without the copy that has no boost                                            AC and off-current runs take
+              (boost_ring), and the supply with                                             about 1 s, so the nine reruns
+              BOOST low against that copy                                                   of the boost fault cost seconds
+              (boost_off)
+boost_off     row boost_off_current at -40, 27 and   adds two temperatures                  no run at the corner's own
+              85 C                                                                          conditions alone
+boost_ring    ceiling 0.28 ns for 0.2 ns             early swing within 1% at 0.14, 0.2     about 30% fewer time points
+                                                     and 0.28 ns; ring_growth at 0.28 ns
+                                                     within 4.5% of 0.14 ns at tt and
+                                                     ff_1v98_85, where 0.2 ns read 31 to
+                                                     68% above it, at the numerical floor
+                                                     of 2 to 5e-4
+model         staircases at a 0.8 ns ceiling for     R_N within 0.7% (core) and 0.25%       iterations of each staircase
+              0.4 ns                                 (boost) at tt, 1.2% at the core's      down by 40 to 43%
+                                                     2.1 mA level and 0.7% (boost) at
+                                                     ff_1v98_85; start-up, energy and
+                                                     hand-over within 0.93%
+model         the core's staircase ends after its    the same levels are read               15% of the core's staircase
+              2.45 mA level, at 47.25 us
+model,        detector ramp at 0.8 ns for 0.2 ns     threshold within 0.03% and duty at     iterations down by 68%
+ampdet                                               50 uA within 0.6% against 0.4 ns, and
+                                                     0.4 ns within 0.01% and 0.4% against
+                                                     0.2 ns
+model         chirp run held 1.5 us after the        t_release at ss_1v62_m40 is 1.0 us,    iterations down by 9%, and
+              release for 3 us, and enabled at 0.1   inside the hold; the exponent is in    about 3% fewer time points
+              us for 0.5 us                          the row below
+xo, model     step ceiling 0.208 ns, 1/200 of a      xo: im_chirp within 0.41%, growth      about 4% fewer time points
+              crystal period, for 0.2 ns             within 0.14%; model: start-up within
+                                                     0.92%, tci_exponent 0.4993 against
+                                                     0.4940 at tt (1.05%, inside its
+                                                     spread of 0.455 to 0.557 over
+                                                     ring-delay steps), t_release at
+                                                     ff_1v98_85 3 periods against 1
+clock         READY armed at 1.4 us for 2.2 us, run  duty up to 0.17 points lower and       time points at tt 8,991 against
+              ended at 2.2 us for 3.6 us             power up to 0.15% higher than over     14,679 in the CI run of commit
+                                                     4.5 to 7.5 us in 8 us runs at the      51e3c18
+                                                     three corners; no bad period over 20
+                                                     mismatch samples at tt
+clock         device bypass, which skips the         duty within 0.06 points and power      15% in the trial of 23 December
+              stopped ring                           within 0.1% at the three corners and   2026
+                                                     over the 20 samples at tt; no bad
+                                                     period
+handover      qualifier built with a count of 128    VBP excursion 4.856, 5.887 and 6.181   the run 10.5 us against 14.5 us
+              for 192, run of 10.5 us for 14.5 us    mV and READY 2.018, 2.017 and 2.018
+                                                     us after BOOST at tt, ss_1v62_m40 and
+                                                     ff_1v98_85, as before; BOOST high for
+                                                     4.2 us, over the 4 us window and the
+                                                     3.2 us that stage 3 takes at
+                                                     ss_1v62_m40
+handover      ceiling 0.14 ns for 0.1 ns             VBP excursion within 0.2% at the       about 30% fewer time points
+                                                     three corners, and 0.07 ns within
+                                                     0.22% of 0.14 ns at ss_1v62_m40
+powerup       charge tolerance of the step error     the same first code (63) and count     time points on the slow ramp at
+              1e-12 C for 1e-14 C                    of done (1) in all nine runs at the    tt 16,218 against 47,584; the
+                                                     three corners; no time reversal        bench 7.3 against 21.4
+                                                                                            CPU-minutes
+chirp, lag    run ended at the first of stops at     f_low, f_high and the lags within      a quarter of the time at tt
+              0.5, 0.8 and 1.1 us after the sixth    0.05% at tt
+              fall of the slow ring's late phase
+all decks     ``rusage all`` in every deck           none needed                            the cost table counts every
+                                                                                            bench
+ready         charge tolerance 1e-12 C (not kept)    ready_cycles 51 against 50 at          17 to 33% cheaper
+                                                     ss_1v62_m40
+ready         device bypass (not kept)               ready_cycles 51 against 50 at          not read
+                                                     ss_1v62_m40
+xo            charge tolerance 1e-12 C (not kept)    im_chirp 25.80 against 22.92 uA at     iterations at tt 0.72 M against
+                                                     ff_1v98_85                             1.17 M
+xo            growth read 12 us after the release    growth 1.055 at ss_1v62_m40, too       not run
+              (not kept)                             close to 1.02
+============  =====================================  =====================================  ===============================
+
+The xo bench keeps a ceiling of 1/200 of a crystal period and an error
+tolerance of 1, because the chirp's motional current moved with any looser
+setting. It simulates about 40 us of chirp at ss_1v62_m40 and 15.2 us of
+growth after release, and its cost is set by the number of time points
+(270,000 accepted on average in the last run) and by the whole circuit's
+MOSFETs, each of which costs a few microseconds an iteration. Device bypass
+skips the idle ring and logic, mostly during the growth, so the chirp now
+takes most of the run.
+
+4. Levers of 22 and 23 December 2026
+------------------------------------
 
 Each change below was tried on 22 or 23 December 2026 with ``signoff sim``
 outside CI, on the schematic core until 22 December and on the extracted
@@ -195,12 +309,3 @@ clock    device bypass (not kept)                duty within 0.02 points and pow
                                                  within 0.1% at tt and ff            not run over the mismatch
                                                                                      samples
 =======  ======================================  ==================================  =============================
-
-The xo bench keeps a ceiling of 0.2 ns, because the crystal needs it, and
-an error tolerance of 1, because the chirp's motional current moved with
-any looser setting. It simulates about 40 us of chirp at ss and 41 us of
-growth after release, and its cost is set by the number of time points
-(417,000 accepted on average in the run above) and by about 270 MOSFETs, each of which costs
-a few microseconds an iteration in this ngspice. Device bypass skips the
-idle ring and logic, mostly during the growth. The budget of the whole run
-is listed as open.

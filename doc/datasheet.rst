@@ -124,7 +124,7 @@ drivers (DRV_EN low) and stops the ring. The crystal then holds the energy
 of the chirp, and the core grows it at (abs(R_N) - R_m)/2L_m, slowing as
 the amplifier compresses. Start-up ends at the later of 90% of the final
 amplitude and the rise of READY. In the one-stage start (BOOST_EN low),
-in the model of the CI run of commit 51e3c18 (24 December 2026), READY
+in the model of the CI run of commit 2ba59cd (24 December 2026), READY
 rises first at every corner, at 0.55 ms at tt, 1.03 ms at ss_1v62_m40 and
 0.36 ms at ff_1v98_85 with N = 6, so the start-up is the growth to 90%
 amplitude. The dual-mode start of section 3.5 speeds that growth.
@@ -276,7 +276,7 @@ C_S (pF)   abs(R_N) at -40 C   abs(R_N) at 85 C
 A longer chirp injects more motional current, roughly as the square root
 of t_CI, but the growth that follows takes most of the start-up, so the
 start-up falls only slowly with N. In the table below (model, CI run of
-commit 51e3c18, 24 December 2026) the dual-mode start meets its 0.9 ms at
+commit 2ba59cd, 24 December 2026) the dual-mode start meets its 0.9 ms at
 every N and corner, from 0.328 to 0.420 ms, and moves by at most 0.07 ms
 over N, because a longer chirp adds its own length while the boost mode
 makes up for a smaller injected current within tens of microseconds. In the one-stage

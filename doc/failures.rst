@@ -724,3 +724,17 @@ ss_1v62_m40 and ff_1v98_85 (signoff sim runs of 23 December 2026). At
 ss_1v62_m40 half the step ceiling moved the figure by 1.5%, to 5.89 mV, and
 a quarter to 5.87 mV, so the deck's ceiling is now 0.1 ns, at about twice
 the cost.
+
+59. The boost's ringing figure was not converged in the step
+--------------------------------------------------------------
+
+Trials of a coarser ceiling for the boost's kicked transient on 24 December
+2026 gave ring_growth at tt, -40 C of 3.48e-4 at 0.14 ns, 4.57e-4 at
+0.2 ns and 3.53e-4 at 0.28 ns, and at 27 and 85 C the 0.2 ns figure read
+48 and 68% above the 0.14 ns one. Cause: the late window holds a swing of
+a few tens of microvolts, the numerical floor of the run, so the ratio
+follows where the step grid falls against the kick. The early swing agreed
+within 1% at all three ceilings. Fix: the ringing runs at 0.28 ns, where
+the ratio reads within 4.5% of 0.14 ns at tt and ff_1v98_85. The figure
+stays 200 times below its limit of 0.1 at every ceiling, so the row's
+verdict did not depend on it.

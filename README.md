@@ -54,10 +54,11 @@ EN   NSEL[3:0]
 ## 1. Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 51e3c18
+signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 2ba59cd
 on 24 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
 the benches rn, pull, bias, xo, clock, ready, ampdet, powerup, handover,
-boost and model the Pierce core with its drivers is the extracted layout,
+boost, boost_ring, boost_off and model the Pierce core with its drivers is
+the extracted layout,
 with its parallel fingers merged. The ring (chirp, lag), the bias block,
 the slicer, the amplitude detector, the restore switch and the boost are
 simulated from their schematics with estimated wire loads. The driver
@@ -68,7 +69,10 @@ Python model with its block runs at the same corner, seq_bench and
 seq_reset from the RTL, and the three flow rows from the gate netlist.
 The table was printed from the run's report by `tools/results_table.py`.
 Each row gives the worst figure over its corners, temperatures, supplies
-and mismatch samples.
+and mismatch samples. The rows function and function_tt read the whole
+circuit's growth 15 us after the release, where their words name 40 us;
+the envelope is still growing then, so the reading at 15 us is the
+stricter one (datasheet, section 4).
 
 The xo, ready and powerup benches and the model's chirp run hold the
 sequencer as RTL in d_cosim. The clock bench, which gives duty, power and
@@ -89,31 +93,32 @@ that was evaluated holds the window of 0.4 to 0.6 with a margin over a
 whole turn of phase at every corner (Chirp integration, sections 5 and 6).
 The locked rows startup and startup_fast judge the default, dual-mode
 start, 0.332 to 0.361 ms in the model; the one-stage start (BOOST_EN low)
-takes 1.82 to 2.83 ms (row startup_one). The stretch row phase_noise (an
+takes 1.80 to 2.83 ms (row startup_one). The stretch row phase_noise (an
 estimate of -122.7 to -122.0 dBc/Hz against -130 dBc/Hz) gates nothing and
 is listed there too, as are the boost's abs(R_N) under mismatch, which
 falls below 1 kohm in some samples, and the boost mode's overshoot of the
 final amplitude before the hand-over at tt and ss_1v62_m40. The run took
-221.2 CPU-minutes and 38 minutes of wall time on 8 cores, against a budget
-of 120 CPU-minutes, which is listed as ci_time (Simulation cost).
+180.1 CPU-minutes and 33 minutes of wall time on 8 cores, against a budget
+of 120 CPU-minutes and a ceiling of 160, which is listed as ci_time with
+the runs of the same day that took 166.5 and 174.7 (Simulation cost).
 
 | Row | Result | Worst figure and where |
 |---|---|---|
 | rn | met | 339.1178 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 339.12 to 579.35 |
-| chirp_low | met | 21.0809 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.6418 to 21.081 |
+| chirp_low | met | 21.0809 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.6421 to 21.081 |
 | chirp_high | met | 34.0304 MHz (at least 25.2) at ss_1v62_m40 temp=-40; 9 values from 34.03 to 82.033 |
-| im_chirp | met | 9.39324 uA (at least 5) at ss_1v62_m40; 3 values from 9.3932 to 22.919 |
+| im_chirp | met | 9.42013 uA (at least 5) at ss_1v62_m40; 3 values from 9.4201 to 22.898 |
 | pull | met | -1.073224 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.0732 to 1.0578 |
-| duty | met | 52.291 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.419 to 52.291 |
-| duty_mismatch | met | 52.0987 % (at least 45, at most 55) at tt sample 4; 20 values from 51.123 to 52.099 |
-| power | met | 468.742 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 372.98 to 468.74 |
-| function_tt | met | 5.82813 (at least 1.02) at tt |
-| function | met | 2.50544 (at least 1.02) at ff_1v98_85; 3 values from 2.5054 to 5.8281 |
+| duty | met | 52.2264 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.212 to 52.226 |
+| duty_mismatch | met | 51.9727 % (at least 45, at most 55) at tt sample 4; 20 values from 50.985 to 51.973 |
+| power | met | 469.138 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 373.08 to 469.14 |
+| function_tt | met | 1.54979 (at least 1.02) at tt |
+| function | met | 1.13878 (at least 1.02) at ss_1v62_m40; 3 values from 1.1388 to 1.5498 |
 | bias_start | met | 1.656549 us (at most 5) at ss_1v62_m40; 6 values from 0.43326 to 1.6565 |
 | bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49516 to 0.51441 |
-| startup | met | 0.361286 ms (at most 3) at ss_1v62_m40; 3 values from 0.33245 to 0.36129 |
-| model_im | met | 3.7702 % (at most 30) at ff_1v98_85; 3 values from 0.50916 to 3.7702 |
-| model_sqrt | missed | 0.621753 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47646 to 0.62175, 1 outside |
+| startup | met | 0.361365 ms (at most 3) at ss_1v62_m40; 3 values from 0.33246 to 0.36136 |
+| model_im | met | 3.94243 % (at most 30) at ff_1v98_85; 3 values from 0.21833 to 3.9424 |
+| model_sqrt | missed | 0.61899 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47961 to 0.61899, 1 outside |
 | seq_bench | met | 0 (at most 0) at tt |
 | seq_reset | met | 0 (at most 0) at tt |
 | seq_route | met | 0 (at most 0) at tt |
@@ -121,41 +126,41 @@ of 120 CPU-minutes, which is listed as ci_time (Simulation cost).
 | seq_hold | met | 0.0921 ns (at least 0) at tt |
 | powerup_code | met | 63 (at least 63, at most 63) at tt supply_case=1; 9 values from 63 to 63 |
 | powerup_done | met | 1 (at least 1, at most 1) at tt supply_case=1; 9 values from 1 to 1 |
-| chirp_floor | missed | 5.64183 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.6418 to 21.081, 3 outside |
-| chirp_fifth | met | 5.64183 MHz (at least 5) at ss_1v62_m40 temp=-40; 9 values from 5.6418 to 21.081 |
-| chirp_lag | met | 0.16382 (at least 0.162, at most 0.171) at ff_1v98_85 temp=85; 9 values from 0.16382 to 0.16917 |
-| lag_mismatch | met | 0.168424 (at least 0.162, at most 0.171) at tt sample 12; 20 values from 0.16533 to 0.16842 |
+| chirp_floor | missed | 5.64206 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.6421 to 21.081, 3 outside |
+| chirp_fifth | met | 5.64206 MHz (at least 5) at ss_1v62_m40 temp=-40; 9 values from 5.6421 to 21.081 |
+| chirp_lag | met | 0.169289 (at least 0.162, at most 0.171) at ss_1v62_m40 temp=-40; 9 values from 0.16382 to 0.16929 |
+| lag_mismatch | met | 0.168457 (at least 0.162, at most 0.171) at tt sample 12; 20 values from 0.16548 to 0.16846 |
 | bias_start_mismatch | met | 1.50928 us (at most 5) at tt sample 19; 40 values from 0.49974 to 1.5093 |
 | bias_ok_late | met | 0.004995 us (at least 0) at ff_1v98_85; 6 values from 0.004995 to 0.55971 |
 | bias_ok_mismatch | met | 0.126983 us (at least 0) at tt sample 8; 40 values from 0.12698 to 0.24219 |
 | drive_ron | met | 133.259 ohm (at most 150) at ss_1v62_m40; 3 values from 106.09 to 133.26 |
-| ampdet_threshold | met | 171.76 uA (at least 60, at most 600) at ff_1v98_85; 3 values from 171.76 to 304.08 |
+| ampdet_threshold | met | 171.789 uA (at least 60, at most 600) at ff_1v98_85; 3 values from 171.79 to 304.52 |
 | ready_quiet | met | 0 (at most 0) at tt ready_case=1; 3 values from 0 to 0 |
 | ready_cycles | met | 51 (at most 52) at tt ready_case=2; 3 values from 50 to 51 |
 | ready_off | met | 2.74478e-05 % (at least -5, at most 10) at ss_1v62_m40 ready_case=2; 6 values from 2.7448e-05 to 5.4613e-05 |
 | clock_cycles | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | clock_cycles_mismatch | met | 0 (at most 0) at tt sample 1; 20 values from 0 to 0 |
 | ready_clock_cycles | met | 0 (at most 0) at tt ready_case=2; 3 values from 0 to 0 |
-| startup_tt | met | 2.11829 ms (at most 3) at tt |
-| startup_one | met | 2.82864 ms (at most 3) at ss_1v62_m40; 3 values from 1.8202 to 2.8286 |
-| startup_dual | met | 0.361286 ms (at most 0.9) at ss_1v62_m40; 3 values from 0.33245 to 0.36129 |
-| ready_dual | met | 0.361286 ms (at most 1) at ss_1v62_m40; 3 values from 0.33245 to 0.36129 |
-| handover_current | met | 103.73 % (at least 90) at ff_1v98_85; 3 values from 103.73 to 170.25 |
-| boost_rn_large | met | 384.19 ohm (at least 150) at ff_1v98_85; 3 values from 384.19 to 604.7 |
-| start_energy | met | 0.880194 uJ (at most 2) at ff_1v98_85; 3 values from 0.67039 to 0.88019 |
-| growth_agreement | met | 1.24278 % (at most 15) at ss_1v62_m40; 3 values from 0.78022 to 1.2428 |
+| startup_tt | met | 2.10917 ms (at most 3) at tt |
+| startup_one | met | 2.82904 ms (at most 3) at ss_1v62_m40; 3 values from 1.8035 to 2.829 |
+| startup_dual | met | 0.361365 ms (at most 0.9) at ss_1v62_m40; 3 values from 0.33246 to 0.36136 |
+| ready_dual | met | 0.361365 ms (at most 1) at ss_1v62_m40; 3 values from 0.33246 to 0.36136 |
+| handover_current | met | 104.33 % (at least 90) at ff_1v98_85; 3 values from 104.33 to 170.36 |
+| boost_rn_large | met | 387.223 ohm (at least 150) at ff_1v98_85; 3 values from 387.22 to 605.42 |
+| start_energy | met | 0.881599 uJ (at most 2) at ff_1v98_85; 3 values from 0.67154 to 0.8816 |
+| growth_agreement | met | 1.24235 % (at most 15) at ss_1v62_m40; 3 values from 0.8069 to 1.2424 |
 | ready_xo | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
-| handover_count | met | 194 (at least 194, at most 194) at tt; 3 values from 194 to 194 |
-| handover_vbp | met | 6.18125 mV (at most 10) at ff_1v98_85; 3 values from 4.8556 to 6.1813 |
+| handover_count | met | 130 (at least 130, at most 130) at tt; 3 values from 130 to 130 |
+| handover_vbp | met | 6.18639 mV (at most 10) at ff_1v98_85; 3 values from 4.8538 to 6.1864 |
 | handover_bias_ok | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
-| handover_ready | met | 2.01476 us (at least 0) at ss_1v62_m40; 3 values from 2.0148 to 2.0169 |
+| handover_ready | met | 2.01675 us (at least 0) at ss_1v62_m40; 3 values from 2.0168 to 2.0189 |
 | handover_boost_once | met | 1 (at least 1, at most 1) at tt; 3 values from 1 to 1 |
 | boost_rn | met | 1699.582 ohm (at least 1000) at ff_1v98_85 temp=-40; 9 values from 1699.6 to 4616.9 |
 | boost_overtone | met | 5.650225 ohm (at most 180) at ss_1v62_m40 temp=85; 9 values from 0 to 5.6502 |
-| boost_stable | met | 0.0004566644 (at most 0.1) at tt temp=-40; 9 values from 0.0001586 to 0.00045666 |
-| boost_stable_mismatch | met | 0.0003897337 (at most 0.1) at tt sample 13; 20 values from 0.00016257 to 0.00038973 |
+| boost_stable | met | 0.0003526687 (at most 0.1) at tt temp=-40; 9 values from 6.4276e-05 to 0.00035267 |
+| boost_stable_mismatch | met | 0.0003042779 (at most 0.1) at tt sample 1; 20 values from 7.5105e-06 to 0.00030428 |
 | boost_current | met | 0.9064065 mA (at most 1.5) at ff_1v98_85 temp=85; 9 values from 0.46367 to 0.90641 |
-| boost_off_current | met | 0.1189411 uA (at most 1) at ff_1v98_85; 3 values from 2.692e-05 to 0.11894 |
+| boost_off_current | met | 0.1189411 uA (at most 1) at ff_1v98_85 temp=85; 9 values from 2.692e-05 to 0.11894 |
 
 The drawn core's own configuration, `signoff run signoff/xo_core.toml` in
 the same CI run, passed DRC, LVS and extraction, caught both of its planted
@@ -217,7 +222,7 @@ The files are arranged as below.
 | `flow/` | settings and constraints of the stock OpenROAD flow for the logic |
 | `layout/` | the Magic script that draws the core |
 | `benches/` | ngspice benches, the crystal model, the d_cosim wrapper of the sequencer and its steady stand-in |
-| `tobkick/` | Python measurements used by the benches, the chirp integration and the start-up model |
+| `tobkick/` | Python measurements used by the benches, the chirp integration, the start-up model's equations (`startup.py`) and its bench (`model.py`) |
 | `tests/` | tests of the measurements and the chirp integration, test inputs and planted faults |
 | `signoff/` | sign-off configurations, the locked rows and the pending list |
 | `crossings/` | block benches at crossed corners, run by hand outside CI |
