@@ -71,7 +71,8 @@ set wr_vecnames
 save v(xin) v(xout) v(level) vsup#branch
 * No crystal here, so the ceiling is 0.8 ns, about 1/50 of a period.
 * Against 0.4 ns it moved R_N by at most 0.7% of the core's levels and
-* 0.25% of the boost's at tt (24 December 2026).
+* 0.25% of the boost's at tt, and 1.2% and 0.7% at ff_1v98_85 (24 December
+* 2026).
 * The model ends the core's own staircase at 47.25 us, after its 2.45 mA
 * level, two levels above the largest final amplitude of the corners.
 set staircase_end = 55.5u
