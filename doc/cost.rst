@@ -25,14 +25,14 @@ CPU-minutes in 29 and 32 minutes. The machine slowed over the day: the
 ready deck, unchanged in all three runs, took 136, 140 and 158 s a run on
 average, so the last run was 16% slower than the first on the same deck,
 while the xo run at ss_1v62_m40 took 1099, 1170 and 1329 s though it ran
-0.8 us less and at a 4% longer step ceiling in the last run. The whole run of
-commit 51e3c18, before these levers, had printed 221.2 CPU-minutes. At
+0.8 us less and at a 4% longer step ceiling in the last run. The whole run
+of commit 51e3c18, before these levers, had printed 221.2 CPU-minutes. At
 the speed of the last run a 2-core machine needs about 90 minutes, and one
 two times slower about 180, over CI's 120. The whole run, the xo run at
 ss_1v62_m40 (22.2 CPU-minutes against 20) and the model bench (13.3
 CPU-minutes a corner against 10) are over their budgets, and the planted
-faults' reruns (9.1 CPU-minutes) are within theirs. All of this is listed
-under ci_time.
+faults' reruns (9.7 CPU-minutes, 9.0 of them the model's) are within
+theirs. All of this is listed under ci_time.
 
 The table below was printed by ``tools/cost_table.py`` from the run
 folders of the last run, the model's block runs and the planted faults'
