@@ -32,7 +32,9 @@ two times slower about 180, over CI's 120. The whole run, the xo run at
 ss_1v62_m40 (22.2 CPU-minutes against 20) and the model bench (13.3
 CPU-minutes a corner against 10) are over their budgets, and the planted
 faults' reruns (9.7 CPU-minutes, 9.0 of them the model's) are within
-theirs. All of this is listed under ci_time.
+theirs. All of this is listed under ci_time. The run of commit 400d3c1,
+which changed only limits and documents, printed 178.9 CPU-minutes in 32
+minutes with the same verdicts.
 
 The table below was printed by ``tools/cost_table.py`` from the run
 folders of the last run, the model's block runs and the planted faults'
@@ -77,9 +79,9 @@ CPU-minutes of that run, against the 15 budgeted for them.
 ---------------
 
 Each bench's time limit (``minutes``) is four times its longest run over
-the three runs of 24 December 2026, rounded up, taken as the time from its
+the four runs of 24 December 2026, rounded up, taken as the time from its
 command file to the last file that it wrote. The model's own limits on its
-block runs follow the same rule: 25 minutes for its chirp run (369 s at
+block runs follow the same rule: 28 minutes for its chirp run (417 s at
 ss_1v62_m40), 11 for a staircase (151 s), 8 for a growth run (100 s) and 6
 for the detector ramp.
 
@@ -87,11 +89,11 @@ for the detector ramp.
 Bench       Longest (s)   Limit    Where
 ==========  ============  =======  ======================================
 xo          1333          89 min   ss_1v62_m40, commit 2ba59cd
-model       876           59 min   ss_1v62_m40, commit 2ba59cd
+model       917           62 min   ss_1v62_m40, commit 400d3c1
 ready       203           14 min   ss_1v62_m40, case 2, commit 2ba59cd
 handover    195           13 min   ff_1v98_85, commit 4987de8
 flow        148           10 min   one run, commit 2ba59cd
-powerup     75            5 min    ss_1v62_m40, case 2, commit 2ba59cd
+powerup     91            7 min    ss_1v62_m40, case 3, commit 400d3c1
 chirp       56            4 min    ff_1v98_85, -40 C, commit 4987de8
 clock       43            3 min    tt, sample 18, commit 2ba59cd
 seq         38            3 min    one run, commit 2ba59cd
