@@ -27,7 +27,7 @@ set num_threads=1
 * The early window opens 14 ns after the kick and the late one 2.3 us
 * later. A mode whose envelope decays in 1 us gives about 0.1 there.
 * The late swing is at the numerical floor of a few tens of microvolts.
-* At tt the early swing agrees within 1% at ceilings of 0.14, 0.2 and
+* At tt the early swing agrees within 1.1% at ceilings of 0.14, 0.2 and
 * 0.28 ns. The ratio at 0.28 ns reads within 4.5% of that at 0.14 ns at tt
 * and ff_1v98_85, but at 0.2 ns 31 to 68% above it at tt, so the ceiling
 * is 0.28 ns (24 December 2026).

@@ -134,7 +134,7 @@ boost         one deck split into three: op and AC   every figure unchanged at t
               (boost_off)
 boost_off     row boost_off_current at -40, 27 and   adds two temperatures                  no run at the corner's own
               85 C                                                                          conditions alone
-boost_ring    ceiling 0.28 ns for 0.2 ns             early swing within 1% at 0.14, 0.2     about 30% fewer time points
+boost_ring    ceiling 0.28 ns for 0.2 ns             early swing within 1.1% at 0.14, 0.2   about 30% fewer time points
                                                      and 0.28 ns; ring_growth at 0.28 ns
                                                      within 4.5% of 0.14 ns at tt and
                                                      ff_1v98_85, where 0.2 ns read 31 to

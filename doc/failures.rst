@@ -734,7 +734,7 @@ Trials of a coarser ceiling for the boost's kicked transient on 24 December
 48 and 68% above the 0.14 ns one. Cause: the late window holds a swing of
 a few tens of microvolts, the numerical floor of the run, so the ratio
 follows where the step grid falls against the kick. The early swing agreed
-within 1% at all three ceilings. Fix: the ringing runs at 0.28 ns, where
+within 1.1% at all three ceilings. Fix: the ringing runs at 0.28 ns, where
 the ratio reads within 4.5% of 0.14 ns at tt and ff_1v98_85. The figure
 stays 200 times below its limit of 0.1 at every ceiling, so the row's
 verdict did not depend on it.
