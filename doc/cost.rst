@@ -34,7 +34,10 @@ CPU-minutes a corner against 10) are over their budgets, and the planted
 faults' reruns (9.7 CPU-minutes, 9.0 of them the model's) are within
 theirs. All of this is listed under ci_time. The run of commit 400d3c1,
 which changed only limits and documents, printed 178.9 CPU-minutes in 32
-minutes with the same verdicts.
+minutes with the same verdicts. The run of commit 61d35c2, the same design with
+the limits of section 2, printed 151.5 CPU-minutes in 28 minutes with the
+same verdicts, its xo run at ss_1v62_m40 taking 1075 s and the model 11.0
+CPU-minutes a corner, on a machine that ran the ready deck in 139 s a run.
 
 The table below was printed by ``tools/cost_table.py`` from the run
 folders of the last run, the model's block runs and the planted faults'
