@@ -34,7 +34,7 @@ Xbias  VDD    0     EN    VBP   BIAS_OK  VBB  bias
 Xcore  VDD    0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc   VDD    0     EN    XOUT  CLK   slicer
 Xdet   VDDD   0     EN    VBP   DRV_EN   XOUT   QUAL  ampdet
-Xbst   VDD    0     VBB   BOOST    XIN   XOUT  boost
+Xbst   VDD    0     VBB   BOOST    XIN   XOUT  BOOST_ON  boost
 Xclkl  CLK    0     0     VDD   VDD   clk_next   sky130_fd_sc_hd__buf_1
 Xqual  QUAL   0     0     VDD   VDD   qual_next  sky130_fd_sc_hd__buf_1
 Cclk   CLK    0     20f

@@ -19,7 +19,7 @@ Ven   ENIN  0     pwl(0 0 2u 0 2.1u {vdd})
 Xena  ENIN  0     0     VDDA  VDDA  ENA   sky130_fd_sc_hd__buf_2
 Xba   VDDA  0     ENA   VBPA  OKA   VBBA  bias
 Xca   VDDA  0     ENA   VBPA  0     0     0    XINA  XOUTA  xo_core
-Xsa   VDDA  0     VBBA  0     XINA  XOUTA  boost
+Xsa   VDDA  0     VBBA  0     XINA  XOUTA  BONA  boost
 
 * ---------------------------------------------------------------------------
 * Start-up from a 1 us supply ramp, EN tied high
@@ -30,7 +30,7 @@ Cdb   VDDB  0     100n
 Xenb  VDDB  0     0     VDDB  VDDB  ENB   sky130_fd_sc_hd__buf_2
 Xbb   VDDB  0     ENB   VBPB  OKB   VBBB  bias
 Xcb   VDDB  0     ENB   VBPB  0     0     0    XINB  XOUTB  xo_core
-Xsb   VDDB  0     VBBB  0     XINB  XOUTB  boost
+Xsb   VDDB  0     VBBB  0     XINB  XOUTB  BONB  boost
 
 * ---------------------------------------------------------------------------
 * Loop gain, loop broken at the gate of the mirror PMOS

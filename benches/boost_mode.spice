@@ -28,5 +28,5 @@ Xcore  VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc   VDD   0     EN    XOUT  CLK   slicer
 Xdet   VDD   0     EN    VBP   DRV_EN   XOUT   QUAL  ampdet
 Xrst   VDD   0     DRV_EN   XIN   XOUT  restore
-Xboost VDD   0     VBB   BOOST XIN   XOUT  boost
+Xboost VDD   0     VBB   BOOST XIN   XOUT  BOOST_ON  boost
 CS     XIN   XOUT  {cs_pf*1p}

@@ -5,7 +5,7 @@
 * Each output is redriven by a kit buffer, so every analog pin sees the
 * edge of a real gate.
 
-.subckt tobkick_ctrl VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN XCLK QUAL
+.subckt tobkick_ctrl VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN XCLK QUAL BOOST_ON
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE READY BOOST
 
 * ---------------------------------------------------------------------------
@@ -16,14 +16,14 @@
 Xin_clk   CHIRP   VSS VSS VDD VDD clk_b   sky130_fd_sc_hd__buf_1
 Xin_xclk  XCLK    VSS VSS VDD VDD xclk_b  sky130_fd_sc_hd__buf_1
 
-Aread [EN BIAS_OK clk_b NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN xclk_b QUAL]
-+     [d_en d_bok d_clk d_n3 d_n2 d_n1 d_n0 d_boost_en d_xclk d_qual] ctrl_read
+Aread [EN BIAS_OK clk_b NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN xclk_b QUAL BOOST_ON]
++     [d_en d_bok d_clk d_n3 d_n2 d_n1 d_n0 d_boost_en d_xclk d_qual d_boost_on] ctrl_read
 
 * ---------------------------------------------------------------------------
 * Sequencer
 * ---------------------------------------------------------------------------
 * The vectors follow the order of the module's inputs and outputs.
-Actrl [d_en d_bok d_clk d_n3 d_n2 d_n1 d_n0 d_boost_en d_xclk d_qual]
+Actrl [d_en d_bok d_clk d_n3 d_n2 d_n1 d_n0 d_boost_en d_xclk d_qual d_boost_on]
 +     [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_ring d_drv d_done d_ready d_boost] ctrl_rtl
 
 * ---------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 * slicer clock by a kit negative-edge flop, as the qualifier launches it,
 * once the arming input rises at t_arm.
 
-.subckt tobkick_ctrl VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN XCLK QUAL
+.subckt tobkick_ctrl VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN XCLK QUAL BOOST_ON
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE READY BOOST
 + t_arm={t_arm_us*1u}
 

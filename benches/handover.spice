@@ -41,7 +41,7 @@ Xcore    vdd   0     en    vbp   drv_en   chirp  chirp  xin  xout  xo_core
 Xslc     vdd   0     en    xout  clk_raw  slicer
 Xdet     vdd   0     en    vbp   drv_en   xout   qual   ampdet
 Xrst     vdd   0     drv_en   xin   xout  restore
-Xbst     vdd   0     vbb   boost    xin   xout  boost
+Xbst     vdd   0     vbb   boost    xin   xout  boost_on  boost
 Xcrystal xin   xout  crystal_charged im0=1.0m
 
 * ---------------------------------------------------------------------------
@@ -52,7 +52,7 @@ Xcrystal xin   xout  crystal_charged im0=1.0m
 Vrun     run_s 0     pwl 0 0 0.1u 0 0.12u {vdd}
 Xbrun    run_s 0 0 vdd vdd run  sky130_fd_sc_hd__buf_2
 Xrstn    run   bias_ok  0 0 vdd vdd rst_n  sky130_fd_sc_hd__and2_1
-Xqual    vdd   0     rst_n clk_raw done  qual  vdd  ready  boost  tobkick_qual_short
+Xqual    vdd   0     rst_n clk_raw done  qual  vdd  boost_on  ready  boost  tobkick_qual_short
 Cw_boost boost 0     15f
 Cw_ready ready 0     5f
 Cw_vbb   vbb   0     10f

@@ -38,7 +38,7 @@ Xcore    VDD   0     EN    VBP   DRV_EN   CHIRP  CHIRP  XIN  XOUT  xo_core
 Xslc     VDD   0     EN    XOUT  CLK   slicer
 Xdet     VDD   0     EN    VBP   DRV_EN   XOUT   QUAL  ampdet
 Xrst     VDD   0     DRV_EN   XIN   XOUT  restore
-Xbst     VDD   0     VBB   BOOST    XIN   XOUT  boost
+Xbst     VDD   0     VBB   BOOST    XIN   XOUT  BOOST_ON  boost
 CS       XIN   XOUT  2p
 
 * Amplitude staircase, in volts for amperes. Each level is reached in six

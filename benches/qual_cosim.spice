@@ -1,24 +1,24 @@
 * ---------------------------------------------------------------------------
 * qual_cosim.spice : qualifier RTL with a short hand-over count
 * ---------------------------------------------------------------------------
-* The qualifier alone, compiled with a hand-over count of 192 slicer cycles
+* The qualifier alone, compiled with a hand-over count of 128 slicer cycles
 * (build/rtl/tobkick_qual_short.vvp), so a block deck sees BOOST rise and
 * fall within a few microseconds. Its outputs pass kit buffers, as in
 * ctrl_cosim.spice.
 
-.subckt tobkick_qual_short VDD VSS RST_N XCLK DONE QUAL BOOST_EN READY BOOST
+.subckt tobkick_qual_short VDD VSS RST_N XCLK DONE QUAL BOOST_EN BOOST_ON READY BOOST
 
 * ---------------------------------------------------------------------------
 * Input pins
 * ---------------------------------------------------------------------------
 Xin_xclk  XCLK    VSS VSS VDD VDD xclk_b  sky130_fd_sc_hd__buf_1
 
-Aread [RST_N xclk_b DONE QUAL BOOST_EN] [d_rst d_xclk d_done d_qual d_ben] qual_read
+Aread [RST_N xclk_b DONE QUAL BOOST_EN BOOST_ON] [d_rst d_xclk d_done d_qual d_ben d_bon] qual_read
 
 * ---------------------------------------------------------------------------
 * Qualifier
 * ---------------------------------------------------------------------------
-Aqual [d_rst d_xclk d_done d_qual d_ben] [d_ready d_boost] qual_rtl
+Aqual [d_rst d_xclk d_done d_qual d_ben d_bon] [d_ready d_boost] qual_rtl
 
 * ---------------------------------------------------------------------------
 * Output pins

@@ -21,7 +21,7 @@
 * The stage 3 NMOS runs at about the inversion level of the PMOS (W/L about a
 * quarter), so that their currents rectify alike under a large swing and the
 * net DC current into XOUT stays within what the core's R_F loop absorbs.
-.subckt boost VDD VSS VBB BOOST XIN XOUT
+.subckt boost VDD VSS VBB BOOST XIN XOUT BOOSTE
 
 * ---------------------------------------------------------------------------
 * Enable

@@ -13,7 +13,7 @@ Xring   VDD VSS RING_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CHIRP CHIRP_LATE rin
 Xslicer VDD VSS EN XOUT CLK_RAW                             slicer
 Xampdet VDD VSS EN VBP DRV_EN XOUT QUAL                     ampdet
 Xrestore VDD VSS DRV_EN XIN XOUT                            restore
-Xboost  VDD VSS VBB BOOST XIN XOUT                         boost
+Xboost  VDD VSS VBB BOOST XIN XOUT BOOST_ON                boost
 
 * ---------------------------------------------------------------------------
 * Clock gate
@@ -25,7 +25,7 @@ Xgate   CLK_RAW READY VSS VSS VDD VDD CLK                   sky130_fd_sc_hd__dlc
 * ---------------------------------------------------------------------------
 * Sequencer
 * ---------------------------------------------------------------------------
-Xctrl   VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN CLK_RAW QUAL
+Xctrl   VDD VSS EN BIAS_OK CHIRP NSEL3 NSEL2 NSEL1 NSEL0 BOOST_EN CLK_RAW QUAL BOOST_ON
 +       CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN DRV_EN DONE READY BOOST tobkick_ctrl
 
 * ---------------------------------------------------------------------------
@@ -36,6 +36,7 @@ Cw_chirp   CHIRP   VSS  15f
 Cw_late    CHIRP_LATE VSS 15f
 Cw_drv     DRV_EN  VSS  15f
 Cw_boost   BOOST   VSS  15f
+Cw_bston   BOOST_ON VSS  10f
 Cw_vbb     VBB     VSS  10f
 Cw_ring    RING_EN VSS  10f
 Cw_bok     BIAS_OK VSS   5f

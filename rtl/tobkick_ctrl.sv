@@ -13,6 +13,7 @@ module tobkick_ctrl #(
   input  logic       boost_en,
   input  logic       xclk,
   input  logic       qual,
+  input  logic       boost_on,
   output logic [5:0] code,
   output logic       ring_en,
   output logic       drive_en,
@@ -77,6 +78,7 @@ module tobkick_ctrl #(
     .done     (done),
     .qual     (qual),
     .boost_en (boost_en_held),
+    .boost_on (boost_on),
     .ready    (ready),
     .boost    (boost)
   );

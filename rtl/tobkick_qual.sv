@@ -15,6 +15,7 @@ module tobkick_qual #(
   input  logic done,
   input  logic qual,
   input  logic boost_en,
+  input  logic boost_on,
   output logic ready,
   output logic boost
 );
@@ -25,6 +26,7 @@ module tobkick_qual #(
   logic        xrst_n;
   logic [1:0]  done_sync;
   logic [1:0]  qual_sync;
+  logic [1:0]  boost_on_sync;
   logic [5:0]  count;
   logic        counted;
   logic        count_open;
@@ -51,13 +53,15 @@ module tobkick_qual #(
   // chirp's charge could still qualify after release.
   always_ff @(posedge xclk or negedge xrst_n) begin
     if (!xrst_n) begin
-      done_sync <= 2'b00;
-      qual_sync <= 2'b00;
-      count     <= 6'd0;
-      counted   <= 1'b0;
+      done_sync     <= 2'b00;
+      qual_sync     <= 2'b00;
+      boost_on_sync <= 2'b11;
+      count         <= 6'd0;
+      counted       <= 1'b0;
     end else begin
-      done_sync <= {done_sync[0], done};
-      qual_sync <= {qual_sync[0], qual};
+      done_sync     <= {done_sync[0], done};
+      qual_sync     <= {qual_sync[0], qual};
+      boost_on_sync <= {boost_on_sync[0], boost_on};
       if (!counted && count_open) begin
         if (done_sync[1] && qual_sync[1]) begin
           if (count == 6'(COUNT - 1))
@@ -91,8 +95,13 @@ module tobkick_qual #(
     end
   end
 
+  // The count waits for boost_on, the boost's own report that all of its
+  // stages are off. After BOOST falls the boost fades its stage 3 and
+  // holds stages 1 and 2 for an RC delay of 2 to 3 us, and XOUT's mean
+  // moves the slicer's duty until they stop, so the count, and READY after
+  // it, must not start on the fall of BOOST.
   assign handover_end = handover_run && handover_count == 14'(HANDOVER - 1);
-  assign count_open   = handed_over || !boost_en;
+  assign count_open   = (handed_over || !boost_en) && !boost_on_sync[1];
 
   // BOOST
   // BOOST waits BOOST_DELAY rises after the synchronised done, for the
