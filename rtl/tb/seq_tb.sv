@@ -27,7 +27,9 @@ module seq_tb;
   localparam int     UNITS          = 2;
   localparam longint XTAL_PERIOD    = 41667;
   localparam longint CASE_LIMIT     = 2_000_000_000;
-  localparam int     KINDS          = 16;
+  localparam int     HOLD_SHORTEST  = 30;
+  localparam int     HOLD_LONGEST   = 100;
+  localparam int     KINDS          = 18;
   localparam int     SHOWN          = 20;
 
   // slicer modes
@@ -38,8 +40,9 @@ module seq_tb;
   // -------------------------------------------------------------------------
   // Devices under test
   // -------------------------------------------------------------------------
-  // Unit 0 keeps the default HANDOVER. Unit 1 shares every input and has a
-  // HANDOVER below BOOST_DELAY, so its hand-over can end before BOOST rises.
+  // Unit 0 keeps the default HANDOVER. Unit 1 shares every input but
+  // BOOST_ON, which comes from a boost of its own, and has a HANDOVER below
+  // BOOST_DELAY, so its hand-over can end before BOOST rises.
   logic       en       = 1'b1;
   logic       bias_ok  = 1'b1;
   logic       clk      = 1'b0;
@@ -47,6 +50,8 @@ module seq_tb;
   logic       boost_en = 1'b1;
   logic       xclk     = 1'b0;
   logic       qual     = 1'b0;
+  logic       boost_on       = 1'b0;
+  logic       short_boost_on = 1'b0;
   logic [5:0] code;
   logic       ring_en;
   logic       drive_en;
@@ -68,6 +73,7 @@ module seq_tb;
     .boost_en (boost_en),
     .xclk     (xclk),
     .qual     (qual),
+    .boost_on (boost_on),
     .code     (code),
     .ring_en  (ring_en),
     .drive_en (drive_en),
@@ -86,6 +92,7 @@ module seq_tb;
     .boost_en (boost_en),
     .xclk     (xclk),
     .qual     (qual),
+    .boost_on (short_boost_on),
     .code     (short_code),
     .ring_en  (short_ring_en),
     .drive_en (short_drive_en),
@@ -96,6 +103,10 @@ module seq_tb;
 
   function automatic int handover(int unit);
     return unit == 0 ? dut.HANDOVER : short_dut.HANDOVER;
+  endfunction
+
+  function automatic logic unit_boost_on(int unit);
+    return unit == 0 ? boost_on : short_boost_on;
   endfunction
 
   // -------------------------------------------------------------------------
@@ -143,7 +154,9 @@ module seq_tb;
   // HANDOVER rises after the first rise at which the logic sees done and
   // qual together, whatever it sees between. From the rise after it, or
   // from release with the boost disabled, a run of COUNT qualified rises
-  // completes the count, which reaches ready at the next fall.
+  // completes the count, which reaches ready at the next fall. Each unit
+  // samples its own boost_on like qual, from a reset value of high, and a
+  // rise at which its logic sees boost_on high leaves the run as it is.
   bit          model_valid = 1'b0;
   int unsigned model_length = 6;
   bit          model_boost_en = 1'b1;
@@ -152,6 +165,7 @@ module seq_tb;
   int unsigned rises_since_done;
   bit [1:0]    sampled_done;
   bit [1:0]    sampled_qual;
+  bit [1:0]    sampled_boost_on [UNITS];
   int unsigned done_seen;
   int          handover_rises [UNITS];
   bit          handed_over    [UNITS];
@@ -194,6 +208,7 @@ module seq_tb;
       sampled_qual     = 2'b00;
       done_seen        = 0;
       for (int unit = 0; unit < UNITS; unit++) begin
+        sampled_boost_on[unit] = 2'b11;
         handover_rises[unit] = -1;
         handed_over[unit]    = 1'b0;
         unqualified[unit]    = 1'b0;
@@ -211,12 +226,13 @@ module seq_tb;
   endtask
 
   // One rise of one unit, on what its logic sees at that rise
-  task automatic model_unit_rise(int unit, bit seen_done, bit seen_qual, bit boost_time);
+  task automatic model_unit_rise(int unit, bit seen_done, bit seen_qual, bit seen_boost_on,
+                                 bit boost_time);
     bit qualified;
     bit count_open;
     logic boost_before;
     qualified    = seen_done && seen_qual;
-    count_open   = handed_over[unit] || !model_boost_en;
+    count_open   = (handed_over[unit] || !model_boost_en) && !seen_boost_on;
     boost_before = model_boost[unit];
 
     if (!model_counted[unit] && count_open) begin
@@ -248,6 +264,7 @@ module seq_tb;
     bit seen_done;
     bit seen_qual;
     bit boost_time;
+    bit seen_boost_on;
     if (!model_reset()) begin
       slicer_rises = slicer_rises + 1;
       if (model_done())
@@ -260,8 +277,11 @@ module seq_tb;
         if (seen_done && done_seen < BOOST_DELAY)
           done_seen = done_seen + 1;
         boost_time = seen_done && done_seen == BOOST_DELAY;
-        for (int unit = 0; unit < UNITS; unit++)
-          model_unit_rise(unit, seen_done, seen_qual, boost_time);
+        for (int unit = 0; unit < UNITS; unit++) begin
+          seen_boost_on          = sampled_boost_on[unit][1];
+          sampled_boost_on[unit] = {sampled_boost_on[unit][0], unit_boost_on(unit)};
+          model_unit_rise(unit, seen_done, seen_qual, seen_boost_on, boost_time);
+        end
       end
     end
   endtask
@@ -305,7 +325,8 @@ module seq_tb;
                  short_boost);
   endtask
 
-  always @(clk or xclk or en or bias_ok or qual or nsel or boost_en) begin
+  always @(clk or xclk or en or bias_ok or qual or nsel or boost_en or boost_on
+           or short_boost_on) begin
     #1;
     compare();
   end
@@ -354,9 +375,11 @@ module seq_tb;
 
   task automatic clear_edges();
     for (int unit = 0; unit < UNITS; unit++) begin
-      boost_rose_at[unit] = -1;
-      boost_fell_at[unit] = -1;
-      ready_rose_at[unit] = -1;
+      boost_rose_at[unit]    = -1;
+      boost_fell_at[unit]    = -1;
+      ready_rose_at[unit]    = -1;
+      boost_on_rose_at[unit] = -1;
+      boost_on_fell_at[unit] = -1;
     end
   endtask
 
@@ -369,6 +392,65 @@ module seq_tb;
       model_boost_moves[unit] = 0;
     end
   endtask
+
+  // -------------------------------------------------------------------------
+  // Boost of each unit
+  // -------------------------------------------------------------------------
+  // BOOST_ON rises with the unit's BOOST and falls boost_hold crystal
+  // periods after BOOST falls, for the RC delay of the boost's stages 1 and
+  // 2. The delay runs in time, not in slicer cycles, because it also runs
+  // out while EN is low and the slicer is stopped. Each change lands on the
+  // stimulus slot at or after its cause. While boost_on_forced is set the
+  // bench holds both BOOST_ON high, as a stuck or spurious BOOSTE.
+  int          boost_hold      = 0;
+  bit          boost_on_forced = 1'b0;
+  int unsigned boost_edges      [UNITS];
+  int          boost_on_rose_at [UNITS];
+  int          boost_on_fell_at [UNITS];
+
+  task automatic set_boost_on(int unit, logic value);
+    if (value === unit_boost_on(unit))
+      return;
+    if (unit == 0)
+      boost_on = value;
+    else
+      short_boost_on = value;
+    if (value === 1'b1)
+      boost_on_rose_at[unit] = int'(rises_since_done);
+    else
+      boost_on_fell_at[unit] = int'(rises_since_done);
+  endtask
+
+  task automatic follow_boost(int unit, logic value);
+    int unsigned mark;
+    longint      delay;
+    boost_edges[unit] = boost_edges[unit] + 1;
+    mark  = boost_edges[unit];
+    delay = value === 1'b1 ? 0 : longint'(boost_hold) * XTAL_PERIOD;
+    fork
+      begin
+        wait_slot(delay, STIMULUS_SLOT);
+        if (boost_edges[unit] == mark && !boost_on_forced)
+          set_boost_on(unit, value === 1'b1);
+      end
+    join_none
+  endtask
+
+  task automatic force_boost_on(bit value);
+    boost_on_forced = value;
+    set_boost_on(0, value || boost === 1'b1);
+    set_boost_on(1, value || short_boost === 1'b1);
+  endtask
+
+  initial forever begin
+    @(boost);
+    follow_boost(0, boost);
+  end
+
+  initial forever begin
+    @(short_boost);
+    follow_boost(1, short_boost);
+  end
 
   // -------------------------------------------------------------------------
   // Stimulus
@@ -553,6 +635,10 @@ module seq_tb;
   int cases_boost_en    = 0;
   int cases_one_stage   = 0;
   int cases_unqualified = 0;
+  int cases_hold_zero   = 0;
+  int cases_hold_long   = 0;
+  int cases_count_held  = 0;
+  int cases_stuck       = 0;
 
   task automatic wait_done(longint limit);
     longint deadline;
@@ -586,6 +672,15 @@ module seq_tb;
     set_enable(1'b0);
     set_bias(1'b0);
     slicer_mode = SLICER_OFF;
+
+    // The release waits for both BOOST_ON to fall, so a hold reaches no
+    // further than its own case. Restarts within a case, after a drop of EN
+    // or BIAS_OK, can still come while BOOST_ON is high.
+    boost_hold = 0;
+    if (pick(0, 3) != 0)
+      boost_hold = int'(pick(longint'(HOLD_SHORTEST), longint'(HOLD_LONGEST)));
+    if (!boost_on_forced)
+      wait (boost_on === 1'b0 && short_boost_on === 1'b0);
 
     set_nsel(4'(pick(0, 15)));
     set_boost_en(boost_enable);
@@ -627,9 +722,10 @@ module seq_tb;
   endfunction
 
   // done to READY of unit 0 in crystal mode, with margin for the
-  // synchronisers and for slicer periods up to 3% longer than the crystal's
+  // synchronisers, the longest hold of BOOST_ON and slicer periods up to 3%
+  // longer than the crystal's
   function automatic longint handover_length();
-    return crystal_time(handover(0) + COUNT + 10 + handover(0) / 32);
+    return crystal_time(handover(0) + HOLD_LONGEST + COUNT + 10 + handover(0) / 32);
   endfunction
 
   // The chirp lasts at most 64 x 16 periods of code 63, 205 us.
@@ -718,8 +814,8 @@ module seq_tb;
     settle(pick(0, 1000000));
   endtask
 
-  // Detector high from the chirp on in the one-stage start: READY rises at
-  // exactly the fall after the 50th rise
+  // Detector high from the chirp on in the one-stage start, where BOOST_ON
+  // stays low: READY rises at exactly the fall after the 50th rise
   task automatic case_fifty();
     start_chirp(1'b1, 1'b0);
     set_qual(1'b1);
@@ -733,6 +829,8 @@ module seq_tb;
     #1;
     if (ready !== 1'b1)
       fail("READY did not rise at the fall after the 50th slicer rise after done");
+    if (boost_on_rose_at[0] != -1 || boost_on_rose_at[1] != -1)
+      fail("BOOST_ON rose with BOOST_EN low");
     cases_fifty = cases_fifty + 1;
     settle(pick(100000, 1000000));
   endtask
@@ -774,13 +872,19 @@ module seq_tb;
   // Detector high from release and no other threshold. Counted in slicer
   // rises from the first after done, the logic sees done at rise 3 and
   // that is the first qualified cycle. BOOST rises at rise 26 and falls at
-  // rise HANDOVER + 3, and READY follows at the fall after rise
-  // HANDOVER + 51. Unit 1 ends its hand-over at rise 23, before BOOST.
+  // rise HANDOVER + 3, which ends the hand-over. The count opens at the
+  // rise after that, or SYNC_STAGES + 1 rises after BOOST_ON falls if that
+  // is later, and READY follows at the fall after its COUNT-th rise. Unit 1
+  // ends its hand-over at rise 23, before BOOST, and its BOOST_ON stays
+  // low. The timed hand-overs alternate between a hold of 0 and one of at
+  // least 45 crystal periods.
   task automatic case_handover();
     int first_seen;
     int rise_at;
     int fall_at;
+    int open_at;
     start_chirp(1'b1, 1'b1);
+    boost_hold = cases_handover % 2 == 0 ? 0 : int'(pick(45, longint'(HOLD_LONGEST)));
     set_qual(1'b1);
     @(posedge done);
     start_crystal(0);
@@ -796,13 +900,28 @@ module seq_tb;
                          unit, boost_rose_at[unit], boost_fell_at[unit], fall_at));
         else
           cases_cut = cases_cut + 1;
+        if (boost_on_fell_at[unit] != -1)
+          fail($sformatf("unit %0d: BOOST_ON fell after rise %0d after done, where BOOST never rose",
+                         unit, boost_on_fell_at[unit]));
       end else if (boost_rose_at[unit] != rise_at || boost_fell_at[unit] != fall_at)
         fail($sformatf("unit %0d: BOOST rose at rise %0d and fell at rise %0d after done, not at %0d and %0d",
                        unit, boost_rose_at[unit], boost_fell_at[unit], rise_at, fall_at));
-      if (ready_rose_at[unit] != fall_at + COUNT)
+
+      open_at = fall_at;
+      if (boost_on_fell_at[unit] + SYNC_STAGES > open_at)
+        open_at = boost_on_fell_at[unit] + SYNC_STAGES;
+      if (ready_rose_at[unit] != -1 && ready_rose_at[unit] < open_at + COUNT)
+        fail($sformatf("unit %0d: READY rose after rise %0d after done, before the count that BOOST_ON held to rise %0d was complete",
+                       unit, ready_rose_at[unit], open_at));
+      else if (ready_rose_at[unit] != open_at + COUNT)
         fail($sformatf("unit %0d: READY rose after rise %0d after done, not after rise %0d",
-                       unit, ready_rose_at[unit], fall_at + COUNT));
+                       unit, ready_rose_at[unit], open_at + COUNT));
     end
+
+    if (boost_hold == 0 && boost_on_fell_at[0] == boost_fell_at[0])
+      cases_hold_zero = cases_hold_zero + 1;
+    if (boost_on_fell_at[0] >= boost_fell_at[0] + 40 && boost_fell_at[0] != -1)
+      cases_hold_long = cases_hold_long + 1;
     cases_handover = cases_handover + 1;
     settle(pick(0, 1000000));
   endtask
@@ -873,6 +992,8 @@ module seq_tb;
     after(pick(2500000, 5000000));
     if (boost_rose_at[0] != -1 || boost_rose_at[1] != -1)
       fail("BOOST rose with BOOST_EN low");
+    if (boost_on_rose_at[0] != -1 || boost_on_rose_at[1] != -1)
+      fail("BOOST_ON rose with BOOST_EN low");
     if (model_ready[0])
       cases_one_stage = cases_one_stage + 1;
     settle(pick(0, 1000000));
@@ -895,6 +1016,64 @@ module seq_tb;
     settle(pick(2500000, 5000000));
   endtask
 
+  // BOOST_ON pulses high in the one-stage count, and QUAL falls and rises
+  // again inside the pulse. The count holds through the pulse, so READY
+  // rises COUNT + SYNC_STAGES rises after the rise that precedes the fall
+  // of BOOST_ON, less the rises already counted before its rise.
+  task automatic case_count_hold();
+    int counted_before;
+    int expected;
+    start_chirp(1'b1, 1'b0);
+    set_qual(1'b1);
+    @(posedge done);
+    start_crystal(0);
+    wait_slicer_rises(int'(pick(longint'(SYNC_STAGES) + 2, longint'(COUNT) - 4)));
+    after(0);
+    force_boost_on(1'b1);
+    wait_slicer_rises(1);
+    after(0);
+    set_qual(1'b0);
+    wait_slicer_rises(int'(pick(1, 2 * COUNT)));
+    after(0);
+    set_qual(1'b1);
+    wait_slicer_rises(1);
+    after(0);
+    force_boost_on(1'b0);
+    wait_slicer_rises(COUNT + 10);
+
+    // rises 3 to boost_on_rose_at + 2 are counted before the hold
+    counted_before = boost_on_rose_at[0];
+    expected       = boost_on_fell_at[0] + SYNC_STAGES + COUNT - counted_before;
+    for (int unit = 0; unit < UNITS; unit++)
+      if (ready_rose_at[unit] != expected)
+        fail($sformatf("unit %0d: READY rose after rise %0d after done, not after rise %0d, with %0d rises counted before BOOST_ON rose after rise %0d and fell after rise %0d",
+                       unit, ready_rose_at[unit], expected, counted_before,
+                       boost_on_rose_at[0], boost_on_fell_at[0]));
+    cases_count_held = cases_count_held + 1;
+    settle(pick(0, 1000000));
+  endtask
+
+  // BOOST_ON stuck high from before the release. READY must stay low to
+  // the end of the case though QUAL is high throughout and BOOST runs as
+  // usual.
+  task automatic case_boost_stuck();
+    bit boost_enable;
+    boost_enable = any_boost();
+    force_boost_on(1'b1);
+    start_chirp(pick(0, 1) != 0, boost_enable);
+    set_qual(1'b1);
+    wait_done(CHIRP_LIMIT);
+    start_crystal(int'(pick(0, 6)));
+    after(boost_enable ? handover_length() : crystal_time(4 * COUNT));
+    settle(pick(0, 1000000));
+    if (ready !== 1'b0 || short_ready !== 1'b0 || ready_rose_at[0] != -1
+        || ready_rose_at[1] != -1)
+      fail("READY rose with BOOST_ON stuck high");
+    else
+      cases_stuck = cases_stuck + 1;
+    force_boost_on(1'b0);
+  endtask
+
   task automatic run_case(int index);
     case (index % KINDS)
       4:       case_short_enable();
@@ -909,6 +1088,8 @@ module seq_tb;
       13:      case_boost_en_change();
       14:      case_one_stage();
       15:      case_handover_random();
+      16:      case_count_hold();
+      17:      case_boost_stuck();
       default: case_start();
     endcase
   endtask
@@ -952,15 +1133,17 @@ module seq_tb;
           || cases_brownout == 0 || cases_forty == 0 || cases_fifty == 0
           || cases_nsel == 0 || cases_handover == 0 || cases_cut == 0
           || cases_boost_drop == 0 || cases_boost_en == 0 || cases_one_stage == 0
-          || cases_unqualified == 0)
+          || cases_unqualified == 0 || cases_hold_zero == 0 || cases_hold_long == 0
+          || cases_count_held == 0 || cases_stuck == 0)
         fail("a kind of case was never reached");
       if (cases_ready == cases_done)
         fail("READY rose in every case that reached done");
     end
-    $display("seq_tb: seed %0d, %0d cases, %0d comparisons, done in %0d, ready in %0d, aborted %0d, brown-outs %0d, held 40 cycles %0d, ready at fall 50 %0d, NSEL changed in chirp %0d (%0d changes), hand-over timed %0d, boost cut %0d, boost dropped %0d, BOOST_EN changed in start %0d (%0d changes), one-stage ready %0d, unqualified in hand-over %0d",
+    $display("seq_tb: seed %0d, %0d cases, %0d comparisons, done in %0d, ready in %0d, aborted %0d, brown-outs %0d, held 40 cycles %0d, ready at fall 50 %0d, NSEL changed in chirp %0d (%0d changes), hand-over timed %0d, boost cut %0d, boost dropped %0d, BOOST_EN changed in start %0d (%0d changes), one-stage ready %0d, unqualified in hand-over %0d, BOOST_ON hold 0 %0d, BOOST_ON hold 40 or more %0d, count held %0d, BOOST_ON stuck %0d",
              seed, cases, comparisons, cases_done, cases_ready, cases_aborted, cases_brownout,
              cases_forty, cases_fifty, cases_nsel, nsel_changes, cases_handover, cases_cut,
-             cases_boost_drop, cases_boost_en, boost_en_changes, cases_one_stage, cases_unqualified);
+             cases_boost_drop, cases_boost_en, boost_en_changes, cases_one_stage, cases_unqualified,
+             cases_hold_zero, cases_hold_long, cases_count_held, cases_stuck);
     $display("failures = %0d", failures);
     $finish;
   end
