@@ -19,6 +19,7 @@ module reset_tb;
   logic       boost_en = 1'b1;
   logic       xclk = 1'b0;
   logic       qual = 1'b0;
+  logic       boost_on = 1'b0;
   logic [5:0] code;
   logic       ring_en;
   logic       drive_en;
@@ -34,6 +35,7 @@ module reset_tb;
     .boost_en (boost_en),
     .xclk     (xclk),
     .qual     (qual),
+    .boost_on (boost_on),
     .code     (code),
     .ring_en  (ring_en),
     .drive_en (drive_en),
@@ -71,6 +73,7 @@ module reset_tb;
     dut.qualifier.reset_sync     = unknown ? 'x : 2'(draw());
     dut.qualifier.done_sync      = unknown ? 'x : 2'(draw());
     dut.qualifier.qual_sync      = unknown ? 'x : 2'(draw());
+    dut.qualifier.boost_on_sync  = unknown ? 'x : 2'(draw());
     dut.qualifier.count          = unknown ? 'x : 6'(draw());
     dut.qualifier.counted        = unknown ? 'x : 1'(draw());
     dut.qualifier.handover_run   = unknown ? 'x : 1'(draw());
@@ -88,9 +91,10 @@ module reset_tb;
   int boost_in_reset  = 0;
   int checks          = 0;
 
-  // The held NSEL and the hand-over registers are counted with the outputs
-  // because Icarus takes the else branch of an unknown comparison, so an
-  // unknown N or count never shows on an output.
+  // The held NSEL, the hand-over registers and the BOOST_ON synchroniser
+  // are counted with the outputs because Icarus takes the else branch of an
+  // unknown comparison, so an unknown N, count or hold never shows on an
+  // output.
   function automatic int unknowns();
     return int'($isunknown(code)) + int'($isunknown(ring_en))
          + int'($isunknown(drive_en)) + int'($isunknown(done))
@@ -99,7 +103,8 @@ module reset_tb;
          + int'($isunknown(dut.qualifier.handover_run))
          + int'($isunknown(dut.qualifier.handover_count))
          + int'($isunknown(dut.qualifier.handed_over))
-         + int'($isunknown(dut.qualifier.boost_wait));
+         + int'($isunknown(dut.qualifier.boost_wait))
+         + int'($isunknown(dut.qualifier.boost_on_sync));
   endfunction
 
   task automatic check(string step, int trial, bit in_reset);
@@ -109,10 +114,11 @@ module reset_tb;
     if (found > 0) begin
       unknown_outputs = unknown_outputs + found;
       if (unknown_outputs <= SHOWN)
-        $display("reset_tb: trial %0d, %s: code %b ring_en %b drive_en %b done %b ready %b boost %b held NSEL %b held BOOST_EN %b hand-over %b %b %b wait %b",
+        $display("reset_tb: trial %0d, %s: code %b ring_en %b drive_en %b done %b ready %b boost %b held NSEL %b held BOOST_EN %b hand-over %b %b %b wait %b BOOST_ON sync %b",
                  trial, step, code, ring_en, drive_en, done, ready, boost, dut.nsel_held,
                  dut.boost_en_held, dut.qualifier.handover_run, dut.qualifier.handover_count,
-                 dut.qualifier.handed_over, dut.qualifier.boost_wait);
+                 dut.qualifier.handed_over, dut.qualifier.boost_wait,
+                 dut.qualifier.boost_on_sync);
     end
     if (in_reset && boost !== 1'b0) begin
       boost_in_reset = boost_in_reset + 1;
@@ -138,6 +144,8 @@ module reset_tb;
     for (int cycle = 0; cycle < CYCLES; cycle++) begin
       if (pick(0, 3) == 0)
         qual = !qual;
+      if (pick(0, 3) == 0)
+        boost_on = !boost_on;
       fork
         chirp_cycle();
         slicer_cycle();
@@ -168,6 +176,7 @@ module reset_tb;
       nsel     = 4'(pick(0, 15));
       boost_en = 1'(pick(0, 1));
       qual     = 1'(pick(0, 1));
+      boost_on = 1'(pick(0, 1));
       if (trial > 0)
         scramble(trial % 2 == 1);
       #1;
