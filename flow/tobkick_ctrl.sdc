@@ -26,16 +26,16 @@ set_timing_derate -late  1.05
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
-set async_inputs [get_ports {en bias_ok nsel[*] boost_en qual}]
+set async_inputs [get_ports {en bias_ok nsel[*] boost_en qual boost_on}]
 set chirp_outputs [get_ports {code[*] ring_en drive_en done}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
 # EN and BIAS_OK reset every register and gate RING_EN, NSEL and BOOST_EN
-# pass latches that are open only while the reset is asserted, and QUAL
-# enters a two-flop synchroniser. None has a clock, so each is bounded to
-# half a CHIRP period and has no hold check.
+# pass latches that are open only while the reset is asserted, and QUAL and
+# BOOST_ON each enter a two-flop synchroniser. None has a clock, so each is
+# bounded to half a CHIRP period and has no hold check.
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
