@@ -6,7 +6,7 @@ CONFIG  := signoff/tobkick.toml
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias ready powerup driver slicer ampdet seq flow model-startup startup-sweep test signoff datasheet clean
+.PHONY: all rtl layout extracted xo chirp lag rn pull clock bias ready powerup handover handover_clock driver slicer ampdet seq flow model-startup startup-sweep test signoff datasheet clean
 
 all: rtl
 
@@ -19,12 +19,13 @@ $(BUILD)/rtl/tobkick_ctrl.vvp: rtl/tobkick_ctrl.sv rtl/tobkick_qual.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s tobkick_ctrl -o $@ $^
 
-# The handover bench counts 128 slicer cycles to the hand-over, not the
-# product's count, so a block deck of 10.5 us sees both edges and the
-# boost's sequencing of its stages for 4 us after each.
+# The handover and handover_clock benches count 192 slicer cycles to the
+# hand-over, not the product's count, so a deck of 13 to 15 us sees both
+# edges with the boost settled before its fall, and the boost's sequencing
+# of its stages after each.
 $(BUILD)/rtl/tobkick_qual_short.vvp: rtl/tobkick_qual.sv Makefile
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s tobkick_qual -P tobkick_qual.HANDOVER=128 -o $@ $(filter %.sv,$^)
+	iverilog -g2012 -s tobkick_qual -P tobkick_qual.HANDOVER=192 -o $@ $(filter %.sv,$^)
 
 # ---------------------------------------------------------------------------
 # Layout of the Pierce core
@@ -47,7 +48,7 @@ $(BUILD)/extracted/xo_core_merged.spice: $(BUILD)/layout/xo_core.gds tools/merge
 # ---------------------------------------------------------------------------
 # Benches at one corner
 # ---------------------------------------------------------------------------
-xo clock ready powerup: rtl extracted
+xo clock ready powerup handover handover_clock: rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 chirp lag:

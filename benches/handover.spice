@@ -1,6 +1,6 @@
 * handover: hand-over from the boost mode to the core
 * ---------------------------------------------------------------------------
-* handover.spice : BOOST edges, VBP and READY on a block deck
+* handover.spice : BOOST edges and VBP on a block deck
 * ---------------------------------------------------------------------------
 .include ip/bias.spice
 .include ip/xo_core.spice
@@ -62,14 +62,14 @@ Cw_vbb   vbb   0     10f
 * this deck 5.875 mV at 0.14 ns against 5.888 mV at 0.07 ns and 5.887 mV
 * at 0.1 ns (24 December 2026).
 .options method=trap klu
-.save v(done) v(boost) v(vbp) v(bias_ok) v(clk_raw) v(qual) v(ready) l.xcrystal.l#branch
+.save v(done) v(boost) v(vbp) v(bias_ok) v(clk_raw) v(qual) l.xcrystal.l#branch
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.14n 10.5u 0 0.14n
-wrdata handover.dat v(done) v(boost) v(vbp) v(bias_ok) v(clk_raw) v(qual) v(ready) l.xcrystal.l#branch
+tran 0.14n 13u 0 0.14n
+wrdata handover.dat v(done) v(boost) v(vbp) v(bias_ok) v(clk_raw) v(qual) l.xcrystal.l#branch
 rusage all
 .endc
 .end

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * qual_cosim.spice : qualifier RTL with a short hand-over count
 * ---------------------------------------------------------------------------
-* The qualifier alone, compiled with a hand-over count of 128 slicer cycles
+* The qualifier alone, compiled with a hand-over count of 192 slicer cycles
 * (build/rtl/tobkick_qual_short.vvp), so a block deck sees BOOST rise and
 * fall within a few microseconds. Its outputs pass kit buffers, as in
 * ctrl_cosim.spice.

@@ -154,7 +154,10 @@ same day (Crossed corners, section 3).
 The qualifier runs on the slicer output in its own clock domain. It
 synchronises done and the detector's output QUAL with two flops each, and
 counts 48 cycles that the detector qualifies after done. Any cycle that the
-detector does not qualify clears the count. The detector's storage node is
+detector does not qualify clears the count. It also synchronises BOOST_ON,
+which the boost holds high while any of its stages runs, and holds the
+count while BOOST_ON is high, so in the dual-mode start the count runs only
+once the boost has stopped (section 3.5). The detector's storage node is
 discharged while DRV_EN is high, because the chirp drives XOUT rail to
 rail. When the count ends, READY rises at the next fall of the slicer
 output, while the clock gate's latch is open, and the gate passes the next
@@ -180,7 +183,10 @@ The boost sequences its own stages from BOOST and a copy of BOOST delayed
 by an RC of about 2 us: at the rise stages 1 and 2 start first and stage 3
 is released 0.9 to 1.4 us later; at the fall stage 3 fades through its gate
 coupling before stages 1 and 2 stop. XOUT therefore moves over microseconds
-at both edges and VBP stays within 10 mV.
+at both edges and VBP stays within 10 mV. BOOST_ON rises with BOOST and
+falls when stages 1 and 2 stop, from 1.7 us after the fall of BOOST at
+ff_1v98_85 to 2.8 us at ss_1v62_m40, -40 C, with the boost settled
+(schematic runs of the handover_clock bench, 24 December 2026).
 
 BOOST falls 7200 slicer cycles (0.3 ms) after the first cycle that the
 detector qualifies. The count is a time-out, so BOOST falls at every corner
@@ -190,8 +196,13 @@ first qualified cycle (model, CI run of commit 51e3c18). At the faster
 corners the boost mode carries the crystal past its final amplitude before
 the hand-over, up to 170% of it at ss_1v62_m40, and the excess decays after
 READY; a threshold on XIN to end the boost earlier is not built. The
-qualifier's count of 48 starts only after the hand-over, so READY and CLK
-come from the one-stage core, whose frequency the pull row holds. EN low
+qualifier's count of 48 starts only after the hand-over and once BOOST_ON
+has fallen, so READY and CLK come from the one-stage core, whose frequency
+the pull row holds, after the mean of XOUT has settled from the boost's
+fall. While stage 3 fades that mean is pulled down, and the slicer's duty
+moves by several points until stages 1 and 2 stop. Over the 30 cycles
+from READY the handover_clock bench read duties of DUTY_RANGE at every
+corner and at -40, 27 and 85 C (RUN_NAME). EN low
 or BIAS_OK low clears BOOST at once. With BOOST_EN low the hand-over counts
 as done at release and the start is the one-stage start of section 3.3.
 

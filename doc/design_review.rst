@@ -291,15 +291,16 @@ run exists in the project yet.
      - serious
      - ``handover``, ``boost``, ``boost_ring`` and ``boost_off`` are
        block decks. The hand-over deck's qualifier is built with a count
-       of 128, so both edges and the boost's sequencing after each fall
-       within 10.5 us. ``powerup`` ties BOOST_EN low.
+       of 192, so both edges and the boost's sequencing after each fall
+       within 13 us. ``powerup`` ties BOOST_EN low.
      - the cost table of the first whole run with the boost
      - yes
    * - D5
      - READY rises at least 50 cycles after a hand-over past 90% amplitude,
        so the model's READY from the first threshold would be early.
      - moderate
-     - The model takes READY as the hand-over plus the qualifier's count.
+     - The model takes READY as the hand-over plus the boost's own fall
+       and the qualifier's count.
      - ``model`` prints handover_ms, ready_ms and the start-up for both
        starts
      - yes
@@ -322,6 +323,13 @@ run exists in the project yet.
        BOOST high, whose growth over 10 us must agree with the staircase
        within 15%.
      - ``model`` row growth_agreement at every corner
+     - yes
+   * - D8
+     - READY rose before the boost had stopped, 2.2 to 2.8 us after BOOST
+       fell, so CLK duty reached 76.3% at ss_1v62_m40.
+     - serious
+     - The count waits for BOOST_ON low (Design failures, note 60).
+     - ``handover_clock`` rows, every corner and temperature
      - yes
 
 2. Findings whose covering run still fails

@@ -738,3 +738,20 @@ within 1.1% at all three ceilings. Fix: the ringing runs at 0.28 ns, where
 the ratio reads within 4.5% of 0.14 ns at tt and ff_1v98_85. The figure
 stays 200 times below its limit of 0.1 at every ceiling, so the row's
 verdict did not depend on it.
+
+60. READY opened the clock while the boost was still stopping
+--------------------------------------------------------------
+
+The handover_clock deck, run at ss_1v62_m40 at -40, 27 and 85 C with the
+qualifier's count started at the fall of BOOST, read CLK duties of 43.98
+to 76.26% over the first 30 cycles from READY, and READY came 0.45 to 0.59
+us before the boost stopped (signoff sim runs of 24 December 2026). Cause:
+after BOOST falls the boost fades its stage 3, which pulls the mean of XOUT
+down, and stops stages 1 and 2 an RC delay of 2.5 to 2.6 us later in those
+runs, when the mean steps back up. The count of 48 cycles (2.0 us) ran
+meanwhile. The handover deck had no clock gate and held READY only against
+the fall of BOOST, and the clock and ready decks tie BOOST_EN low, so no
+bench read CLK after a hand-over. Fix: the boost brings out BOOSTE, high
+while any of its stages runs, as BOOST_ON, and the qualifier holds its count
+while the synchronised BOOST_ON is high. The same runs then read 49.00 to
+52.11%, with READY 2.07 to 2.09 us after the boost stopped.

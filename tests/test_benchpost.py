@@ -302,7 +302,7 @@ def test_powerup_without_ring_fails(run):
 # ---------------------------------------------------------------------------
 # handover
 # ---------------------------------------------------------------------------
-def handover_columns(release=0.5e-6, rise_cycles=26, fall_cycles=200, ready_after=2.2e-6,
+def handover_columns(release=0.5e-6, rise_cycles=26, fall_cycles=200,
                      rise_step=0.004, fall_step=-0.007, ok_dip=False, qual_cycle=3):
     time = np.arange(0, 14e-6, PERIOD / 40)
     first_clock = release + PERIOD / 4
@@ -325,7 +325,6 @@ def handover_columns(release=0.5e-6, rise_cycles=26, fall_cycles=200, ready_afte
         "v(bias_ok)": bias_ok,
         "v(clk_raw)": clock,
         "v(qual)": step(time, qualified),
-        "v(ready)": step(time, fall + ready_after),
     }
 
 
@@ -344,7 +343,6 @@ def test_handover_known_answer(run):
     assert figures["boost_rises"] == 1
     assert figures["vbp_step_mv"] == pytest.approx(period_mean(7.0), rel=0.01)
     assert figures["bias_ok_falls"] == 0
-    assert figures["ready_lag_us"] == pytest.approx(2.2, rel=1e-3)
 
 
 @pytest.mark.parametrize("rise_step, fall_step", [(0.012, -0.003), (-0.003, 0.012)])
@@ -367,11 +365,6 @@ def test_handover_sees_a_step_of_vbp_late_in_the_window(run):
 def test_handover_counts_a_fall_of_bias_ok(run):
     write(run, "handover.dat", handover_columns(ok_dip=True))
     assert benchpost.handover(run)["bias_ok_falls"] == 1
-
-
-def test_handover_ready_before_the_fall_of_boost_reads_negative(run):
-    write(run, "handover.dat", handover_columns(ready_after=-1e-6))
-    assert benchpost.handover(run)["ready_lag_us"] == pytest.approx(-1.0, rel=1e-3)
 
 
 def test_handover_without_a_fall_of_boost_fails(run):
@@ -401,3 +394,88 @@ def test_handover_without_qual_fails(run):
     write(run, "handover.dat", columns)
     with pytest.raises(MeasureError, match="QUAL"):
         benchpost.handover(run)
+
+
+# ---------------------------------------------------------------------------
+# handover_clock
+# ---------------------------------------------------------------------------
+def handover_clock_columns(boost_rise=1.6e-6, boost_fall=8.7e-6, boost_off=11.3e-6, ready_after=2.1e-6,
+                           duties=None, lost=None, gap=0.0):
+    """CLK gated from READY at 50% duty, with the duties of some cycles
+    after READY given as {cycle: fraction}, a lost pulse at cycle lost, and
+    the first pulse gap later than the first rise after READY."""
+    ready_at = boost_off + ready_after
+    first = ready_at + PERIOD / 4 + gap
+    time = np.arange(0, first + 34 * PERIOD, PERIOD / 200)
+    cycle = np.floor((time - first) / PERIOD)
+    phase = np.mod((time - first) / PERIOD, 1.0)
+    duty = np.full(time.shape, 0.5)
+    for index, fraction in (duties or {}).items():
+        duty[cycle == index] = fraction
+    clock = np.where((time >= first) & (phase < duty), VDD, 0.0)
+    if lost is not None:
+        clock[cycle == lost] = 0.0
+    return {
+        "time": time,
+        "v(case)": np.ones(time.shape),
+        "v(clk)": clock,
+        "v(ready)": step(time, ready_at),
+        "v(xdut.boost)": step(time, boost_rise) * (time < boost_fall),
+        "v(xdut.boost_on)": step(time, boost_rise) * (time < boost_off),
+    }
+
+
+def test_handover_clock_known_answer(run):
+    write(run, "handover_clock.dat", handover_clock_columns(duties={3: 0.47, 20: 0.53}))
+    figures = benchpost.handover_clock(run)
+    assert figures["duty_low_pct"] == pytest.approx(47.0, abs=0.05)
+    assert figures["duty_high_pct"] == pytest.approx(53.0, abs=0.05)
+    assert figures["bad_cycles"] == 0
+    assert figures["boost_off_us"] == pytest.approx(2.6, rel=1e-3)
+    assert figures["ready_lag_us"] == pytest.approx(2.1, rel=1e-3)
+    assert figures["cpu_s"] == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("duties", [{2: 0.40, 25: 0.62}, {2: 0.62, 25: 0.40}])
+def test_handover_clock_takes_the_worst_duty_in_either_order(run, duties):
+    write(run, "handover_clock.dat", handover_clock_columns(duties=duties))
+    figures = benchpost.handover_clock(run)
+    assert figures["duty_low_pct"] == pytest.approx(40.0, abs=0.05)
+    assert figures["duty_high_pct"] == pytest.approx(62.0, abs=0.05)
+
+
+def test_handover_clock_reads_only_the_first_thirty_cycles(run):
+    write(run, "handover_clock.dat", handover_clock_columns(duties={31: 0.30}))
+    assert benchpost.handover_clock(run)["duty_low_pct"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_handover_clock_counts_a_lost_pulse_and_a_late_first_pulse(run):
+    write(run, "handover_clock.dat", handover_clock_columns(lost=12))
+    assert benchpost.handover_clock(run)["bad_cycles"] == 1
+    write(run, "handover_clock.dat", handover_clock_columns(gap=1.5 * PERIOD))
+    assert benchpost.handover_clock(run)["bad_cycles"] == 1
+
+
+def test_handover_clock_ready_before_the_boost_stops_reads_negative(run):
+    write(run, "handover_clock.dat", handover_clock_columns(ready_after=-1e-6))
+    assert benchpost.handover_clock(run)["ready_lag_us"] == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_handover_clock_without_a_fall_of_boost_on_fails(run):
+    columns = handover_clock_columns()
+    columns["v(xdut.boost_on)"] = step(columns["time"], 1.6e-6)
+    write(run, "handover_clock.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.handover_clock(run)
+
+
+def test_handover_clock_short_run_or_missing_column_fails(run):
+    columns = handover_clock_columns()
+    short = {name: values[: values.size - 8 * 200] for name, values in columns.items()}
+    write(run, "handover_clock.dat", short)
+    with pytest.raises(MeasureError):
+        benchpost.handover_clock(run)
+    del columns["v(clk)"]
+    write(run, "handover_clock.dat", columns)
+    with pytest.raises(MeasureError):
+        benchpost.handover_clock(run)

@@ -133,6 +133,39 @@ def test_duty_cycle_needs_two_cycles():
         measure.duty_cycle(time, signal, 0.9)
 
 
+def test_cycle_duties_each_cycle():
+    time, low = square(0.40, cycles=10, delay=0.13 * PERIOD)
+    _, high = square(0.60, cycles=10, delay=0.13 * PERIOD)
+    mixed = np.where(time < 5.13 * PERIOD, low, high)
+    periods, duties = measure.cycle_duties(time, mixed, 0.9, 0.0, 8)
+    assert periods == pytest.approx(np.full(8, PERIOD), rel=5e-3)
+    assert duties[:4] == pytest.approx([40.0] * 4, abs=0.3)
+    assert duties[5:] == pytest.approx([60.0] * 3, abs=0.3)
+    assert duties.min() == pytest.approx(40.0, abs=0.3)
+    assert duties.max() == pytest.approx(60.0, abs=0.3)
+    reverse = np.where(time < 5.13 * PERIOD, high, low)
+    _, duties = measure.cycle_duties(time, reverse, 0.9, 0.0, 8)
+    assert duties[0] == pytest.approx(60.0, abs=0.3)
+    assert duties[-1] == pytest.approx(40.0, abs=0.3)
+
+
+def test_cycle_duties_start_and_inverted():
+    time, signal = square(0.30, cycles=10, delay=0.13 * PERIOD)
+    periods, duties = measure.cycle_duties(time, 1.8 - signal, 0.9, 4 * PERIOD, 3)
+    assert duties == pytest.approx([70.0] * 3, abs=0.3)
+    assert periods.size == 3
+
+
+def test_cycle_duties_short_or_broken_fails():
+    time, signal = square(0.5, cycles=6)
+    with pytest.raises(MeasureError):
+        measure.cycle_duties(time, signal, 0.9, 0.0, 6)
+    with pytest.raises(MeasureError):
+        measure.cycle_duties(time, signal, 0.9, 0.0, 0)
+    with pytest.raises(MeasureError):
+        measure.cycle_duties(time, signal[:-5], 0.9, 0.0, 2)
+
+
 def test_frequency_known():
     time, signal = square(0.5, cycles=30)
     assert measure.frequency(time, signal, 0.9) == pytest.approx(24e6, rel=1e-4)

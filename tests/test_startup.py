@@ -168,7 +168,7 @@ def test_dual_startup_by_hand():
     assert at_handover < 1e-3
     assert result.at_handover == pytest.approx(at_handover, rel=1e-6)
     assert result.amplitude_90 == pytest.approx(amplitude_90, rel=1e-4)
-    assert result.ready == pytest.approx(handover_time + 50 * CYCLE, rel=1e-9)
+    assert result.ready == pytest.approx(handover_time + startup.BOOST_FALL + 50 * CYCLE, rel=1e-9)
     assert result.time == result.amplitude_90
 
 

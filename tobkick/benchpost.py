@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # benchpost.py : figures of the whole-circuit benches
 # ---------------------------------------------------------------------------
-"""Figures of the xo, clock, ready, powerup and handover benches from what their decks wrote.
+"""Figures of the whole-circuit benches from what their decks wrote.
 
 Run by signoff after each run, in the project root, with SIGNOFF_DIR set to
 the run folder.  Prints "name = value" lines and exits non-zero on any
@@ -207,15 +207,14 @@ def excursion(time, signal, edge):
 
 
 def handover(folder):
-    time, done, boost, vbp, bias_ok, clk, qual, ready = waves(
-        folder, "handover.dat", "time", "v(done)", "v(boost)", "v(vbp)", "v(bias_ok)", "v(clk_raw)", "v(qual)", "v(ready)"
+    time, done, boost, vbp, bias_ok, clk, qual = waves(
+        folder, "handover.dat", "time", "v(done)", "v(boost)", "v(vbp)", "v(bias_ok)", "v(clk_raw)", "v(qual)"
     )
     level = supply() / 2
 
     release = measure.first_crossing(time, done, level, "rise")
     rise = measure.first_crossing(time, boost, level, "rise", after=release)
     fall = measure.first_crossing(time, boost, level, "fall", after=rise)
-    ready_at = measure.first_crossing(time, ready, level, "rise", after=release)
     clock = measure.crossings(time, clk, level, "rise")
     clock = clock[clock > release]
     sampled = clock[np.interp(clock, time, qual) > level]
@@ -227,12 +226,42 @@ def handover(folder):
         "boost_rises": measure.count_edges(time, boost, level, "rise"),
         "vbp_step_mv": 1e3 * max(excursion(time, vbp, rise), excursion(time, vbp, fall)),
         "bias_ok_falls": measure.count_edges(time, bias_ok, level, "fall"),
-        "ready_lag_us": 1e6 * (ready_at - fall),
         "cpu_s": cpu_seconds(folder),
     }
 
 
-BENCHES = {"xo": xo, "clock": clock, "ready": ready, "powerup": powerup, "handover": handover}
+# ---------------------------------------------------------------------------
+# handover_clock: CLK cycles from READY after the hand-over
+# ---------------------------------------------------------------------------
+CLOCK_CYCLES = 30
+
+
+def handover_clock(folder):
+    time, clk, ready_pin, boost, boost_on = waves(
+        folder, "handover_clock.dat", "time", "v(clk)", "v(ready)", "v(xdut.boost)", "v(xdut.boost_on)"
+    )
+    level = supply() / 2
+
+    rise = measure.first_crossing(time, boost, level, "rise")
+    fall = measure.first_crossing(time, boost, level, "fall", after=rise)
+    boost_off = measure.first_crossing(time, boost_on, level, "fall", after=fall)
+    ready_at = measure.first_crossing(time, ready_pin, level, "rise")
+    periods, duties = measure.cycle_duties(time, clk, level, ready_at, CLOCK_CYCLES)
+    first = measure.first_crossing(time, clk, level, "rise", after=ready_at)
+    ratio = periods / PERIOD
+    bad = int(np.count_nonzero((ratio < 0.5) | (ratio > 1.5))) + int(first - ready_at > 1.5 * PERIOD)
+    return {
+        "duty_low_pct": float(duties.min()),
+        "duty_high_pct": float(duties.max()),
+        "bad_cycles": bad,
+        "boost_off_us": 1e6 * (boost_off - fall),
+        "ready_lag_us": 1e6 * (ready_at - boost_off),
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
+BENCHES = {"xo": xo, "clock": clock, "ready": ready, "powerup": powerup, "handover": handover,
+           "handover_clock": handover_clock}
 
 
 def main(argv):

@@ -182,6 +182,28 @@ def duty_cycle(time, signal, level, start=None):
     return 100.0 * float(high / (last - first))
 
 
+def cycle_duties(time, signal, level, start, cycles):
+    """Periods, s, and duty cycles, in percent, of the first cycles whole
+    cycles from the first rising edge at or after start, each from one rise
+    to the next with the one fall between them."""
+    if cycles < 1:
+        raise MeasureError(f"cycles must be at least 1, not {cycles!r}")
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    rises = rises[rises >= start]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"{cycles} whole cycles asked after {start:g} s, but only {max(rises.size - 1, 0)} found")
+    rises = rises[:cycles + 1]
+    periods = np.diff(rises)
+    duties = np.empty(cycles)
+    for index in range(cycles):
+        inside = falls[(falls > rises[index]) & (falls < rises[index + 1])]
+        if inside.size != 1:
+            raise MeasureError(f"cycle from {rises[index]:g} s holds {inside.size} falling edges")
+        duties[index] = 100.0 * (inside[0] - rises[index]) / periods[index]
+    return periods, duties
+
+
 def frequency(time, signal, level, start=None):
     """Mean frequency over whole cycles between rising edges."""
     rises = crossings(time, signal, level, "rise")

@@ -47,6 +47,11 @@ BOOST_STAGE3 = 3.2e-6           # the boost releases its stage 3 after an RC del
                                 # tt and ss_1v62_m40 (handover deck with the boost's
                                 # nodes saved, 23 December 2026); the boost mode starts
                                 # then, at the slowest of the three
+BOOST_FALL = 2.9e-6            # after BOOST falls the boost holds its stages 1 and 2 for
+                                # an RC delay, and the qualifier's count waits for
+                                # BOOST_ON; BOOST_ON fell 2.81 us after BOOST at
+                                # ss_1v62_m40 with the boost settled, the slowest corner
+                                # (handover_clock deck, 24 December 2026)
 STEP = 0.25e-6                  # time step of the envelope integration, s
 
 
@@ -270,9 +275,10 @@ def dual_startup(core, boost, injected, bias, t_ci, release, thresholds, boost_d
     release until the boost's stage 3 is on, BOOST_STAGE3 after BOOST
     rises boost_delay slicer cycles after the release, then core and
     boost together until BOOST falls handover cycles after the first cycle
-    that the detector qualifies, and the core alone after that. thresholds
-    holds the detector threshold as a motional current with BOOST low and
-    with BOOST high, A."""
+    that the detector qualifies, and the core alone after that. READY
+    rises the qualifier's count after BOOST_ON falls, BOOST_FALL after
+    BOOST. thresholds holds the detector threshold as a motional current
+    with BOOST low and with BOOST high, A."""
     alone, boosted = (check_positive(value, "detector threshold") for value in thresholds)
     final, released, at_release = start_point(core, injected, bias, t_ci, release, alone)
     target = FINAL_FRACTION * final
@@ -302,7 +308,7 @@ def dual_startup(core, boost, injected, bias, t_ci, release, thresholds, boost_d
         amplitude_90 = handover_time
     else:
         amplitude_90 = handover_time + growth_time(core, at_handover, target)
-    ready = handover_time + READY_CYCLES / frequency
+    ready = handover_time + BOOST_FALL + READY_CYCLES / frequency
     return DualStartup(released, boost_on, qualified, handover_time, at_handover, amplitude_90, ready,
                        final, at_release)
 
