@@ -96,13 +96,22 @@ way.
 
 EN low holds every block off. No bias current flows, both drivers are in
 high impedance, the ring and its divider are held, and CLK and READY are
-low. When EN rises the bias starts and the core is enabled at once. The
-bias block raises BIAS_OK when its reference current has passed 95% of its
-final value. The sequencer, the divider and the qualifier are reset
-asynchronously while EN and BIAS_OK are not both high, so a supply ramp
-with EN tied high, or a brown-out, restarts the chirp from code 63. NSEL
-passes a latch that is open during the reset and closes at its release, so
-a chirp runs with the N present at its release, also after a brown-out.
+low. When EN rises the bias starts and the core is enabled at once. After
+an EN step or a supply ramp of 1 us, the bias block raises BIAS_OK once its
+reference current has passed 95% of its final value. The sequencer, the
+divider and the qualifier are reset asynchronously while EN and BIAS_OK are
+not both high, so a supply ramp with EN tied high, or a brown-out, restarts
+the chirp from code 63. NSEL passes a latch that is open during the reset
+and closes at its release, so a chirp runs with the N present at its
+release, also after a brown-out.
+
+BIAS_OK compares half a copy of the reference current with a fixed sink
+and relies on its own delay for the last part of the reference's rise. In
+a supply ramp slower than that delay with EN tied high it can therefore
+rise before the reference has reached 95%, while VDD is still below
+1.62 V, and the chirp then runs on the rising supply. The chirp and
+start-up figures of this datasheet hold for EN raised once VDD is within
+1.62 to 1.98 V.
 
 3.2 Chirp
 ~~~~~~~~~
@@ -175,9 +184,12 @@ impedance is inductive at 24 MHz and cancels part of the crystal's shunt
 capacitance. Its small-signal abs(R_N) with C_S = 2 pF is several times
 that of the core. The boost takes its bias from its own node VBB, a copy
 of the reference current, so it never loads VBP. Stage 3 is an AC-coupled
-push-pull pair on XOUT. While BOOST is low the boost draws no current, its
-stage 1 coupling capacitor is shorted to XIN, so it does not load the
-core, and its bias node is held at VSS.
+push-pull pair on XOUT, whose supply current rises with the crystal's
+swing through the start, so the row boost_current of section 4, read at
+the boost-mode operating point with the crystal at rest, is not the
+current drawn during a start. While BOOST is low the boost draws no
+current, its stage 1 coupling capacitor is shorted to XIN, so it does not
+load the core, and its bias node is held at VSS.
 
 The boost sequences its own stages from BOOST and a copy of BOOST delayed
 by an RC of about 2 us: at the rise stages 1 and 2 start first and stage 3
