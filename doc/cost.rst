@@ -17,17 +17,33 @@ run and never more than 160, which a 2-core machine finishes in about 85
 minutes, with 20 CPU-minutes for any one ngspice run and 10 CPU-minutes for
 the planted faults' reruns together.
 
-The last whole run, of commit 2ba59cd on 24 December 2026 on a clean clone
-with an empty HOME and 8 cores, printed 180.1 CPU-minutes at its end in 33
+The last whole run, of commit bd0e1aa on 24 December 2026 on a clean clone
+with an empty HOME and 8 cores, printed 191.3 CPU-minutes at its end in 32
+minutes of wall time, with the same verdicts as before and four new rows.
+Of those, 31.0 CPU-minutes went to the new handover_clock bench, 18 runs
+of about 15 us each (every corner at -40, 27 and 85 C, two pre-charge
+cases), and 0.9 more to the handover deck, whose qualifier now counts 192
+cycles in a run of 13 us. On the same machine that run took 961.5 s a run
+for xo and 149.1 s for ready, against 1111.5 s and 158.2 s in the run of
+commit 2ba59cd, so it ran faster than that one. The whole run, the dual-mode
+rows (about 62 CPU-minutes with the model's boost staircase and growth
+runs, against 15) and the model bench (12.1 CPU-minutes a corner against
+10) are over their budgets, and xo at ss_1v62_m40 (1134 s) and the planted
+faults' reruns (8.3 CPU-minutes) are within theirs. At the speed of this
+run a 2-core machine needs about 96 minutes, and one two times slower
+about 190, over CI's 120. All of this is listed under ci_time.
+
+The run of commit 2ba59cd on 24 December 2026 on a clean clone with an
+empty HOME and 8 cores printed 180.1 CPU-minutes at its end in 33
 minutes of wall time. The runs of commits f30c749 and 4987de8 on the same
 day, each with part of the levers of section 3, had printed 166.5 and 174.7
 CPU-minutes in 29 and 32 minutes. The machine slowed over the day: the
 ready deck, unchanged in all three runs, took 136, 140 and 158 s a run on
-average, so the last run was 16% slower than the first on the same deck,
+average, so the third run was 16% slower than the first on the same deck,
 while the xo run at ss_1v62_m40 took 1099, 1170 and 1329 s though it ran
-0.8 us less and at a 4% longer step ceiling in the last run. The whole run
+0.8 us less and at a 4% longer step ceiling in the third run. The whole run
 of commit 51e3c18, before these levers, had printed 221.2 CPU-minutes. At
-the speed of the last run a 2-core machine needs about 90 minutes, and one
+the speed of that run a 2-core machine needs about 90 minutes, and one
 two times slower about 180, over CI's 120. The whole run, the xo run at
 ss_1v62_m40 (22.2 CPU-minutes against 20) and the model bench (13.3
 CPU-minutes a corner against 10) are over their budgets, and the planted
@@ -52,63 +68,67 @@ benches of operating points and AC analyses alone.
     ==========================  ====  ==============  ===========  ========  ========  ============
     Bench                       Runs  Mean a run (s)  Total (min)  Accepted  Rejected    Iterations
     ==========================  ====  ==============  ===========  ========  ========  ============
-    xo                             3          1111.5         55.6    270168     47134       1222585
-    model                          3           795.8         39.8    350036     21069       1310112
-    ready                          6           158.2         15.8     26369      5269        143834
-    clock                         26            35.4         15.3      8989       199         30569
-    fault bias_resistor_double     1           540.0          9.0    216995     18527        871028
-    handover                       3           156.7          7.8     77005      2055        256324
-    powerup                        9            52.1          7.8     10843      3133         65998
-    boost_ring                    29            15.3          7.4     10741         0         22317
-    chirp                          9            33.0          5.0      5790      1751         34075
-    lag                           20             6.0          2.0      3305       333         13117
-    bias                          23             4.6          1.7      1274        49          3302
-    ampdet                         3            33.9          1.7     18342      1095         69239
-    driver                         3            10.6          0.5      4386       118         14431
+    xo                             3           961.5         48.1    270219     47141       1223656
+    model                          3           725.8         36.3    350120     21143       1311292
+    handover_clock                18           103.3         31.0     31601      3155        139594
+    ready                          6           149.1         14.9     26258      5251        143122
+    clock                         26            25.7         11.1      8991       200         30614
+    handover                       3           173.8          8.7     95308      2550        318023
+    fault bias_resistor_double     1           491.2          8.2    216919     18331        870023
+    powerup                        9            48.5          7.3     10815      3128         65577
+    boost_ring                    29            11.9          5.7     10741         0         22317
+    chirp                          9            29.1          4.4      5790      1751         34075
+    lag                           20             5.0          1.7      3305       333         13117
+    ampdet                         3            32.6          1.6     18342      1095         69239
+    bias                          23             3.6          1.4      1274        49          3302
+    driver                         3            10.2          0.5      4386       118         14431
     pull                          27             0.4          0.2         0         0             0
     fault boost_caps_large         9             0.3          0.1         0         0             0
     boost                          9             0.3          0.0         0         0             0
     fault bias_resistor_slip       9             0.2          0.0         0         0             0
     boost_off                      9             0.2          0.0         0         0             0
     rn                             9             0.1          0.0         0         0             0
-    all                          210                        169.9
+    all                          228                        181.2
     ==========================  ====  ==============  ===========  ========  ========  ============
 
-The benches of the dual-mode start (boost, boost_ring, boost_off and
-handover) and the model's boost staircase and growth runs took about 32
-CPU-minutes of that run, against the 15 budgeted for them.
+The benches of the dual-mode start (boost, boost_ring, boost_off, handover
+and handover_clock) and the model's boost staircase and growth runs took
+about 62 CPU-minutes of that run, against the 15 budgeted for them.
 
 2. Bench limits
 ---------------
 
 Each bench's time limit (``minutes``) is four times its longest run over
-the four runs of 24 December 2026, rounded up, taken as the time from its
+the four runs of 24 December 2026, or over the run of commit bd0e1aa for
+the two decks that changed in it, rounded up, taken as the time from its
 command file to the last file that it wrote. The model's own limits on its
 block runs follow the same rule: 28 minutes for its chirp run (417 s at
 ss_1v62_m40), 11 for a staircase (151 s), 8 for a growth run (100 s) and 6
 for the detector ramp.
 
-==========  ============  =======  ======================================
-Bench       Longest (s)   Limit    Where
-==========  ============  =======  ======================================
-xo          1333          89 min   ss_1v62_m40, commit 2ba59cd
-model       917           62 min   ss_1v62_m40, commit 400d3c1
-ready       203           14 min   ss_1v62_m40, case 2, commit 2ba59cd
-handover    195           13 min   ff_1v98_85, commit 4987de8
-flow        148           10 min   one run, commit 2ba59cd
-powerup     91            7 min    ss_1v62_m40, case 3, commit 400d3c1
-chirp       56            4 min    ff_1v98_85, -40 C, commit 4987de8
-clock       43            3 min    tt, sample 18, commit 2ba59cd
-seq         38            3 min    one run, commit 2ba59cd
-ampdet      38            3 min    ff_1v98_85, commit 2ba59cd
-boost_ring  26            2 min    tt, sample 4, commit 2ba59cd
-driver      12            1 min    tt, commit 2ba59cd
-lag         9             1 min    tt, sample 4, commit 2ba59cd
-bias        8             1 min    tt, sample 2, commit 2ba59cd
-others      2 or less     1 min    rn, pull, boost, boost_off
-slicer      22            2 min    a design bench that no row uses, timed
-                                   with ``signoff sim`` on 23 December
-==========  ============  =======  ======================================
+==============  ============  =======  ======================================
+Bench           Longest (s)   Limit    Where
+==============  ============  =======  ======================================
+xo              1333          89 min   ss_1v62_m40, commit 2ba59cd
+model           917           62 min   ss_1v62_m40, commit 400d3c1
+ready           203           14 min   ss_1v62_m40, case 2, commit 2ba59cd
+handover        181           13 min   tt, commit bd0e1aa
+handover_clock  117           8 min    ff_1v98_85, case 2, -40 C, commit
+                                       bd0e1aa
+flow            148           10 min   one run, commit 2ba59cd
+powerup         91            7 min    ss_1v62_m40, case 3, commit 400d3c1
+chirp           56            4 min    ff_1v98_85, -40 C, commit 4987de8
+clock           43            3 min    tt, sample 18, commit 2ba59cd
+seq             38            3 min    one run, commit 2ba59cd
+ampdet          38            3 min    ff_1v98_85, commit 2ba59cd
+boost_ring      26            2 min    tt, sample 4, commit 2ba59cd
+driver          12            1 min    tt, commit 2ba59cd
+lag             9             1 min    tt, sample 4, commit 2ba59cd
+bias            8             1 min    tt, sample 2, commit 2ba59cd
+others          2 or less     1 min    rn, pull, boost, boost_off
+slicer          22            2 min    a design bench that no row uses, timed
+                                       with ``signoff sim`` on 23 December
+==============  ============  =======  ======================================
 
 3. Levers of 24 December 2026
 -----------------------------
@@ -175,9 +195,9 @@ clock         device bypass, which skips the         duty within 0.06 points and
                                                      period
 handover      qualifier built with a count of 128    VBP excursion 4.856, 5.887 and 6.181   the run 10.5 us against 14.5 us
               for 192, run of 10.5 us for 14.5 us    mV and READY 2.018, 2.017 and 2.018
-                                                     us after BOOST at tt, ss_1v62_m40 and
-                                                     ff_1v98_85, as before; BOOST high for
-                                                     4.2 us, over the 4 us window and the
+              (undone in commit bd0e1aa, so that     us after BOOST at tt, ss_1v62_m40 and
+              the boost settles before BOOST         ff_1v98_85, as before; BOOST high for
+              falls)                                 4.2 us, over the 4 us window and the
                                                      3.2 us that stage 3 takes at
                                                      ss_1v62_m40
 handover      ceiling 0.14 ns for 0.1 ns             VBP excursion within 0.2% at the       about 30% fewer time points

@@ -133,7 +133,7 @@ drivers (DRV_EN low) and stops the ring. The crystal then holds the energy
 of the chirp, and the core grows it at (abs(R_N) - R_m)/2L_m, slowing as
 the amplifier compresses. Start-up ends at the later of 90% of the final
 amplitude and the rise of READY. In the one-stage start (BOOST_EN low),
-in the model of the CI run of commit 2ba59cd (24 December 2026), READY
+in the model of the CI run of commit bd0e1aa (24 December 2026), READY
 rises first at every corner, at 0.55 ms at tt, 1.03 ms at ss_1v62_m40 and
 0.36 ms at ff_1v98_85 with N = 6, so the start-up is the growth to 90%
 amplitude. The dual-mode start of section 3.5 speeds that growth.
@@ -213,8 +213,9 @@ has fallen, so READY and CLK come from the one-stage core, whose frequency
 the pull row holds, after the mean of XOUT has settled from the boost's
 fall. While stage 3 fades that mean is pulled down, and the slicer's duty
 moves by several points until stages 1 and 2 stop. Over the 30 cycles
-from READY the handover_clock bench read duties of DUTY_RANGE at every
-corner and at -40, 27 and 85 C (RUN_NAME). EN low
+from READY the handover_clock bench read duties of 48.3 to 52.5% at every
+corner and at -40, 27 and 85 C, in both pre-charge cases (extracted core,
+CI run of commit bd0e1aa, 24 December 2026). EN low
 or BIAS_OK low clears BOOST at once. With BOOST_EN low the hand-over counts
 as done at release and the start is the one-stage start of section 3.3.
 
@@ -299,13 +300,13 @@ C_S (pF)   abs(R_N) at -40 C   abs(R_N) at 85 C
 A longer chirp injects more motional current, roughly as the square root
 of t_CI, but the growth that follows takes most of the start-up, so the
 start-up falls only slowly with N. In the table below (model, CI run of
-commit 2ba59cd, 24 December 2026) the dual-mode start meets its 0.9 ms at
-every N and corner, from 0.328 to 0.420 ms, and moves by at most 0.07 ms
+commit bd0e1aa, 24 December 2026) the dual-mode start meets its 0.9 ms at
+every N and corner, from 0.331 to 0.423 ms, and moves by at most 0.07 ms
 over N, because a longer chirp adds its own length while the boost mode
 makes up for a smaller injected current within tens of microseconds. In the one-stage
 start N = 1 and N = 2 (NSEL = 0 and 1) miss the 3 ms limit at ss_1v62_m40
 with 3.09 and 3.00 ms, and every N from 3 to 16 meets it. The default
-NSEL = 5 (N = 6) gives 0.361 ms in the dual-mode start and 2.83 ms in the
+NSEL = 5 (N = 6) gives 0.364 ms in the dual-mode start and 2.83 ms in the
 one-stage start at ss_1v62_m40.
 
 .. include:: datasheet_nsel.rst

@@ -533,7 +533,7 @@ self-checking bench changes NSEL at random during chirps, and gave 169,937
 failures on the old RTL.
 
 45. The boost's bias loop relaxed through R_F in large signal
-------------------------------------------------------------
+-------------------------------------------------------------
 
 A first cut of the boost had its two coupling corners, into stage 2 and
 into stage 3, close together. At 300 to 600 uA of drive at ss_1v62_m40 the

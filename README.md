@@ -54,11 +54,11 @@ EN   NSEL[3:0]
 ## 1. Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit 2ba59cd
+signoff/tobkick.toml` made by `.ci/run` on a clean clone of commit bd0e1aa
 on 24 December 2026, at the corners tt, ss_1v62_m40 and ff_1v98_85. In
 the benches rn, pull, bias, xo, clock, ready, ampdet, powerup, handover,
-boost, boost_ring, boost_off and model the Pierce core with its drivers is
-the extracted layout,
+handover_clock, boost, boost_ring, boost_off and model the Pierce core with
+its drivers is the extracted layout,
 with its parallel fingers merged. The ring (chirp, lag), the bias block,
 the slicer, the amplitude detector, the restore switch and the boost are
 simulated from their schematics with estimated wire loads. The driver
@@ -72,13 +72,18 @@ Each row gives the worst figure over its corners, temperatures, supplies
 and mismatch samples. The rows function and function_tt read the whole
 circuit's growth 15 us after the release, where their words name 40 us;
 the envelope is still growing then, so the reading at 15 us is the
-stricter one (datasheet, section 4).
+stricter one (datasheet, section 4). The row boost_current is read at the
+boost-mode operating point with the crystal at rest, and the supply
+current through a start is higher (datasheet, section 3.5).
 
 The xo, ready and powerup benches and the model's chirp run hold the
-sequencer as RTL in d_cosim. The clock bench, which gives duty, power and
-the count of bad clock periods, holds the logic's steady outputs after
-the chirp through kit buffers, with READY launched on a fall of the slicer
-clock by a kit flop (`benches/ctrl_steady.spice`). The row
+sequencer as RTL in d_cosim. The handover_clock bench holds the
+sequencer's outputs as after its chirp and the qualifier as RTL in
+d_cosim, and reads 30 cycles of CLK from READY after a hand-over. The
+clock bench, which gives duty, power and the count of bad clock periods,
+holds the logic's steady outputs after the chirp through kit buffers, with
+READY launched on a fall of the slicer clock by a kit flop
+(`benches/ctrl_steady.spice`). The row
 ready_clock_cycles counts the same bad periods behind READY from the RTL.
 
 That run ended `SIGNOFF OPEN`: every row is met except model_sqrt and the
@@ -92,38 +97,38 @@ of ring delay. No change of the ring's capacitance or taper of the drive
 that was evaluated holds the window of 0.4 to 0.6 with a margin over a
 whole turn of phase at every corner (Chirp integration, sections 5 and 6).
 The locked rows startup and startup_fast judge the default, dual-mode
-start, 0.332 to 0.361 ms in the model; the one-stage start (BOOST_EN low)
+start, 0.335 to 0.364 ms in the model; the one-stage start (BOOST_EN low)
 takes 1.80 to 2.83 ms (row startup_one). The stretch row phase_noise (an
 estimate of -122.7 to -122.0 dBc/Hz against -130 dBc/Hz) gates nothing and
 is listed there too, as are the boost's abs(R_N) under mismatch, which
 falls below 1 kohm in some samples, and the boost mode's overshoot of the
 final amplitude before the hand-over at tt and ss_1v62_m40. The run took
-180.1 CPU-minutes and 33 minutes of wall time on 8 cores, against a budget
-of 120 CPU-minutes and a ceiling of 160, which is listed as ci_time with
-the runs of the same day that took 166.5 and 174.7 (Simulation cost).
+191.3 CPU-minutes and 32 minutes of wall time on 8 cores, against a budget
+of 120 CPU-minutes and a ceiling of 160, which is listed as ci_time; the
+handover_clock bench took 31.0 of them (Simulation cost).
 
 | Row | Result | Worst figure and where |
 |---|---|---|
 | rn | met | 339.1178 ohm (at least 240) at ss_1v62_m40 temp=85; 9 values from 339.12 to 579.35 |
 | chirp_low | met | 21.0809 MHz (at most 22.8) at ff_1v98_85 temp=-40; 9 values from 5.6421 to 21.081 |
 | chirp_high | met | 34.0304 MHz (at least 25.2) at ss_1v62_m40 temp=-40; 9 values from 34.03 to 82.033 |
-| im_chirp | met | 9.42013 uA (at least 5) at ss_1v62_m40; 3 values from 9.4201 to 22.898 |
+| im_chirp | met | 9.43947 uA (at least 5) at ss_1v62_m40; 3 values from 9.4395 to 22.933 |
 | pull | met | -1.073224 ppm (at least -10, at most 10) at ff_1v98_85 temp=85 vdd=1.62; 27 values from -1.0732 to 1.0578 |
-| duty | met | 52.2264 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.212 to 52.226 |
-| duty_mismatch | met | 51.9727 % (at least 45, at most 55) at tt sample 4; 20 values from 50.985 to 51.973 |
-| power | met | 469.138 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 373.08 to 469.14 |
-| function_tt | met | 1.54979 (at least 1.02) at tt |
-| function | met | 1.13878 (at least 1.02) at ss_1v62_m40; 3 values from 1.1388 to 1.5498 |
+| duty | met | 52.2314 % (at least 45, at most 55) at ss_1v62_m40; 3 values from 51.208 to 52.231 |
+| duty_mismatch | met | 51.9702 % (at least 45, at most 55) at tt sample 4; 20 values from 50.98 to 51.97 |
+| power | met | 469.196 uW (at most 650) at ff_1v98_85 temp=27 vdd=1.8; 3 values from 373.07 to 469.2 |
+| function_tt | met | 1.54938 (at least 1.02) at tt |
+| function | met | 1.14284 (at least 1.02) at ss_1v62_m40; 3 values from 1.1428 to 1.5494 |
 | bias_start | met | 1.656549 us (at most 5) at ss_1v62_m40; 6 values from 0.43326 to 1.6565 |
 | bias_loop | met | 0.5144055 (at most 0.9) at ff_1v98_85; 3 values from 0.49516 to 0.51441 |
-| startup | met | 0.361365 ms (at most 3) at ss_1v62_m40; 3 values from 0.33246 to 0.36136 |
-| model_im | met | 3.94243 % (at most 30) at ff_1v98_85; 3 values from 0.21833 to 3.9424 |
-| model_sqrt | missed | 0.61899 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47961 to 0.61899, 1 outside |
+| startup | met | 0.364261 ms (at most 3) at ss_1v62_m40; 3 values from 0.33547 to 0.36426 |
+| model_im | met | 3.67114 % (at most 30) at ff_1v98_85; 3 values from 0.084662 to 3.6711 |
+| model_sqrt | missed | 0.622368 (at least 0.4, at most 0.6) at ss_1v62_m40; 3 values from 0.47501 to 0.62237, 1 outside |
 | seq_bench | met | 0 (at most 0) at tt |
 | seq_reset | met | 0 (at most 0) at tt |
 | seq_route | met | 0 (at most 0) at tt |
-| seq_setup | met | 1.1781 ns (at least 0) at tt |
-| seq_hold | met | 0.0921 ns (at least 0) at tt |
+| seq_setup | met | 0.9821 ns (at least 0) at tt |
+| seq_hold | met | 0.0927 ns (at least 0) at tt |
 | powerup_code | met | 63 (at least 63, at most 63) at tt supply_case=1; 9 values from 63 to 63 |
 | powerup_done | met | 1 (at least 1, at most 1) at tt supply_case=1; 9 values from 1 to 1 |
 | chirp_floor | missed | 5.64206 MHz (at least 9) at ss_1v62_m40 temp=-40; 9 values from 5.6421 to 21.081, 3 outside |
@@ -136,25 +141,28 @@ the runs of the same day that took 166.5 and 174.7 (Simulation cost).
 | drive_ron | met | 133.259 ohm (at most 150) at ss_1v62_m40; 3 values from 106.09 to 133.26 |
 | ampdet_threshold | met | 171.789 uA (at least 60, at most 600) at ff_1v98_85; 3 values from 171.79 to 304.52 |
 | ready_quiet | met | 0 (at most 0) at tt ready_case=1; 3 values from 0 to 0 |
-| ready_cycles | met | 51 (at most 52) at tt ready_case=2; 3 values from 50 to 51 |
+| ready_cycles | met | 51 (at most 52) at ss_1v62_m40 ready_case=2; 3 values from 50 to 51 |
 | ready_off | met | 2.74478e-05 % (at least -5, at most 10) at ss_1v62_m40 ready_case=2; 6 values from 2.7448e-05 to 5.4613e-05 |
 | clock_cycles | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | clock_cycles_mismatch | met | 0 (at most 0) at tt sample 1; 20 values from 0 to 0 |
 | ready_clock_cycles | met | 0 (at most 0) at tt ready_case=2; 3 values from 0 to 0 |
-| startup_tt | met | 2.10917 ms (at most 3) at tt |
-| startup_one | met | 2.82904 ms (at most 3) at ss_1v62_m40; 3 values from 1.8035 to 2.829 |
-| startup_dual | met | 0.361365 ms (at most 0.9) at ss_1v62_m40; 3 values from 0.33246 to 0.36136 |
-| ready_dual | met | 0.361365 ms (at most 1) at ss_1v62_m40; 3 values from 0.33246 to 0.36136 |
+| startup_tt | met | 2.11033 ms (at most 3) at tt |
+| startup_one | met | 2.82898 ms (at most 3) at ss_1v62_m40; 3 values from 1.8035 to 2.829 |
+| startup_dual | met | 0.364261 ms (at most 0.9) at ss_1v62_m40; 3 values from 0.33547 to 0.36426 |
+| ready_dual | met | 0.364261 ms (at most 1) at ss_1v62_m40; 3 values from 0.33547 to 0.36426 |
 | handover_current | met | 104.33 % (at least 90) at ff_1v98_85; 3 values from 104.33 to 170.36 |
 | boost_rn_large | met | 387.223 ohm (at least 150) at ff_1v98_85; 3 values from 387.22 to 605.42 |
-| start_energy | met | 0.881599 uJ (at most 2) at ff_1v98_85; 3 values from 0.67154 to 0.8816 |
+| start_energy | met | 0.883301 uJ (at most 2) at ff_1v98_85; 3 values from 0.67232 to 0.8833 |
 | growth_agreement | met | 1.24235 % (at most 15) at ss_1v62_m40; 3 values from 0.8069 to 1.2424 |
 | ready_xo | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
-| handover_count | met | 130 (at least 130, at most 130) at tt; 3 values from 130 to 130 |
-| handover_vbp | met | 6.18639 mV (at most 10) at ff_1v98_85; 3 values from 4.8538 to 6.1864 |
+| handover_count | met | 194 (at least 194, at most 194) at tt; 3 values from 194 to 194 |
+| handover_vbp | met | 6.18584 mV (at most 10) at ff_1v98_85; 3 values from 4.8538 to 6.1858 |
 | handover_bias_ok | met | 0 (at most 0) at tt; 3 values from 0 to 0 |
-| handover_ready | met | 2.01675 us (at least 0) at ss_1v62_m40; 3 values from 2.0168 to 2.0189 |
 | handover_boost_once | met | 1 (at least 1, at most 1) at tt; 3 values from 1 to 1 |
+| handover_duty_low | met | 48.2962 % (at least 45) at tt handover_case=1 temp=85; 18 values from 48.296 to 51.687 |
+| handover_duty_high | met | 52.4554 % (at most 55) at ss_1v62_m40 handover_case=2 temp=-40; 18 values from 49.166 to 52.455 |
+| handover_clock_cycles | met | 0 (at most 0) at tt handover_case=1 temp=-40; 18 values from 0 to 0 |
+| handover_ready | met | 2.07073 us (at least 2) at ss_1v62_m40 handover_case=2 temp=27; 18 values from 2.0707 to 2.1068 |
 | boost_rn | met | 1699.582 ohm (at least 1000) at ff_1v98_85 temp=-40; 9 values from 1699.6 to 4616.9 |
 | boost_overtone | met | 5.650225 ohm (at most 180) at ss_1v62_m40 temp=85; 9 values from 0 to 5.6502 |
 | boost_stable | met | 0.0003526687 (at most 0.1) at tt temp=-40; 9 values from 6.4276e-05 to 0.00035267 |
