@@ -31,7 +31,12 @@ runs, against 15) and the model bench (12.1 CPU-minutes a corner against
 10) are over their budgets, and xo at ss_1v62_m40 (1134 s) and the planted
 faults' reruns (8.3 CPU-minutes) are within theirs. At the speed of this
 run a 2-core machine needs about 96 minutes, and one two times slower
-about 190, over CI's 120. All of this is listed under ci_time.
+about 190, over CI's 120. The run of commit bd89ce3 later that day, the
+same design with documents refreshed, printed 233.1 CPU-minutes in about
+40 minutes with the same verdicts and figures, on a machine that ran xo at
+1206.2 s and ready at 162.2 s a run on average; handover_clock took 34.8
+of them, and xo at ss_1v62_m40 1370 s, over its 20 CPU-minutes. All of
+this is listed under ci_time.
 
 The run of commit 2ba59cd on 24 December 2026 on a clean clone with an
 empty HOME and 8 cores printed 180.1 CPU-minutes at its end in 33
@@ -99,25 +104,25 @@ about 62 CPU-minutes of that run, against the 15 budgeted for them.
 ---------------
 
 Each bench's time limit (``minutes``) is four times its longest run over
-the four runs of 24 December 2026, or over the run of commit bd0e1aa for
-the two decks that changed in it, rounded up, taken as the time from its
-command file to the last file that it wrote. The model's own limits on its
-block runs follow the same rule: 28 minutes for its chirp run (417 s at
-ss_1v62_m40), 11 for a staircase (151 s), 8 for a growth run (100 s) and 6
-for the detector ramp.
+the CI runs of 24 December 2026, rounded up, taken as the time from its
+command file to the last file that it wrote. The slowest of them was the
+run of commit bd89ce3, the design of commit bd0e1aa, which set the limits
+of xo, model, flow, chirp, handover and handover_clock. The model's own
+limits on its block runs follow the same rule: 30 minutes for its chirp
+run (447 s at ss_1v62_m40), 11 for a staircase (163 s), 8 for a growth run
+(106 s) and 6 for the detector ramp.
 
 ==============  ============  =======  ======================================
 Bench           Longest (s)   Limit    Where
 ==============  ============  =======  ======================================
-xo              1333          89 min   ss_1v62_m40, commit 2ba59cd
-model           917           62 min   ss_1v62_m40, commit 400d3c1
+xo              1373          92 min   ss_1v62_m40, commit bd89ce3
+model           984           66 min   ss_1v62_m40, commit bd89ce3
 ready           203           14 min   ss_1v62_m40, case 2, commit 2ba59cd
-handover        181           13 min   tt, commit bd0e1aa
-handover_clock  117           8 min    ff_1v98_85, case 2, -40 C, commit
-                                       bd0e1aa
-flow            148           10 min   one run, commit 2ba59cd
+handover        233           16 min   ff_1v98_85, commit bd89ce3
+handover_clock  135           9 min    tt, case 2, -40 C, commit bd89ce3
+flow            185           13 min   one run, commit bd89ce3
 powerup         91            7 min    ss_1v62_m40, case 3, commit 400d3c1
-chirp           56            4 min    ff_1v98_85, -40 C, commit 4987de8
+chirp           66            5 min    ff_1v98_85, -40 C, commit bd89ce3
 clock           43            3 min    tt, sample 18, commit 2ba59cd
 seq             38            3 min    one run, commit 2ba59cd
 ampdet          38            3 min    ff_1v98_85, commit 2ba59cd

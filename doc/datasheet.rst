@@ -215,9 +215,9 @@ fall. While stage 3 fades that mean is pulled down, and the slicer's duty
 moves by several points until stages 1 and 2 stop. Over the 30 cycles
 from READY the handover_clock bench read duties of 48.3 to 52.5% at every
 corner and at -40, 27 and 85 C, in both pre-charge cases (extracted core,
-CI run of commit bd0e1aa, 24 December 2026). EN low
-or BIAS_OK low clears BOOST at once. With BOOST_EN low the hand-over counts
-as done at release and the start is the one-stage start of section 3.3.
+CI run of commit bd0e1aa, 24 December 2026). EN low or BIAS_OK low clears
+BOOST at once. With BOOST_EN low the hand-over counts as done at release
+and the start is the one-stage start of section 3.3.
 
 4. Electrical characteristics
 -----------------------------

@@ -132,7 +132,7 @@ def whole_chirp(corner):
         if block not in defined:
             raise MeasureError(f"the netlist holds no {block}, which the top level instantiates, so the whole circuit cannot run")
     deck = blockruns.compose("benches/model_chirp.spice", corner, "model_chirp")
-    blockruns.run_ngspice(deck, minutes=28)
+    blockruns.run_ngspice(deck, minutes=30)
     data = blockruns.read_run_data(corner.directory / "model_chirp.dat", blockruns.CHIRP_COLUMNS)
     return data, blockruns.chirp_run(data, corner.vdd)
 
