@@ -36,7 +36,9 @@ same design with documents refreshed, printed 233.1 CPU-minutes in about
 40 minutes with the same verdicts and figures, on a machine that ran xo at
 1206.2 s and ready at 162.2 s a run on average; handover_clock took 34.8
 of them, and xo at ss_1v62_m40 1370 s, over its 20 CPU-minutes. All of
-this is listed under ci_time.
+this is listed under ci_time. The run of commit 9240b52 on 25 December 2026,
+which changed only limits and documents, printed 242.5 CPU-minutes in 46 minutes with
+the same verdicts and figures, xo taking 1244.3 s a run.
 
 The run of commit 2ba59cd on 24 December 2026 on a clean clone with an
 empty HOME and 8 cores printed 180.1 CPU-minutes at its end in 33
@@ -53,7 +55,9 @@ two times slower about 180, over CI's 120. The whole run, the xo run at
 ss_1v62_m40 (22.2 CPU-minutes against 20) and the model bench (13.3
 CPU-minutes a corner against 10) are over their budgets, and the planted
 faults' reruns (9.7 CPU-minutes, 9.0 of them the model's) are within
-theirs. All of this is listed under ci_time. The run of commit 400d3c1,
+theirs. All of this is listed under ci_time. The run of commit 9240b52 on 25 December 2026,
+which changed only limits and documents, printed 242.5 CPU-minutes in 46 minutes with
+the same verdicts and figures, xo taking 1244.3 s a run. The run of commit 400d3c1,
 which changed only limits and documents, printed 178.9 CPU-minutes in 32
 minutes with the same verdicts. The run of commit 61d35c2, the same design with
 the limits of section 2, printed 151.5 CPU-minutes in 28 minutes with the
@@ -104,28 +108,28 @@ about 62 CPU-minutes of that run, against the 15 budgeted for them.
 ---------------
 
 Each bench's time limit (``minutes``) is four times its longest run over
-the CI runs of 24 December 2026, rounded up, taken as the time from its
-command file to the last file that it wrote. The slowest of them was the
-run of commit bd89ce3, the design of commit bd0e1aa, which set the limits
-of xo, model, flow, chirp, handover and handover_clock. The model's own
-limits on its block runs follow the same rule: 30 minutes for its chirp
-run (447 s at ss_1v62_m40), 11 for a staircase (163 s), 8 for a growth run
-(106 s) and 6 for the detector ramp.
+the CI runs of 24 and 25 December 2026, rounded up, taken as the time from its
+command file to the last file that it wrote. The slowest of them were
+the runs of commits bd89ce3 and 9240b52, the design of commit bd0e1aa with
+documents and limits changed. The model's own limits on its block runs
+follow the same rule: 30 minutes for its chirp run (447 s at ss_1v62_m40),
+14 for a staircase (199 s), 10 for a growth run (140 s) and 6 for the
+detector ramp.
 
 ==============  ============  =======  ======================================
 Bench           Longest (s)   Limit    Where
 ==============  ============  =======  ======================================
-xo              1373          92 min   ss_1v62_m40, commit bd89ce3
-model           984           66 min   ss_1v62_m40, commit bd89ce3
-ready           203           14 min   ss_1v62_m40, case 2, commit 2ba59cd
+xo              1476          99 min   ss_1v62_m40, commit 9240b52
+model           1044          70 min   ss_1v62_m40, commit 9240b52
+ready           238           16 min   ss_1v62_m40, case 1, commit 9240b52
 handover        233           16 min   ff_1v98_85, commit bd89ce3
-handover_clock  135           9 min    tt, case 2, -40 C, commit bd89ce3
+handover_clock  149           10 min   tt, case 1, -40 C, commit 9240b52
 flow            185           13 min   one run, commit bd89ce3
 powerup         91            7 min    ss_1v62_m40, case 3, commit 400d3c1
 chirp           66            5 min    ff_1v98_85, -40 C, commit bd89ce3
-clock           43            3 min    tt, sample 18, commit 2ba59cd
-seq             38            3 min    one run, commit 2ba59cd
-ampdet          38            3 min    ff_1v98_85, commit 2ba59cd
+clock           49            4 min    tt, sample 19, commit 9240b52
+seq             46            4 min    one run, commit 9240b52
+ampdet          53            4 min    tt, commit 9240b52
 boost_ring      26            2 min    tt, sample 4, commit 2ba59cd
 driver          12            1 min    tt, commit 2ba59cd
 lag             9             1 min    tt, sample 4, commit 2ba59cd

@@ -82,7 +82,7 @@ def core_curve(corner, boost=False):
     stop = STAIRCASE_STOP if boost else CORE_STOP
     replace = BOOST_ON if boost else {"set staircase_end = 55.5u": f"set staircase_end = {stop * 1e6:g}u"}
     deck = blockruns.compose("benches/model_rn.spice", corner, name, replace=replace)
-    blockruns.run_ngspice(deck, minutes=11)
+    blockruns.run_ngspice(deck, minutes=14)
     data = blockruns.read_run_data(corner.directory / "model_rn.dat", ["v(xin)", "v(xout)", "v(level)", blockruns.SUPPLY],
                                    stop=stop)
     # In the boost mode the mean of N2 follows the envelope and reaches the
@@ -103,7 +103,7 @@ def growth_run(corner, precharge):
     name = f"model_growth_{round(precharge * 1e6)}ua"
     deck = blockruns.compose("benches/model_growth.spice", corner, name,
                              replace={".param im_pre = 0": f".param im_pre = {precharge:.6e}"})
-    blockruns.run_ngspice(deck, minutes=8)
+    blockruns.run_ngspice(deck, minutes=10)
     data = blockruns.read_run_data(corner.directory / "model_growth.dat", ["l.xcrystal.l#branch"],
                                    stop=GROWTH_WINDOWS[1] + GROWTH_PERIODS * blockruns.PERIOD)
     current = data["l.xcrystal.l#branch"]
