@@ -110,8 +110,8 @@ about 62 CPU-minutes of that run, against the 15 budgeted for them.
 Each bench's time limit (``minutes``) is four times its longest run over
 the CI runs of 24 and 25 December 2026, rounded up, taken as the time from its
 command file to the last file that it wrote. The slowest of them were
-the runs of commits bd89ce3 and 9240b52, the design of commit bd0e1aa with
-documents and limits changed. The model's own limits on its block runs
+the runs of commits bd89ce3, 9240b52 and ed16279, the design of commit
+bd0e1aa with documents and limits changed. The model's own limits on its block runs
 follow the same rule: 30 minutes for its chirp run (447 s at ss_1v62_m40),
 14 for a staircase (199 s), 10 for a growth run (140 s) and 6 for the
 detector ramp.
@@ -123,7 +123,8 @@ xo              1476          99 min   ss_1v62_m40, commit 9240b52
 model           1044          70 min   ss_1v62_m40, commit 9240b52
 ready           238           16 min   ss_1v62_m40, case 1, commit 9240b52
 handover        233           16 min   ff_1v98_85, commit bd89ce3
-handover_clock  149           10 min   tt, case 1, -40 C, commit 9240b52
+handover_clock  169           12 min   ff_1v98_85, case 2, -40 C, commit
+                                       ed16279
 flow            185           13 min   one run, commit bd89ce3
 powerup         91            7 min    ss_1v62_m40, case 3, commit 400d3c1
 chirp           66            5 min    ff_1v98_85, -40 C, commit bd89ce3
