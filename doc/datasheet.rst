@@ -196,9 +196,13 @@ by an RC of about 2 us: at the rise stages 1 and 2 start first and stage 3
 is released 0.9 to 1.4 us later; at the fall stage 3 fades through its gate
 coupling before stages 1 and 2 stop. XOUT therefore moves over microseconds
 at both edges and VBP stays within 10 mV. BOOST_ON rises with BOOST and
-falls when stages 1 and 2 stop, from 1.7 us after the fall of BOOST at
-ff_1v98_85 to 2.8 us at ss_1v62_m40, -40 C, with the boost settled
-(schematic runs of the handover_clock bench, 24 December 2026).
+falls when stages 1 and 2 stop, 1.7 us after the fall of BOOST at
+ff_1v98_85 and 2.6 us at ss_1v62_m40, -40 C, in the handover_clock bench
+(extracted core, CI run of commit ed16279), whose BOOST is high for about
+7 us. After a BOOST of about 16 us, as long as the delay's RC needs to
+charge fully, it fell 2.81 us after BOOST at ss_1v62_m40, -40 C (schematic
+run of that bench with its qualifier built for 384 cycles, 24 December
+2026).
 
 BOOST falls 7200 slicer cycles (0.3 ms) after the first cycle that the
 detector qualifies. The count is a time-out, so BOOST falls at every corner

@@ -755,3 +755,15 @@ bench read CLK after a hand-over. Fix: the boost brings out BOOSTE, high
 while any of its stages runs, as BOOST_ON, and the qualifier holds its count
 while the synchronised BOOST_ON is high. The same runs then read 49.00 to
 52.11%, with READY 2.07 to 2.09 us after the boost stopped.
+
+61. The handover_clock run stopped at its operating point at ff_1v98_85
+-----------------------------------------------------------------------
+
+The first runs of the handover_clock deck at ff_1v98_85, -40 C stopped at
+the operating point and then ran the whole 40 us without writing their
+data (signoff sim runs of 24 December 2026). Cause: before the RTL's reset
+the d_cosim bridge drives READY at mid-supply, 0.99 V at 1.98 V, and the
+deck's stop on READY above 0.8 V fired at time zero. Fix: the stop waits
+for 1 us, past the reset, as the ready deck's stop on done does. The 18
+runs of the CI run of commit ed16279 each found one rise of READY, after
+the hand-over.

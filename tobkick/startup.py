@@ -50,8 +50,10 @@ BOOST_STAGE3 = 3.2e-6           # the boost releases its stage 3 after an RC del
 BOOST_FALL = 2.9e-6            # after BOOST falls the boost holds its stages 1 and 2 for
                                 # an RC delay, and the qualifier's count waits for
                                 # BOOST_ON; BOOST_ON fell 2.81 us after BOOST at
-                                # ss_1v62_m40 with the boost settled, the slowest corner
-                                # (handover_clock deck, 24 December 2026)
+                                # ss_1v62_m40, -40 C, the slowest case, in the
+                                # handover_clock deck with its qualifier built for 384
+                                # cycles, so that the delay's RC had charged fully as
+                                # in the product (24 December 2026)
 STEP = 0.25e-6                  # time step of the envelope integration, s
 
 
